@@ -1,0 +1,187 @@
+Divider
+=======
+
+1 Design
+--------
+
+The feedback divider divides the oscillator clock (in) by a ratio of 8 to 31
+set on ratio4 .. ratio0. It is a chain of four div23 cells in the usual modular
+arrangement. Each cell divides its input by 2, or by 3 once in an output period
+when its p input is high and its modin is asserted, and its modout drives the
+modin of the cell before it. The first cell's modout is high for one input
+period in every output period, and a kit flip-flop (sky130_fd_sc_hd__dfrtp_1)
+clocked by in retimes it to out, so every edge of out follows a rising edge of
+in by one flip-flop delay and out is high for one input period.
+
+For ratios of 16 and more all four cells count, and the division ratio is the
+binary value of ratio4 .. ratio0. For ratios under 16 the fourth cell is held in
+reset, and its modout, which is high in reset, makes the third cell the last
+one of the chain. The ratio is then 8 plus the value of ratio2 .. ratio0, and
+ratio3 is ignored, so codes 8 to 15 divide by the code and codes 0 to 7 divide
+by the code plus 8.
+
+The div23 cell holds two true single-phase clock flip-flops clocked by in. The
+toggle flip-flop sets the next out to NOT (out OR (modout AND p)) and the
+modulus flip-flop sets the next modout to out AND modin. Each flip-flop has a
+clocked input stage that holds the logic, a precharged stage and an output
+stage. The output stage stores the complement, and one inverter drives the port.
+A separate static gate forms the swallow term from modout and p. The cell
+therefore reads p on the input edge that ends its modout pulse, one input period
+after modout rises, and not on the edge that starts it. In the chain this moves
+the reading of every p bit to the output period that the bit sets, between the
+output edge and seven input periods after it.
+
+A load register of five kit flip-flops (sky130_fd_sc_hd__dfbbp_1) takes
+ratio4 .. ratio0 on the rising edge of the third cell's modout, buffered by a
+sky130_fd_sc_hd__buf_1. That edge comes four input periods before each rising
+edge of out, after every bit of the ending period has been read and before the
+first bit of the next one is. The registered ratio4 holds the fourth cell in
+reset through a sky130_fd_sc_hd__nand2_1. The reset state of a cell (out low,
+modout high) is the state that the fourth cell reaches on its own at the end of
+every period it counts, so the hold and the release leave out and modout
+unchanged. The fourth cell is released about four input periods before the first
+output period that needs it, always from this one state, and is held again
+about four input periods before the first period that does not.
+
+While rst is high every cell is held with out low and modout high, and every
+node that holds state is driven, so the state holds with in stopped at either
+level. The load register follows ratio4 .. ratio0 through its asynchronous set
+and reset (a sky130_fd_sc_hd__nand2_1 and a sky130_fd_sc_hd__or2_1 on each bit),
+and out is held low. The first rising edge of in after rst falls gives the first
+rising edge of out, and the period that it starts has the ratio present on the
+inputs when rst fell. rst must fall while in is stopped, or about 1 ns before a
+rising edge of in as in the testbench, because an edge closer to the release
+can be taken by some of the flip-flops and missed by others.
+
+A cell's reset relies on its modin being high, which the chain provides, since
+every cell is reset with the others and modout is high in reset.
+
+The ports of the div23 cell are listed in the table below.
+
+=======  =========  =================================================================
+Port     Direction  Function
+=======  =========  =================================================================
+in       input      Clock, counted on its rising edges
+p        input      Divide by 3 once in the output period while high
+modin    input      End of cycle from the next cell, tied high in the last cell
+rst      input      Active high, holds out low and modout high (modin high)
+modout   output     End of cycle, high for one period of in once in each output period
+out      output     in divided by 2 or 3, clock of the next cell
+vdd      supply     1.8 V
+vss      supply     Ground
+=======  =========  =================================================================
+
+The ports of the divider (spice/divider.spice) are listed in the table below.
+
+=================  =========  ===========================================================
+Port               Direction  Function
+=================  =========  ===========================================================
+in                 input      Oscillator clock
+ratio4 .. ratio0   input      Division ratio, binary, MSB first, 8 to 31
+rst                input      Active high, holds the divider, loads the ratio, out low
+out                output     Divided clock, rising edges one flip-flop delay after in
+vdd                supply     1.8 V
+vss                supply     Ground
+=================  =========  ===========================================================
+
+2 Timing Contract
+-----------------
+
+The modulator is clocked by the rising edge of out. It presents the next ratio
+on ratio4 .. ratio0 0.2 to 1 ns after that edge and holds it until the next
+rising edge of out. Counting the rising edges of out from k = 0, the rule is:
+
+  The ratio present after rising edge k of out sets the length of the period from
+  edge k + 1 to edge k + 2, in rising edges of in.
+
+The load register takes the bus four input periods before edge k + 1, so the
+ratio must have settled by then. With the modulator's shortest period of 9
+input periods and in at 2 GHz, this leaves 2.5 ns of the 4.5 ns period for the
+modulator, and 2 ns at ratio 8. Edge 0 is
+the first rising edge of out after rst falls, and the period from edge 0 to
+edge 1 has the ratio present when rst fell. For the loop's phase measurement
+the ratio asked for the period from edge j to edge j + 1 is therefore the value
+presented after edge j - 1, and the value present at reset for j = 0.
+
+3 Measured Figures
+------------------
+
+All figures in this section come from the schematic (build/netlist/div23.spice
+with its wire loads, and spice/divider.spice with the kit cells), simulated by
+``signoff sim signoff/pll.toml divider --corner typical``, ``--corner slow``
+and ``--corner fast``, and by the crossings ``--corner slow --at temp=-40`` and
+``--corner fast --at temp=125 --at vdd=1.71``, and likewise for the bench div23.
+
+The typical and slow rows come from the testbench as it stands. The fast row
+and the crossing of slow process and -40 C used its previous version, which made
+the same 0.2 ns and 1 ns bus delays inside the Verilog module. The crossing of
+fast process and 125 C and the fault run below are older still, from before the
+load register took the third cell's modout as its clock in place of the
+second's (doc/notes/divider_load_clock.rst).
+
+The divider testbench drives in from pulse sources through a
+sky130_fd_sc_hd__inv_2 and a sky130_fd_sc_hd__inv_4, first at 720 MHz and then,
+without a phase step, at 1.25 times the top band of the corner (1.5625 GHz at
+1.8 V, 2.0 GHz at 1.89 V and 1.25 GHz at 1.71 V). out is loaded with 10 fF for
+the PFD input and 10 fF of route. An Icarus Verilog pattern
+(benches/divider_pattern.v) in an XSPICE d_cosim is clocked by out and drives the
+ratio through XSPICE gates, bridges and sky130_fd_sc_hd__buf_1 cells, about
+0.2 ns and 1 ns after the edge in turn. At 720 MHz it steps from 15 to 16 after
+one to six periods of 15 and back, runs every ratio from 9 to 20 up and down,
+steps from 9 to each of 16 to 20 and back, and jumps between 9 and 20. At the
+top frequency it repeats the steps after one to three periods of 15, the run
+from 9 to 20 and the jumps.
+The post script counts the rising edges of in in every period of out and
+compares the count with the ratio that was on the bus just before the edge that
+starts the period. The figures are defined as follows.
+
+- count_errors is the number of periods whose count differs from the ratio
+  asked, over periods_checked periods, of which top_periods_checked run at the
+  top frequency. ratios_covered is the number of different ratios asked.
+- fourth_cell_spread_ps is the spread, over every step from 15 to 16 at one
+  input frequency, of the delay from the input edge behind the output edge to
+  the fourth cell's first rising out. It is a few ps when the fourth cell is
+  always released from the same state, and a multiple of the input period if it
+  is not.
+- bus_delay_min_ns and bus_delay_max_ns are the first change of the bus after
+  each rising edge of out, which checks the pattern against the modulator.
+- load_setup_min_ns and load_hold_min_ns are the least time from the last
+  change of the bus to the load register clock, and from that clock to the next
+  change.
+- power_mw is the mean supply power of the divider at 720 MHz.
+- max_input_ghz comes from benches/div23.sp, in which two chains of two cells
+  at ratios 6 and 7 take a clock swept from 1.0 to 3.4 GHz. It is the input
+  frequency of the last output period before the first miscount, the lower of
+  the two chains.
+
+The results at each corner are given in the table below. Errors is
+count_errors, Periods is periods_checked with top_periods_checked in brackets,
+Top GHz is top_input_ghz, Spread is fourth_cell_spread_ps, Setup and Hold are
+load_setup_min_ns and load_hold_min_ns, and Max GHz is max_input_ghz.
+
+========================  ======  =============  =======  =========  ============  ========  =======  ========  =======
+Corner                    Errors  Periods (top)  Top GHz  Spread ps  Bus delay ns  Setup ns  Hold ns  Power mW  Max GHz
+========================  ======  =============  =======  =========  ============  ========  =======  ========  =======
+typical                   0       103 (33)       1.5625   0.61       0.22 to 1.09  3.16      2.37     0.215     2.375
+slow (ss, 1.71 V, 125 C)  0       103 (33)       1.25     0.68       0.26 to 1.14  4.19      2.94     0.200     1.994
+fast (ff, 1.89 V, -40 C)  0       103 (33)       2.0      0.31       0.18 to 0.97  2.35      1.87     0.234     2.891
+slow, -40 C               0       103 (33)       1.25     0.48       0.25 to 1.10  4.11      2.95     0.185     1.812
+fast, 125 C, 1.71 V       0       103 (33)       1.25     0.46       0.21 to 0.98  5.51      1.63     0.208     2.477
+========================  ======  =============  =======  =========  ============  ========  =======  ========  =======
+
+Every period was counted as asked at every corner, and ratios_covered is 12 (9
+to 20) in every run. The fourth cell started the same way on all 11 steps from
+15 to 16 to within a picosecond. The first cell counts correctly up to at least
+1.4 times the top frequency of each corner, and the divider takes about a tenth
+of its 2 mW budget. The late bus changes reach 1.1 ns, a little later than the
+modulator's, which only shortens the setup time of the load register.
+
+With tests/faults/divider_late_release.patch applied to a copy of the
+repository, which releases the fourth cell one output period late, the same
+testbench at typical gives count_errors = 22 over 123 periods.
+
+The hold in reset rests on every state node being driven. It was also checked
+once, outside the testbenches, at the fast process, 125 C and 1.71 V, with in
+stopped high and then low for 20 us while rst was high, and no output of any
+cell moved. Mismatch, extracted layout and the closed loop were not run on this
+block.
