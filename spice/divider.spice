@@ -1,0 +1,107 @@
+* ---------------------------------------------------------------------------
+* divider.spice : extended-range feedback divider, ratio 8 to 31
+* ---------------------------------------------------------------------------
+
+.subckt divider in ratio4 ratio3 ratio2 ratio1 ratio0 rst out vdd vss
+
+* ---------------------------------------------------------------------------
+* Load register
+* ---------------------------------------------------------------------------
+* The register is clocked by the third cell's modout, about four input periods
+* before the output edge, and is loaded asynchronously while rst is high so that
+* the first period after reset already has the ratio on the inputs.
+
+xrstb   rst     vss vss vdd vdd rstb                                sky130_fd_sc_hd__inv_1
+xclock  mod2    vss vss vdd vdd load                                sky130_fd_sc_hd__buf_1
+
+xset4   rst     ratio4 vss vss vdd vdd set4                         sky130_fd_sc_hd__nand2_1
+xclr4   rstb    ratio4 vss vss vdd vdd clr4                         sky130_fd_sc_hd__or2_1
+xreg4   load    ratio4 clr4 set4 vss vss vdd vdd p4 p4b             sky130_fd_sc_hd__dfbbp_1
+
+xset3   rst     ratio3 vss vss vdd vdd set3                         sky130_fd_sc_hd__nand2_1
+xclr3   rstb    ratio3 vss vss vdd vdd clr3                         sky130_fd_sc_hd__or2_1
+xreg3   load    ratio3 clr3 set3 vss vss vdd vdd p3 p3b             sky130_fd_sc_hd__dfbbp_1
+
+xset2   rst     ratio2 vss vss vdd vdd set2                         sky130_fd_sc_hd__nand2_1
+xclr2   rstb    ratio2 vss vss vdd vdd clr2                         sky130_fd_sc_hd__or2_1
+xreg2   load    ratio2 clr2 set2 vss vss vdd vdd p2 p2b             sky130_fd_sc_hd__dfbbp_1
+
+xset1   rst     ratio1 vss vss vdd vdd set1                         sky130_fd_sc_hd__nand2_1
+xclr1   rstb    ratio1 vss vss vdd vdd clr1                         sky130_fd_sc_hd__or2_1
+xreg1   load    ratio1 clr1 set1 vss vss vdd vdd p1 p1b             sky130_fd_sc_hd__dfbbp_1
+
+xset0   rst     ratio0 vss vss vdd vdd set0                         sky130_fd_sc_hd__nand2_1
+xclr0   rstb    ratio0 vss vss vdd vdd clr0                         sky130_fd_sc_hd__or2_1
+xreg0   load    ratio0 clr0 set0 vss vss vdd vdd p0 p0b             sky130_fd_sc_hd__dfbbp_1
+
+* ---------------------------------------------------------------------------
+* Fourth cell hold
+* ---------------------------------------------------------------------------
+* The fourth cell is held in reset whenever the loaded ratio is under 16. Its
+* reset state (out low, modout high) is the state it reaches after its own end
+* of cycle, so holding and releasing it leave out and modout unchanged, and its
+* modout high in reset stands in for the third cell's tied-high modin.
+
+xhold   p4      rstb vss vss vdd vdd rst3                           sky130_fd_sc_hd__nand2_1
+
+* ---------------------------------------------------------------------------
+* Prescaler chain
+* ---------------------------------------------------------------------------
+
+xcell0  in      p0 mod1 rst  mod0 q0 vdd vss                        div23
+xcell1  q0      p1 mod2 rst  mod1 q1 vdd vss                        div23
+xcell2  q1      p2 mod3 rst  mod2 q2 vdd vss                        div23
+xcell3  q2      p3 vdd  rst3 mod3 q3 vdd vss                        div23
+
+* ---------------------------------------------------------------------------
+* Retiming
+* ---------------------------------------------------------------------------
+
+xretime in      mod0 rstb vss vss vdd vdd out                       sky130_fd_sc_hd__dfrtp_1
+
+* ---------------------------------------------------------------------------
+* Wire loads
+* ---------------------------------------------------------------------------
+* 2 fF a net plus 1 fF for each 10 um of route expected in a row of four cells
+* with the register beside it.
+
+cw_in     in      vss  3f
+cw_rst    rst     vss  8f
+cw_rstb   rstb    vss  8f
+cw_load   load    vss  6f
+cw_rst3   rst3    vss  4f
+cw_q0     q0      vss  4f
+cw_q1     q1      vss  4f
+cw_q2     q2      vss  4f
+cw_q3     q3      vss  2f
+cw_mod0   mod0    vss  3f
+cw_mod1   mod1    vss  4f
+cw_mod2   mod2    vss  5f
+cw_mod3   mod3    vss  4f
+cw_r4     ratio4  vss  3f
+cw_r3     ratio3  vss  3f
+cw_r2     ratio2  vss  3f
+cw_r1     ratio1  vss  3f
+cw_r0     ratio0  vss  3f
+cw_set4   set4    vss  2f
+cw_set3   set3    vss  2f
+cw_set2   set2    vss  2f
+cw_set1   set1    vss  2f
+cw_set0   set0    vss  2f
+cw_clr4   clr4    vss  2f
+cw_clr3   clr3    vss  2f
+cw_clr2   clr2    vss  2f
+cw_clr1   clr1    vss  2f
+cw_clr0   clr0    vss  2f
+cw_p4     p4      vss  3f
+cw_p3     p3      vss  5f
+cw_p2     p2      vss  4f
+cw_p1     p1      vss  3f
+cw_p0     p0      vss  3f
+cw_p4b    p4b     vss  2f
+cw_p3b    p3b     vss  2f
+cw_p2b    p2b     vss  2f
+cw_p1b    p1b     vss  2f
+cw_p0b    p0b     vss  2f
+
+.ends divider
