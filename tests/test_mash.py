@@ -1,0 +1,76 @@
+# ---------------------------------------------------------------------------
+# test_mash.py : MASH 1-1-1 modulator against its difference equations
+# ---------------------------------------------------------------------------
+
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+SOURCES = [ROOT / "rtl" / "mash111.sv", ROOT / "tests" / "rtl" / "tb_mash111.sv"]
+
+
+@pytest.fixture(scope="module")
+def simulator(tmp_path_factory):
+    if not shutil.which("iverilog") or not shutil.which("vvp"):
+        pytest.fail("Icarus Verilog is not installed")
+    binary = tmp_path_factory.mktemp("mash") / "tb_mash111"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), *map(str, SOURCES)], check=True)
+    return binary
+
+
+def run(simulator, integer, fraction, cycles):
+    done = subprocess.run(["vvp", "-n", str(simulator), f"+int={integer}", f"+frac={fraction}", f"+cycles={cycles}"],
+                          capture_output=True, text=True, check=True)
+    reset = [int(line.split()[1]) for line in done.stdout.splitlines() if line.startswith("reset ")]
+    ratios = [int(line.split()[1]) for line in done.stdout.splitlines() if line.startswith("ratio ")]
+    assert len(reset) == 1 and len(ratios) == cycles, done.stdout[-400:]
+    return reset[0], np.array(ratios)
+
+
+def reference(integer, fraction, cycles):
+    """Three 16-bit accumulators, the first starting at one LSB, and the usual combiner."""
+    first, second, third = 1, 0, 0
+    carry2_last = carry3_last = carry3_before = 0
+    out = []
+    for _ in range(cycles):
+        first += fraction
+        carry1, first = first >> 16, first & 0xFFFF
+        second += first
+        carry2, second = second >> 16, second & 0xFFFF
+        third += second
+        carry3, third = third >> 16, third & 0xFFFF
+        out.append(integer + carry1 + carry2 - carry2_last + carry3 - 2 * carry3_last + carry3_before)
+        carry2_last, carry3_before, carry3_last = carry2, carry3_last, carry3
+    return np.array(out)
+
+
+def period(sequence):
+    for length in range(1, len(sequence) // 2):
+        if np.array_equal(sequence[length:], sequence[:-length]):
+            return length
+    return None
+
+
+@pytest.mark.parametrize("integer, fraction", [(14, 26214), (12, 52429), (15, 65535), (16, 0), (13, 1)])
+def test_sequence_matches_equations(simulator, integer, fraction):
+    reset, ratios = run(simulator, integer, fraction, 3000)
+    assert reset == integer
+    np.testing.assert_array_equal(ratios, reference(integer, fraction, 3000))
+    assert ratios.min() >= integer - 3 and ratios.max() <= integer + 4
+
+
+def test_mean_ratio_is_exact(simulator):
+    _, ratios = run(simulator, 14, 26214, 65536)
+    assert ratios.sum() == 14 * 65536 + 26214
+
+
+@pytest.mark.parametrize("fraction", [16384, 32768, 49152])
+def test_simple_fractions_give_long_sequences(simulator, fraction):
+    """Without the one-LSB start, 1/2 repeats every 4 cycles and sends a tone at 12.5 MHz."""
+    _, ratios = run(simulator, 14, fraction, 8192)
+    assert period(ratios[64:]) is None
+    assert abs(ratios.mean() - (14 + fraction / 65536)) < 2e-3
