@@ -126,11 +126,15 @@ class Context:
 def run_ngspice(context, name, body):
     deck = context.folder / f"{name}.sp"
     log = context.folder / f"{name}.log"
+    notes = context.folder / f"{name}.err"
     deck.write_text(f"* {name} at {context.corner}\n{body}\n.end\n")
-    with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=context.folder, stdout=stream, stderr=subprocess.STDOUT)
+
+    # ngspice writes its notes to stderr in the middle of printed lines, so the two stay apart
+    with open(log, "w") as stream, open(notes, "w") as note_stream:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=context.folder, stdout=stream, stderr=note_stream)
     text = log.read_text(errors="replace")
-    errors = [line for line in text.splitlines() if re.match(r"\s*(Error|ERROR|Fatal)\b|.*Timestep too small|.*simulation\(s\) aborted", line)]
+    lines = text.splitlines() + notes.read_text(errors="replace").splitlines()
+    errors = [line for line in lines if re.match(r"\s*(Error|ERROR|Fatal)\b|.*Timestep too small|.*simulation\(s\) aborted", line)]
     if done.returncode != 0 or errors:
         raise BenchError(f"ngspice failed in {name}: {(errors or ['exit code %d' % done.returncode])[0]}; see {log}")
     return text

@@ -8,7 +8,9 @@ The closed loop as one transient with every block on transistors (``make
 loop-whole``, typical corner, 5.5 us asked) was stopped by a two-hour limit
 before it finished. A profile of its first 0.16 us took 156 s of CPU with 8127
 accepted and 3072 rejected time points, so the 7 us that the settling figures
-need would take about 1.9 hours at one corner.
+need would take about 1.9 hours at one corner. Without device bypass the ten
+cycles of loop_check (0.23 us) took 181 s, which again gives about 1.5 hours
+for 7 us.
 
 2 Cause
 -------
@@ -18,8 +20,9 @@ oscillator rate, which sets a step of about 30 ps over the whole run. The
 divider's four 2/3 cells and their kit gates take about half of the CPU time.
 The XSPICE bridges of the cosimulated modulator also hold the transient's
 truncation error control at trtol = 1 (ngspice prints "Reducing trtol to 1"),
-which adds time points. Device bypass with the KLU solver ran about 40 % faster,
-and looser tolerances made the run slower.
+which adds time points. Device bypass with the KLU solver ran about 40 % faster
+in that profile, but it moved the operating point (loop_device_bypass.rst) and
+is not used. Looser tolerances made the run slower.
 
 3 Fix
 -----
