@@ -35,12 +35,36 @@ The leaf cells are xschem schematics in `schematic/`. The oscillator
 cells wherever logic meets an analog block. The modulator is synthesisable
 SystemVerilog (`rtl/mash111.sv`) and runs inside the transistor loop through
 ngspice's d_cosim with Icarus Verilog. The cells' datasheets are in
-`doc/blocks/`, the review of the plan in `doc/design_review.rst`, and the notes
-on design failures in `doc/notes/`.
+`doc/blocks/`, the loop and its bench in `doc/pll.rst`, the review of the plan
+in `doc/design_review.rst`, and the notes on design failures in `doc/notes/`.
 
 ## 2 Results
 
-RESULTS_TABLE
+The rows of the specification that are built so far are given in the table
+below. Every figure comes from the schematics with estimated wire loads, and is
+the worst over the corners that the row holds (typical, slow and fast, and
+for the oscillator -40, 27 and 125 °C at each). The closed-loop figures name
+the run of the loop bench that made them (`doc/pll.rst`).
+
+| Row | Limit | Worst figure | Where | Run |
+|---|---|---|---|---|
+| range_low | ≤ 640 MHz | 514.0 MHz | fast, 125 °C | `signoff sim signoff/pll.toml vco --corner fast` |
+| range_high | ≥ 800 MHz | 920.5 MHz | slow, −40 °C | `signoff sim signoff/pll.toml vco --corner slow` |
+| band_overlap | ≥ 3 % | 40.4 % | slow, 125 °C | `signoff sim signoff/pll.toml vco --corner slow` |
+| pump_mismatch | ≤ 2 % | 0.386 % | slow, 16 samples | `signoff sim signoff/pll.toml pump --corner slow` |
+| lock_typical | ≤ 10 µs | 2.20 µs | typical | loop bench, run loop_settle |
+| lock_corners | ≤ 10 µs | 2.54 µs | slow | loop bench, run loop_settle |
+| static_phase_error | ≤ 40 ps | 11.2 ps | fast | loop bench, run loop_settle |
+| power | ≤ 20 mW | 5.99 mW | typical | loop bench, run loop_check |
+| divider_count | 0 | 0 | every corner | `signoff sim signoff/pll.toml divider --corner CORNER` |
+| loop_transistor_count | 0 | 0 | every corner | loop bench, run loop_check |
+| loop_transistor_correction | 1 | 1 | every corner | loop bench, run loop_check |
+| calibration_sign | 1 | 1 | every corner | loop bench, runs cal_plus and cal_minus |
+
+The loop bench is `signoff sim signoff/pll.toml loop --corner CORNER`. The
+rows of the loop model, the standby bench, the logic and its flow are not
+built yet. They fail, and stand in `signoff/pending` with the parts still to
+come and the block budgets not yet met.
 
 ## 3 Running
 
