@@ -83,9 +83,14 @@ then the list of open items):
     make test
 
 `.ci/run` installs what the project uses, builds every netlist and the
-cosimulated modulator from source, and runs `make test`. CI_TIME
+cosimulated modulator from source, and runs `make test`. On a clean clone with
+an empty HOME on this machine's 8 cores it took 3794 s (63 minutes), against
+an aim of 30 minutes. Of that, `signoff run` spent 3143 s on the rows, where
+the loop bench runs 36 to 42 minutes at each corner (its two calibration runs
+of 16 us are the longest), and 639 s on the divider fault at three corners.
 
 Other targets: `make loop-whole` runs the loop as one transient with every
-block on transistors (more than two hours at typical), and `make
+block on transistors (about 1.2 hours of CPU at typical, estimated from the
+ten-cycle run), and `make
 loop-behavioural` closes the loop on the behavioural models in
 `spice/behavioural/`, for debugging only.
