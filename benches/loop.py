@@ -77,6 +77,7 @@ class Context:
         netlist = os.environ.get("SIGNOFF_NETLIST") or str(self._own_netlist())
         self.behavioural = [name for name in arguments.behavioural.split(",") if name]
         self.netlist = self._cells(Path(netlist))
+        self.oscillator_runs = {}
 
     def _own_header(self, arguments):
         process = {"typical": "tt", "slow": "ss", "fast": "ff"}[arguments.corner]
@@ -180,11 +181,15 @@ print frequency
 
 
 def oscillator_frequency(context, band, vctrl):
-    text = run_ngspice(context, f"vco_b{band}_v{vctrl:.4f}", oscillator_deck(context, band, vctrl))
-    match = re.search(r"(?m)^frequency\s*=\s*(\S+)", text)
-    if not match:
-        raise BenchError(f"the oscillator did not run at band {band}, vctrl {vctrl:.3f} V")
-    return float(match[1])
+    """One block run a point; the band search and the secant revisit points they already ran."""
+    name = f"vco_b{band}_v{vctrl:.4f}"
+    if name not in context.oscillator_runs:
+        text = run_ngspice(context, name, oscillator_deck(context, band, vctrl))
+        match = re.search(r"(?m)^frequency\s*=\s*(\S+)", text)
+        if not match:
+            raise BenchError(f"the oscillator did not run at band {band}, vctrl {vctrl:.3f} V")
+        context.oscillator_runs[name] = float(match[1])
+    return context.oscillator_runs[name]
 
 
 def find_band(context):
