@@ -84,10 +84,10 @@ then the list of open items):
 
 `.ci/run` installs what the project uses, builds every netlist and the
 cosimulated modulator from source, and runs `make test`. On a clean clone with
-an empty HOME on this machine's 8 cores it took 3794 s (63 minutes), against
-an aim of 30 minutes. Of that, `signoff run` spent 3143 s on the rows, where
-the loop bench runs 36 to 42 minutes at each corner (its two calibration runs
-of 16 us are the longest), and 639 s on the divider fault at three corners.
+an empty HOME on this machine's 8 cores it took 3697 s (62 minutes), against
+an aim of 30 minutes. Of that, `signoff run` spent 2808 s on the rows, where
+the loop bench runs 32 to 37 minutes at each corner (its two calibration runs
+of 16 us are the longest), and 881 s on the divider fault at three corners.
 
 Other targets: `make loop-whole` runs the loop as one transient with every
 block on transistors (about 1.2 hours of CPU at typical, estimated from the
