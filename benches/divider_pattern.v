@@ -32,6 +32,15 @@ module divider_pattern (input clk, output [9:0] halves);
   initial begin
     length = 0;
 
+`ifdef STEPS_ONLY
+    // part one, 720 MHz
+    steps(3);
+    add(15);
+
+    // part two, top frequency
+    steps(2);
+    add(15);
+`else
     // part one, 720 MHz
     steps(6);
     for (i = 9; i <= 20; i = i + 1)
@@ -56,6 +65,7 @@ module divider_pattern (input clk, output [9:0] halves);
       add(20);
     end
     add(9);
+`endif
 
     index = 0;
     early = ratios[0];

@@ -4,6 +4,7 @@
 # ---------------------------------------------------------------------------
 
 import argparse
+import importlib.util
 import os
 import re
 import resource
@@ -30,23 +31,40 @@ FRAC            = 26214                 # 0.4 of 2^16
 N_MEAN          = INT_RATIO + FRAC / 65536
 TARGET_HZ       = REF_HZ * N_MEAN
 STEPS           = 50                    # time steps an oscillator cycle
-SETTLE_STEP     = 50e-12                # largest step where no oscillator runs
-PHASE_ERROR     = 2e-9                  # the reference leads the first fb edge by this
+SETTLE_STEP     = 250e-12               # largest step where no oscillator runs (doc/notes/loop_settle_step.rst)
+PHASE_ERROR     = 2e-9                  # first comparison, fb late, less the modulator phase
 CHECK_ERROR     = 0.5e-9                # the same, for the short run on transistors
 CHECK_CYCLES    = 10
 FINAL_CYCLES    = 128
 RATIO_LATENCY   = 1                     # the ratio asked in fb period k sets period k + 1
 RELEASE         = 20e-9                 # divider and modulator leave reset
 REF_STEP        = 8e-9                  # the start runs' one reference edge
-FIT_SPAN        = 0.1                   # fitted oscillator points, volts either side of the preset
 VREF_TOLERANCE  = 0.02                  # vref in a loop run against the bias block's own run
 
+BAND_VCTRL      = 0.85
+BAND_PROBES     = (4, 32, 60)
+VCTRL_PROBES    = (0.75, 0.95)
+FIT_SPAN        = 0.1                   # fitted oscillator points, volts either side of the preset
+FREQUENCY_MATCH = 2e-4
+
 LOOP_US         = 7.0
-CAL_OFFSET      = 4                     # codes off balance in the calibration runs
-CAL_ZERO_US     = 5.0                   # loop and averages settle, comparator auto-zeroed
-CAL_SETTLE_US   = 3.0                   # averages settle again after the zero input falls
+STEP_RATIO      = 14.5                  # the frequency step, as the ratio it would need
+STEP_EDGE       = 50                    # reference cycles in lock before the period steps
+STEP_US         = 5.0
+STEP_BAND       = 0.1                   # settling band, relative to the step or its peak
+STEP_FINAL      = 64
+
+CAL_OFFSETS     = (1, 2, 4)             # codes either side of the on-time balance
+CAL_SIGN_OFFSET = 4                     # the pair that calibration_sign judges
+CAL_ZERO_US     = 1.0                   # comparator auto-zero, both averages preset on UP
+CAL_SETTLE_US   = 3.0                   # difference of the averages settles after zero falls
 CAL_STROBES     = 16
 CAL_SPACING     = 25                    # reference cycles between decisions, past the loop's phase wander
+NGSPICE_AT_ONCE = 3
+
+LOGIC_RESET     = 2e-9                  # rst_n of the logic rises
+LOGIC_REF_FIRST = 5e-9                  # the reference runs from here, so the logic can release the loop
+LOGIC_CTRL      = "16'h0035"            # enable, frac_en, band_force, trim_force
 
 SPICE_FILES     = ["spice/vco.spice", "spice/divider.spice", "spice/pll.spice"]
 BEHAVIOURAL     = ROOT / "spice" / "behavioural"
@@ -146,13 +164,26 @@ def levels(prefix, code, width, vdd):
 
 
 # ---------------------------------------------------------------------------
-# Block run: band and control voltage
+# Block runs: band and control voltage
 # ---------------------------------------------------------------------------
 
-def oscillator_deck(context, band, vctrl):
-    """Bias, oscillator, divider at the integer ratio and output buffer, as in the loop."""
+def oscillator_deck(context, points):
+    """Bias, oscillator, divider at the integer ratio and output buffer, as in the loop, one
+    transient a point."""
     stop = 25e-9 + 26 / 450e6
     step = 1 / TARGET_HZ / STEPS
+    sweep = []
+    for band, vctrl in points:
+        sweep += [f"alter vband{bit} dc = {context.vdd * ((band >> bit) & 1)}" for bit in range(6)]
+        sweep += [f"alter vctl dc = {vctrl:.4f}",
+                  f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
+                  f"meas tran tstart when v(fvco)={context.vdd / 2} rise=8",
+                  f"meas tran tend   when v(fvco)={context.vdd / 2} rise=24",
+                  "let frequency = 16/(tend-tstart)",
+                  "print frequency",
+                  "destroy all"]
+    sweep_text = "\n".join(sweep)
+    band, vctrl = points[0]
     return f"""{context.common()}
 vdd vdd 0 {context.vdd}
 ven en 0 {context.vdd}
@@ -172,54 +203,115 @@ xcmp ibias_cmp ibias_cmp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
 .option method=trap
 .control
 set num_threads=1
-tran {step:.4g} {stop:.4g} 0 {step:.4g}
-meas tran tstart when v(fvco)={context.vdd / 2} rise=8
-meas tran tend   when v(fvco)={context.vdd / 2} rise=24
-let frequency = 16/(tend-tstart)
-print frequency
+{sweep_text}
 .endc"""
 
 
-def oscillator_frequency(context, band, vctrl):
-    """One block run a point; the band search and the secant revisit points they already ran."""
-    name = f"vco_b{band}_v{vctrl:.4f}"
-    if name not in context.oscillator_runs:
-        text = run_ngspice(context, name, oscillator_deck(context, band, vctrl))
-        match = re.search(r"(?m)^frequency\s*=\s*(\S+)", text)
-        if not match:
-            raise BenchError(f"the oscillator did not run at band {band}, vctrl {vctrl:.3f} V")
-        context.oscillator_runs[name] = float(match[1])
-    return context.oscillator_runs[name]
+def point_key(band, vctrl):
+    return band, round(vctrl, 4)
+
+
+def oscillator_run(context, name, points):
+    text = run_ngspice(context, name, oscillator_deck(context, points))
+    values = re.findall(r"(?m)^frequency\s*=\s*(\S+)", text)
+    if len(values) != len(points):
+        raise BenchError(f"{name}: {len(values)} frequencies for {len(points)} oscillator points")
+    for (band, vctrl), value in zip(points, values):
+        if not np.isfinite(float(value)) or float(value) <= 0:
+            raise BenchError(f"{name}: the oscillator did not run at band {band}, vctrl {vctrl:.3f} V")
+        context.oscillator_runs[point_key(band, vctrl)] = float(value)
+
+
+def oscillator_jobs(context, decks):
+    """One deck for each list of points, sweeping them in turn; points already run are left out."""
+    jobs = {}
+    for points in decks:
+        points = [point for point in points if point_key(*point) not in context.oscillator_runs]
+        if points:
+            band, vctrl = points[0]
+            name = f"vco_b{band}_v{vctrl:.4f}"
+            jobs[name] = (oscillator_run, context, name, points)
+    return jobs
+
+
+def frequency_at(context, band, vctrl):
+    return context.oscillator_runs[point_key(band, vctrl)]
+
+
+def band_bracket(context):
+    """The first code at or below the target (a higher code is slower) and the one before it,
+    once both are known."""
+    known = {band: hertz for (band, volts), hertz in context.oscillator_runs.items() if volts == BAND_VCTRL}
+    if known.get(0, 0) and known[0] <= TARGET_HZ:
+        return [0]
+    if known.get(63, 0) > TARGET_HZ:
+        return [62, 63] if 62 in known else None
+    for band in range(1, 64):
+        if band in known and band - 1 in known and known[band] <= TARGET_HZ < known[band - 1]:
+            return [band - 1, band]
+    return None
+
+
+def band_guess(context):
+    """The period is close to linear in the code, so a fit through the nearest points places it."""
+    known = sorted((band, 1 / hertz) for (band, volts), hertz in context.oscillator_runs.items() if volts == BAND_VCTRL)
+    known.sort(key=lambda point: abs(point[1] * TARGET_HZ - 1))
+    codes, periods = zip(*sorted(known[:3]))
+    fit = np.polyfit(periods, codes, min(2, len(codes) - 1))
+    return int(np.clip(np.rint(np.polyval(fit, 1 / TARGET_HZ)), 0, 63))
 
 
 def find_band(context):
-    """Binary search at 0.85 V (a higher code is slower), then keep the nearer neighbour."""
-    low, high = 0, 63
-    while low < high:
-        middle = (low + high) // 2
-        if oscillator_frequency(context, middle, 0.85) > TARGET_HZ:
-            low = middle + 1
-        else:
-            high = middle
-    candidates = {code: abs(oscillator_frequency(context, code, 0.85) - TARGET_HZ) for code in {max(low - 1, 0), low}}
-    return min(candidates, key=candidates.get)
+    parallel(oscillator_jobs(context, [[(band, BAND_VCTRL)] for band in BAND_PROBES]))
+    for _ in range(4):
+        bracket = band_bracket(context)
+        if bracket:
+            return min(bracket, key=lambda band: abs(frequency_at(context, band, BAND_VCTRL) - TARGET_HZ))
+        guess = band_guess(context)
+        codes = sorted({int(np.clip(guess + offset, 0, 63)) for offset in (-1, 0, 1)})
+        jobs = oscillator_jobs(context, [[(band, BAND_VCTRL)] for band in codes])
+        if not jobs:
+            codes = [band for band in range(64) if point_key(band, BAND_VCTRL) not in context.oscillator_runs]
+            jobs = oscillator_jobs(context, [[(band, BAND_VCTRL)] for band in codes[:NGSPICE_AT_ONCE]])
+        parallel(jobs)
+    raise BenchError("the band search found no code either side of the target")
+
+
+def vctrl_guess(context, band):
+    points = sorted((volts, hertz) for (code, volts), hertz in context.oscillator_runs.items() if code == band)
+    points.sort(key=lambda point: abs(point[1] / TARGET_HZ - 1))
+    volts, hertz = zip(*points[:3])
+    fit = np.polyfit(hertz, volts, min(2, len(volts) - 1))
+    return float(np.clip(np.polyval(fit, TARGET_HZ), 0.4, 1.3))
 
 
 def find_vctrl(context, band):
-    """Secant on the control voltage for the target frequency. Returns every point it ran."""
-    points = [(0.80, oscillator_frequency(context, band, 0.80)), (0.90, oscillator_frequency(context, band, 0.90))]
-    for _ in range(3):
-        (v0, f0), (v1, f1) = points[-2:]
-        if f1 == f0:
+    """Control voltage for the target, interpolated from points at this band and then run
+    together with the fitted oscillator's points either side. The pump and bias runs share
+    the same turns."""
+    jobs = oscillator_jobs(context, [[(band, volts)] for volts in VCTRL_PROBES])
+    jobs["bias"] = (bias_nodes, context)
+    context.bias_nodes, context.vref = parallel(jobs)["bias"]
+
+    first = vctrl = round(vctrl_guess(context, band), 4)
+    jobs = oscillator_jobs(context, [[(band, volts)] for volts in (vctrl, vctrl - FIT_SPAN, vctrl + FIT_SPAN)])
+    jobs["pump"] = (find_trim, context, vctrl)
+    pump = parallel(jobs)["pump"]
+
+    # A miss is run again from the slope across the fitted points, because points a few
+    # millivolts apart differ by about as much as the run-to-run spread of the measure.
+    slope = (frequency_at(context, band, first + FIT_SPAN) - frequency_at(context, band, first - FIT_SPAN)) / (2 * FIT_SPAN)
+    for _ in range(2):
+        if abs(frequency_at(context, band, vctrl) / TARGET_HZ - 1) < FREQUENCY_MATCH or slope <= 0:
             break
-        guess = min(1.3, max(0.4, v1 + (TARGET_HZ - f1) * (v1 - v0) / (f1 - f0)))
-        points.append((guess, oscillator_frequency(context, band, guess)))
-        if abs(points[-1][1] / TARGET_HZ - 1) < 2e-4:
-            break
-    best = min(points, key=lambda point: abs(point[1] - TARGET_HZ))
-    if abs(best[1] / TARGET_HZ - 1) > 0.01:
+        vctrl = round(vctrl + (TARGET_HZ - frequency_at(context, band, vctrl)) / slope, 4)
+        jobs = oscillator_jobs(context, [[(band, vctrl)]])
+        jobs["pump"] = (find_trim, context, vctrl)
+        pump = parallel(jobs)["pump"]
+    if abs(frequency_at(context, band, vctrl) / TARGET_HZ - 1) > 0.01:
         raise BenchError(f"band {band} does not reach {TARGET_HZ / 1e6:.1f} MHz within 0.4 to 1.3 V")
-    return best, points
+    fitted = [(volts, frequency_at(context, band, volts)) for volts in (first - FIT_SPAN, vctrl, first + FIT_SPAN)]
+    return vctrl, fitted, pump
 
 
 # ---------------------------------------------------------------------------
@@ -262,10 +354,7 @@ def find_trim(context, vcp):
     iup, idn = np.array(values[0::2]), -np.array(values[1::2])
     if np.any(iup <= 0) or np.any(idn <= 0):
         raise BenchError("the pump balance run gave a current of the wrong sign")
-    code = int(np.argmin(np.abs(iup - idn)))
-    if not CAL_OFFSET <= code <= 63 - CAL_OFFSET:
-        raise BenchError(f"the pump balances too near the end of its trim range (code {code})")
-    return code, iup[code], idn[code]
+    return int(np.argmin(np.abs(iup - idn))), iup, idn
 
 
 # ---------------------------------------------------------------------------
@@ -346,55 +435,8 @@ def filter_nodes(context):
     return sorted(nets - {"0", *body.group(1, 2, 3)})
 
 
-def loop_deck(context, name, trim, vctrl, ref_first, stop, top=None, cal=None):
-    vdd = context.vdd
-    half = 0.5 / REF_HZ
-    step = SETTLE_STEP if top else 1 / TARGET_HZ / STEPS
-    integer = " ".join("one" if (INT_RATIO >> bit) & 1 else "zero" for bit in reversed(range(5)))
-    fraction = " ".join("one" if (FRAC >> bit) & 1 else "zero" for bit in reversed(range(16)))
-    ics = " ".join(f"v(xpll.xfilter.{net})={vctrl:.5f}" for net in filter_nodes(context))
-    nodesets = " ".join(f"v(xpll.xbias.{name})={value:.6g}" for name, value in context.bias_nodes.items())
-    if ref_first is None:
-        # One step while the PFD is held in reset gives the reference buffer's delay.
-        reference = f"vrefsrc refsrc 0 pwl(0 0 {REF_STEP:.4e} 0 {REF_STEP + 60e-12:.4e} {vdd})"
-        pfd_release = REF_STEP + 5e-9
-    else:
-        reference = f"vrefsrc refsrc 0 pulse(0 {vdd} {ref_first:.6e} 60p 60p {half - 60e-12:.6e} {2 * half:.6e})"
-        pfd_release = 5e-9
-    if cal:
-        az_end, strobe_first = cal
-        calibration = f"""vchop cal_chop 0 0
-vzero cal_zero 0 pwl(0 {vdd} {az_end:.6e} {vdd} {az_end + 100e-12:.6e} 0)
-vaz   cal_az   0 pwl(0 {vdd} {az_end - 20e-9:.6e} {vdd} {az_end - 20e-9 + 100e-12:.6e} 0)
-vclk  cal_clk  0 pulse(0 {vdd} {strobe_first:.6e} 60p 60p {2 * half - 60e-12:.6e} {CAL_SPACING * 2 * half:.6e})"""
-    else:
-        calibration = "vchop cal_chop 0 0\nvzero cal_zero 0 0\nvaz cal_az 0 0\nvclk cal_clk 0 0"
-    probes = "v(xpll.ref_in) v(xpll.fb) v(xpll.r4) v(xpll.r3) v(xpll.r2) v(xpll.r1) v(xpll.r0) i(vdd) v(xpll.vctrl) v(xpll.vcp) v(xpll.vref)"
-    probes += " v(xpll.decision) v(xpll.strobe)" if cal else ""
-    probes += "" if top else " v(xpll.fvco)"
-    return f"""{context.common(top)}
-vdd vdd 0 {vdd}
-{reference}
-rrefsrc refsrc ref_clk 100
-vbias bias_en 0 {vdd}
-vpump pump_en 0 {vdd}
-vvco vco_en 0 pwl(0 0 1n 0 1.05n {vdd})
-vpre preset_en 0 0
-vprst pfd_rst 0 pwl(0 {vdd} {pfd_release:.4e} {vdd} {pfd_release + 50e-12:.4e} 0)
-vdrst div_rst 0 pwl(0 {vdd} {RELEASE:.4e} {vdd} {RELEASE + 50e-12:.4e} 0)
-vout out_en 0 {vdd}
-{levels("band", context.band, 6, vdd)}
-{levels("trim", trim, 6, vdd)}
-{calibration}
-xpll ref_clk clk_out fdiv up_mon dn_mon cal_out bias_en pump_en vco_en preset_en pfd_rst div_rst out_en
-+ band5 band4 band3 band2 band1 band0 trim5 trim4 trim3 trim2 trim1 trim0
-+ ratio4 ratio3 ratio2 ratio1 ratio0 cal_chop cal_zero cal_az cal_clk vdd 0 pll
-cload clk_out 0 200f
-cw_mon1 up_mon 0 5f
-cw_mon2 dn_mon 0 5f
-cw_cal cal_out 0 5f
-
-* modulator, cosimulated
+def mash_block(vdd, integer, fraction):
+    return f"""* modulator, cosimulated
 amashin [fdiv div_rst] [dfdiv dreset] mash_in
 .model mash_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=5p fall_delay=5p
 ainv dreset drst_n mash_not
@@ -407,7 +449,105 @@ amash [dfdiv drst_n {integer} {fraction}] [q4 q3 q2 q1 q0] mash
 .model mash d_cosim simulation="ivlng" sim_args=["mash"]
 amashout [q4 q3 q2 q1 q0] [ratio4 ratio3 ratio2 ratio1 ratio0] mash_out
 .model mash_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=60p t_fall=60p
+"""
 
+
+def logic_block(vdd, logic):
+    """pll_logic from its preset registers. It releases the PFD and the divider and drives the
+    ratio, and its lock detector reads the transistors' UP and DN. Bias, pump and ring enables
+    and the codes stay on the bench's sources at the levels of those registers, so that the
+    operating point keeps the bias block on."""
+    register = " ".join(["zero"] * 22)
+    return f"""* control logic, cosimulated
+vrstn rst_n 0 pwl(0 0 {LOGIC_RESET:.4e} 0 {LOGIC_RESET + 50e-12:.4e} {vdd})
+alogicin [ref_clk rst_n fdiv up_mon dn_mon cal_out] [dref drst_n dfdiv dup ddn dcal] logic_in
+.model logic_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=5p fall_delay=5p
+azero zero logic_zero
+.model logic_zero d_pulldown
+alogic [dref drst_n zero {register} dfdiv dup ddn dcal]
++ [l_bias l_pump l_vco l_preset dpfd_rst ddiv_rst l_out l_b5 l_b4 l_b3 l_b2 l_b1 l_b0
++  l_t5 l_t4 l_t3 l_t2 l_t1 l_t0 q4 q3 q2 q1 q0 l_chop l_zero l_az l_clk dlocked] logic
+.model logic d_cosim simulation="ivlng" sim_args=["{logic}"]
+aratio [q4 q3 q2 q1 q0 dlocked] [ratio4 ratio3 ratio2 ratio1 ratio0 locked] logic_out
+.model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=60p t_fall=60p
+ahold [dpfd_rst ddiv_rst] [pfd_rst div_rst] logic_hold
+.model logic_hold dac_bridge out_low=0 out_high={vdd} out_undef={vdd} t_rise=50p t_fall=50p
+"""
+
+
+def reference_wave(vdd, edges_at):
+    """A reference of given rising edges, each period high for its first half."""
+    points = ["0 0"]
+    for start, end in zip(edges_at[:-1], edges_at[1:]):
+        middle = 0.5 * (start + end)
+        points += [f"{start:.6e} 0", f"{start + 60e-12:.6e} {vdd}", f"{middle:.6e} {vdd}", f"{middle + 60e-12:.6e} 0"]
+    return "vrefsrc refsrc 0 pwl(" + "\n+ ".join(points) + ")"
+
+
+def loop_deck(context, name, trim, vctrl, ref_first, stop, top=None, cal=None, ref_edges=None, averages=None, probes_added="",
+              logic=None):
+    vdd = context.vdd
+    half = 0.5 / REF_HZ
+    step = SETTLE_STEP if top else 1 / TARGET_HZ / STEPS
+    integer = " ".join("one" if (INT_RATIO >> bit) & 1 else "zero" for bit in reversed(range(5)))
+    fraction = " ".join("one" if (FRAC >> bit) & 1 else "zero" for bit in reversed(range(16)))
+    ics = " ".join(f"v(xpll.xfilter.{net})={vctrl:.5f}" for net in filter_nodes(context))
+    if averages is not None:
+        ics += f" v(xpll.avg_a)={averages:.6f} v(xpll.avg_b)={averages:.6f}"
+    nodesets = " ".join(f"v(xpll.xbias.{name})={value:.6g}" for name, value in context.bias_nodes.items())
+    if ref_first is None:
+        # One step while the PFD is held in reset gives the reference buffer's delay.
+        reference = f"vrefsrc refsrc 0 pwl(0 0 {REF_STEP:.4e} 0 {REF_STEP + 60e-12:.4e} {vdd})"
+        pfd_release = REF_STEP + 5e-9
+    elif ref_edges is not None:
+        reference = reference_wave(vdd, ref_edges)
+        pfd_release = 5e-9
+    else:
+        reference = f"vrefsrc refsrc 0 pulse(0 {vdd} {ref_first:.6e} 60p 60p {half - 60e-12:.6e} {2 * half:.6e})"
+        pfd_release = 5e-9
+    if averages is not None:
+        cal = cal_timing(ref_first)
+    if cal:
+        az_end, strobe_first = cal
+        calibration = f"""vchop cal_chop 0 0
+vzero cal_zero 0 pwl(0 {vdd} {az_end:.6e} {vdd} {az_end + 100e-12:.6e} 0)
+vaz   cal_az   0 pwl(0 {vdd} {az_end - 20e-9:.6e} {vdd} {az_end - 20e-9 + 100e-12:.6e} 0)
+vclk  cal_clk  0 pulse(0 {vdd} {strobe_first:.6e} 60p 60p {2 * half - 60e-12:.6e} {CAL_SPACING * 2 * half:.6e})"""
+    else:
+        calibration = "vchop cal_chop 0 0\nvzero cal_zero 0 0\nvaz cal_az 0 0\nvclk cal_clk 0 0"
+    probes = "v(xpll.ref_in) v(xpll.fb) v(xpll.r4) v(xpll.r3) v(xpll.r2) v(xpll.r1) v(xpll.r0) i(vdd) v(xpll.vctrl) v(xpll.vcp) v(xpll.vref)"
+    probes += " v(xpll.decision) v(xpll.strobe)" if cal else ""
+    probes += "" if top else " v(xpll.fvco)"
+    probes += " " + probes_added if probes_added else ""
+    if logic:
+        releases, digital = "", logic_block(vdd, logic)
+        probes += " v(locked) v(pfd_rst) v(div_rst)"
+    else:
+        releases = f"""vprst pfd_rst 0 pwl(0 {vdd} {pfd_release:.4e} {vdd} {pfd_release + 50e-12:.4e} 0)
+vdrst div_rst 0 pwl(0 {vdd} {RELEASE:.4e} {vdd} {RELEASE + 50e-12:.4e} 0)"""
+        digital = mash_block(vdd, integer, fraction)
+    return f"""{context.common(top)}
+vdd vdd 0 {vdd}
+{reference}
+rrefsrc refsrc ref_clk 100
+vbias bias_en 0 {vdd}
+vpump pump_en 0 {vdd}
+vvco vco_en 0 pwl(0 0 1n 0 1.05n {vdd})
+vpre preset_en 0 0
+{releases}
+vout out_en 0 {vdd}
+{levels("band", context.band, 6, vdd)}
+{levels("trim", trim, 6, vdd)}
+{calibration}
+xpll ref_clk clk_out fdiv up_mon dn_mon cal_out bias_en pump_en vco_en preset_en pfd_rst div_rst out_en
++ band5 band4 band3 band2 band1 band0 trim5 trim4 trim3 trim2 trim1 trim0
++ ratio4 ratio3 ratio2 ratio1 ratio0 cal_chop cal_zero cal_az cal_clk vdd 0 pll
+cload clk_out 0 200f
+cw_mon1 up_mon 0 5f
+cw_mon2 dn_mon 0 5f
+cw_cal cal_out 0 5f
+
+{digital}
 .ic v(xpll.vctrl)={vctrl:.5f} v(xpll.vcp)={vctrl:.5f} {ics}
 .nodeset {nodesets}
 .option method=trap klu
@@ -418,6 +558,49 @@ set filetype=binary
 tran {step:.4g} {stop:.6e} 0 {step:.4g}
 write {name}.raw
 .endc"""
+
+
+def logic_object(context, trim):
+    """pll_logic compiled with this run's preset registers; ngspice lowers the case of its name."""
+    name = f"logic_b{context.band}_t{trim}"
+    path = context.folder / name
+    if not path.exists():
+        package = ROOT / "rtl" / "pll_regs_pkg.sv"
+        sources = [package] + sorted(set((ROOT / "rtl").glob("*.sv")) - {package}) + [ROOT / "benches" / "cosim" / "logic_cosim.sv"]
+        registers = {"START_CLOSED": "1'b1", "CTRL_RESET": LOGIC_CTRL, "INT_RESET": INT_RATIO, "FRAC_RESET": FRAC,
+                     "BAND_RESET": context.band, "TRIM_RESET": trim}
+        done = subprocess.run(["iverilog", "-g2012", "-s", "logic_cosim", *[f"-Plogic_cosim.{key}={value}" for key, value in registers.items()],
+                               "-o", str(path), *map(str, sources)], capture_output=True, text=True)
+        if done.returncode != 0:
+            raise BenchError(f"iverilog failed on the logic: {(done.stderr or done.stdout).strip()[:300]}")
+    return name
+
+
+def logic_edges(context, name, trim, vctrl, top=None):
+    """With the logic, the reference runs from the start and the logic releases the divider and
+    the PFD on its own edges. Returns the first fb edge, the reference buffer's delay and the
+    source edges before the first comparison."""
+    period = 1 / REF_HZ
+    stop = LOGIC_REF_FIRST + 9 * period
+    ahead = LOGIC_REF_FIRST + period * np.arange(12)
+    run_ngspice(context, name, loop_deck(context, name, trim, vctrl, LOGIC_REF_FIRST, stop, top, ref_edges=ahead,
+                                         logic=logic_object(context, trim)))
+    waves = raw.read_raw(context.folder / f"{name}.raw")
+    bias_held(context, waves, name, LOGIC_REF_FIRST)
+    divider = edges.crossings(waves["time"], waves["v(div_rst)"], context.vdd / 2, "fall")
+    pfd = edges.crossings(waves["time"], waves["v(pfd_rst)"], context.vdd / 2, "fall")
+    if len(divider) != 1 or len(pfd) != 1:
+        raise BenchError(f"{name}: the logic released the divider {len(divider)} and the PFD {len(pfd)} times, once each expected")
+    # The divider's output rises as it leaves reset, before the PFD is released, so the first
+    # comparison takes the fb edge after that release.
+    found = edges.crossings(waves["time"], waves["v(xpll.fb)"], context.vdd / 2, "rise")
+    found = found[found > pfd[0]]
+    reference = edges.crossings(waves["time"], waves["v(xpll.ref_in)"], context.vdd / 2, "rise")
+    if not len(found) or not len(reference):
+        raise BenchError(f"{name}: no fb edge after the logic released the PFD, or no reference edge")
+    delay = float(reference[0]) - (LOGIC_REF_FIRST + 30e-12)
+    before = ahead[ahead + delay + 30e-12 < pfd[0]]
+    return (float(found[0]), delay), list(before)
 
 
 def first_edges(context, name, trim, vctrl, top=None):
@@ -475,20 +658,42 @@ def loop_edges(context, name, ref_first):
     return waves, ref_edges, fb_edges, applied
 
 
-def settle_figures(context, name, ref_first):
+def settle_series(context, name, ref_first, local_period=False):
+    """Phase error of every paired cycle and the time of its reference edge."""
     waves, ref_edges, fb_edges, applied = loop_edges(context, name, ref_first)
     if len(fb_edges) < FINAL_CYCLES + 16:
         raise BenchError(f"{name}: only {len(fb_edges)} fb edges")
-    errors = loop.phase_errors(ref_edges, fb_edges, applied, N_MEAN, last=FINAL_CYCLES)
+    errors = loop.phase_errors(ref_edges, fb_edges, applied, N_MEAN, last=FINAL_CYCLES, local_period=local_period)
     ref_k, fb_k = loop.pair_edges(ref_edges, fb_edges)
-    times = ref_edges[ref_k] - ref_first
-    return {
-        "lock_time_us": loop.lock_time(times, errors, window=8, tolerance=100e-12, final=FINAL_CYCLES) * 1e6,
+    return waves, ref_edges[ref_k], errors, fb_edges[fb_k[0]] - ref_edges[ref_k[0]]
+
+
+def settle_figures(context, name, ref_first):
+    waves, times, errors, initial = settle_series(context, name, ref_first)
+    final_start = times[-FINAL_CYCLES]
+    on_times = {}
+    for net in ("up", "dn"):
+        widths, starts = loop.pulse_widths(waves["time"], waves[f"v(xpll.{net})"], context.vdd / 2)
+        on_times[net] = float(np.mean(widths[starts >= final_start]))
+    inside = waves["time"] >= final_start
+    figures = {
+        "lock_time_us": loop.lock_time(times - ref_first, errors, window=8, tolerance=100e-12, final=FINAL_CYCLES) * 1e6,
         "static_phase_error_ps": loop.static_error(errors, last=FINAL_CYCLES) * 1e12,
-        "initial_error_ps": (fb_edges[fb_k[0]] - ref_edges[ref_k[0]]) * 1e12,
+        "initial_error_ps": initial * 1e12,
         "settle_final_error_ps": float(np.mean(errors[-FINAL_CYCLES:])) * 1e12,
         "settle_cycles": len(errors),
+        "settle_dn_on_time_ps": on_times["dn"] * 1e12,
+        "settle_on_time_difference_ps": (on_times["up"] - on_times["dn"]) * 1e12,
     }
+    figures.update(loop.step_figures(times, errors, ref_first, "phase", band=STEP_BAND, final=STEP_FINAL))
+    averages = {key: float(np.mean(waves[f"v(xpll.{key})"][inside])) for key in ("avg_a", "avg_b")}
+    if "v(locked)" in waves:
+        rises = edges.crossings(waves["time"], waves["v(locked)"], context.vdd / 2, "rise")
+        falls = edges.crossings(waves["time"], waves["v(locked)"], context.vdd / 2, "fall")
+        if len(rises):
+            figures["locked_rise_us"] = (float(rises[0]) - ref_first) * 1e6
+            figures["locked_falls"] = int(np.sum(falls > rises[0]))
+    return figures, (times, errors), averages
 
 
 def transistor_figures(context, name, ref_first):
@@ -522,7 +727,9 @@ def transistor_figures(context, name, ref_first):
 
 def whole_figures(context, name, ref_first):
     """The unsplit run: every figure from one transient on transistors."""
-    figures = settle_figures(context, name, ref_first)
+    figures = settle_figures(context, name, ref_first)[0]
+    for key in ("peak", "size_s", "settling_s"):
+        figures.pop(key)
     waves, ref_edges, fb_edges, applied = loop_edges(context, name, ref_first)
     counted = edges.count_between(edges.crossings(waves["time"], waves["v(xpll.fvco)"], context.vdd / 2, "rise"), fb_edges)
     ref_k, _ = loop.pair_edges(ref_edges, fb_edges)
@@ -544,11 +751,95 @@ def decisions(context, name, strobe_first):
 
 
 # ---------------------------------------------------------------------------
+# Model flow
+# ---------------------------------------------------------------------------
+
+def model_flow(context, arguments):
+    """The model bench's flow at this corner, run first, and the model's own step responses.
+    A missing or failing model fails the bench."""
+    script, runner = ROOT / "benches" / "model.py", ROOT / "model" / "run.py"
+    for path in (script, runner):
+        if not path.exists():
+            raise BenchError(f"{path.relative_to(ROOT)} is missing")
+    modules = {}
+    folder = context.folder / "model_steps"
+    folder.mkdir(exist_ok=True)
+    try:
+        for name, path in (("model_bench", script), ("model_run", runner)):
+            spec = importlib.util.spec_from_file_location(name, path)
+            modules[name] = importlib.util.module_from_spec(spec)
+            spec.loader.exec_module(modules[name])
+        flow, scenario = modules["model_bench"].flow, modules["model_run"].run_scenario
+
+        if arguments.model_params:
+            params, figures = arguments.model_params, {}
+            code = int(scenario(params, "cal", context.folder / "model_steps")["cal_code"])
+        else:
+            result = flow(context.folder / "model", context.corner, context.vdd, float(os.environ.get("SIGNOFF_TEMP", arguments.temp)),
+                          report=lambda line: print(f"# model block run: {line}"))
+            params, figures = result["params"], result["figures"]
+            code = int(figures["cal_code"])
+        return {"figures": figures, "trim": code,
+                "phase_step": scenario(params, "phase_step", folder, trim=code),
+                "ref_step": scenario(params, "ref_step", folder, trim=code)}, \
+            f"model/run.py on {arguments.model_params}" if arguments.model_params else "benches/model.py flow and model/run.py at this corner"
+    except Exception as error:
+        raise BenchError(f"the model flow failed: {type(error).__name__}: {str(error).splitlines()[0] if str(error) else ''}") from error
+
+
+def model_step(result):
+    """The model's series start half a period before the step, with the step at zero."""
+    try:
+        return result["times"], result["errors"], -0.5 / REF_HZ
+    except (KeyError, TypeError) as error:
+        raise BenchError(f"the model's step scenario returned no {error}") from error
+
+
+# ---------------------------------------------------------------------------
+# Frequency step and calibration runs
+# ---------------------------------------------------------------------------
+
+def step_edges(ref_first, stop):
+    """Source edges of the reference, 20 ns apart, then shorter by 14.4/14.5 from edge STEP_EDGE on."""
+    period, short = 1 / REF_HZ, N_MEAN / STEP_RATIO / REF_HZ
+    count = STEP_EDGE + int(np.ceil((stop - ref_first - STEP_EDGE * period) / short)) + 2
+    index = np.arange(count)
+    return ref_first + np.where(index <= STEP_EDGE, index * period, STEP_EDGE * period + (index - STEP_EDGE) * short)
+
+
+def step_figures(context, name, ref_first):
+    waves, times, errors, _ = settle_series(context, name, ref_first, local_period=True)
+    ref_edges = edges.crossings(waves["time"], waves["v(xpll.ref_in)"], context.vdd / 2, "rise")
+    ref_edges = ref_edges[ref_edges > ref_first - 1e-9]
+    step_time = ref_edges[STEP_EDGE] + 0.5 / REF_HZ
+    return loop.step_figures(times, errors, step_time, "frequency", band=STEP_BAND, final=STEP_FINAL)
+
+
+def cal_timing(ref_cal):
+    """Zero falls on a falling reference edge after the auto-zero, then the difference settles."""
+    period = 1 / REF_HZ
+    az_end = ref_cal + np.ceil(CAL_ZERO_US * 1e-6 / period) * period + 0.5 * period
+    return az_end, az_end + CAL_SETTLE_US * 1e-6
+
+
+def cal_length():
+    az_end, strobe_first = cal_timing(0)
+    return strobe_first + (CAL_STROBES * CAL_SPACING + 1) / REF_HZ
+
+
+def wrong_decisions(ones, offset):
+    """A stronger sink (a higher code) lengthens UP, lowers avg_a and reads low."""
+    return ones if offset > 0 else CAL_STROBES - ones
+
+
+# ---------------------------------------------------------------------------
 # Bench
 # ---------------------------------------------------------------------------
 
 def parallel(jobs):
-    with ThreadPoolExecutor(len(jobs)) as pool:
+    if not jobs:
+        return {}
+    with ThreadPoolExecutor(min(len(jobs), NGSPICE_AT_ONCE)) as pool:
         futures = {name: pool.submit(*job) for name, job in jobs.items()}
         return {name: future.result() for name, future in futures.items()}
 
@@ -556,6 +847,126 @@ def parallel(jobs):
 def print_figures(figures):
     for key, value in figures.items():
         print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
+
+
+def reference_plan(first, error, stop, step=False, edges_needed=False):
+    """The source edge of the first comparison for this phase error, and, where the deck needs
+    them, every source edge: the logic's edges before it, then edges a period apart, with the
+    period stepped for loop_step."""
+    (fb_first, delay), before = first
+    start = reference_start((fb_first, delay), error)
+    if step:
+        return start, list(before) + list(step_edges(start, stop))
+    if not edges_needed:
+        return start, None
+    return start, list(before) + list(start + np.arange(int(np.ceil((stop - start) * REF_HZ)) + 2) / REF_HZ)
+
+
+def start_run(context, name, trim, vctrl, top=None):
+    if context.logic:
+        return logic_edges(context, name, trim, vctrl, top)
+    return first_edges(context, name, trim, vctrl, top), []
+
+
+def modulator_phase_mean(context, cycles):
+    """Mean over the last FINAL_CYCLES of the modulator's phase from the first comparison on, in
+    a run of this many cycles. The logic's modulator leaves reset one fdiv period after the
+    divider, so its sequence starts with one more period at the integer ratio."""
+    held = np.full(1 if context.logic else 0, INT_RATIO)
+    sequence = np.concatenate([held, INT_RATIO + loop.mash111_offsets(FRAC, cycles)])[:cycles - 1]
+    return float(np.mean(loop.modulator_phase(sequence, N_MEAN, 1 / TARGET_HZ)[-FINAL_CYCLES:]))
+
+
+def deck(context, name, code, vctrl, first, error, length, top=None, step=False, locked=True, **options):
+    """A loop deck from its start run: the reference for this phase error, the logic at this code.
+    The error is taken less the modulator's phase, as the figures take it, unless locked is False,
+    so a run started in lock starts at the loop's own steady state."""
+    if locked:
+        error -= modulator_phase_mean(context, int(length * REF_HZ))
+    ref_first, _ = reference_plan(first, error, 0)
+    stop = ref_first + length
+    ref_first, ref_edges = reference_plan(first, error, stop, step, context.logic)
+    logic = logic_object(context, code) if context.logic else None
+    return loop_deck(context, name, code, vctrl, ref_first, stop, top, ref_edges=ref_edges, logic=logic, **options), ref_first
+
+
+def split_runs(context, arguments, trim, pump, vctrl, fitted, model):
+    top, vctrl_fit = settle_top(context, fitted)
+    print_figures({"settle_vctrl_v": round(vctrl_fit, 5)})
+    firsts = parallel({"settle": (start_run, context, "settle_start", trim, vctrl_fit, top),
+                       "check": (start_run, context, "check_start", trim, vctrl)})
+
+    settle_deck, ref_settle = deck(context, "loop_settle", trim, vctrl_fit, firsts["settle"], PHASE_ERROR, arguments.loop_us * 1e-6, top,
+                                   probes_added="v(xpll.up) v(xpll.dn) v(xpll.avg_a) v(xpll.avg_b)")
+    check_deck, ref_check = deck(context, "loop_check", trim, vctrl, firsts["check"], CHECK_ERROR, (CHECK_CYCLES + 0.5) / REF_HZ,
+                                 locked=False)
+    step_deck, ref_step = deck(context, "loop_step", trim, vctrl_fit, firsts["settle"], 0, STEP_EDGE / REF_HZ + STEP_US * 1e-6, top,
+                               step=True)
+
+    with ThreadPoolExecutor(NGSPICE_AT_ONCE) as pool:
+        settle = pool.submit(run_ngspice, context, "loop_settle", settle_deck)
+        check = pool.submit(run_ngspice, context, "loop_check", check_deck)
+        step = pool.submit(run_ngspice, context, "loop_step", step_deck)
+
+        # The on-time balance comes from the settling run, so the calibration runs follow it.
+        settle.result()
+        figures, phase_response, averages = settle_figures(context, "loop_settle", ref_settle)
+        iup, idn = pump
+        balance, _ = loop.balance_code(iup[trim], idn, trim, figures["settle_final_error_ps"] * 1e-12,
+                                       figures["settle_dn_on_time_ps"] * 1e-12)
+        cal = {}
+        if not arguments.no_cal:
+            if not max(CAL_OFFSETS) <= balance <= 63 - max(CAL_OFFSETS):
+                raise BenchError(f"the on-time balance code {balance} is too near the end of the trim range")
+            for offset in sorted({sign * size for size in CAL_OFFSETS for sign in (1, -1)}, key=lambda value: (abs(value), value)):
+                code = balance + offset
+                static = figures["settle_final_error_ps"] * 1e-12 + (idn[code] - idn[trim]) * figures["settle_dn_on_time_ps"] * 1e-12 / iup[trim]
+                name = f"cal_{'plus' if offset > 0 else 'minus'}{abs(offset)}"
+                cal_text, ref_cal = deck(context, name, code, vctrl_fit, firsts["settle"], static, cal_length(), top,
+                                         averages=averages["avg_a"])
+                cal[offset] = (name, ref_cal, pool.submit(run_ngspice, context, name, cal_text))
+
+        print("# lock_time_us, static_phase_error_ps, settle_*: loop_settle, oscillator and divider fitted to this corner's block runs")
+        if context.logic:
+            print("# locked_*: pll_logic cosimulated from preset registers, its lock detector on loop_settle's UP and DN, "
+                  "time from the first comparison" if "locked_rise_us" in figures else "# locked_rise_us: locked never rose in loop_settle")
+        print_figures({key: value for key, value in figures.items() if key not in ("peak", "size_s", "settling_s")})
+        print("# phase_step_*: loop_settle from the first comparison, phase error less its final mean")
+        print_figures({"phase_step_size_ps": figures["size_s"] * 1e12, "phase_step_overshoot_pct": figures["peak"] * 100,
+                       "phase_step_settling_us": figures["settling_s"] * 1e6})
+        print("# cal_balance_trim: on-time balance from loop_settle's signed static error and DN on-time, pump_balance currents")
+        print_figures({"cal_balance_trim": balance, "cal_avg_up_v": averages["avg_a"], "cal_avg_dn_v": averages["avg_b"]})
+
+        check.result()
+        print(f"# transistor_* and power_mw: loop_check, {CHECK_CYCLES} reference cycles with every block on transistors")
+        print_figures(transistor_figures(context, "loop_check", ref_check))
+
+        step.result()
+        frequency = step_figures(context, "loop_step", ref_step)
+        print(f"# frequency_step_*: loop_step, fitted oscillator, reference period 20 ns to 20*{N_MEAN:g}/{STEP_RATIO:g} ns "
+              f"after {STEP_EDGE} cycles in lock")
+        print_figures({"frequency_step_peak_ps": frequency["peak"] * 1e12, "frequency_step_settling_us": frequency["settling_s"] * 1e6})
+
+        if model is None:
+            print("# phase_step_error_pct, frequency_step_error_pct: not printed, the loop model is not built")
+        else:
+            print("# *_step_error_pct: model/run.py scenarios phase_step and ref_step against loop_settle and loop_step")
+            model_phase = loop.step_figures(*model_step(model["phase_step"]), "phase", band=STEP_BAND, final=STEP_FINAL)
+            model_frequency = loop.step_figures(*model_step(model["ref_step"]), "frequency", band=STEP_BAND, final=STEP_FINAL)
+            print_figures({"phase_step_error_pct": loop.step_error_pct(model_phase, figures),
+                           "frequency_step_error_pct": loop.step_error_pct(model_frequency, frequency)})
+
+        if cal:
+            for _, _, future in cal.values():
+                future.result()
+            ones = {offset: decisions(context, name, cal_timing(ref_cal)[1]) for offset, (name, ref_cal, _) in cal.items()}
+            print(f"# cal_*: runs cal_plusN and cal_minusN, fitted oscillator, trim N codes either side of cal_balance_trim "
+                  f"({CAL_STROBES} decisions each)")
+            print_figures({f"cal_wrong_{'plus' if offset > 0 else 'minus'}{abs(offset)}": wrong_decisions(count, offset)
+                           for offset, count in sorted(ones.items())})
+            plus, minus = ones[CAL_SIGN_OFFSET], ones[-CAL_SIGN_OFFSET]
+            print_figures({"cal_ones_trim_plus": plus, "cal_ones_trim_minus": minus,
+                           "cal_sign_ok": int(minus > CAL_STROBES // 2 > plus)})
 
 
 def main():
@@ -566,10 +977,14 @@ def main():
     parser.add_argument("--temp", type=float, default=27)
     parser.add_argument("--behavioural", default="", help="cells run as behavioural models, with commas")
     parser.add_argument("--whole", action="store_true", help="one transient with every block on transistors")
-    parser.add_argument("--no-cal", action="store_true", help="leave out the two calibration runs")
+    parser.add_argument("--no-cal", action="store_true", help="leave out the calibration runs")
     parser.add_argument("--loop-us", type=float, default=LOOP_US, help="length of the settling run")
+    parser.add_argument("--modulator-only", action="store_true", help="cosimulate the modulator alone in place of pll_logic")
+    parser.add_argument("--no-model", action="store_true", help="leave out the model flow")
+    parser.add_argument("--model-params", help="run the model on this params file in place of the model bench's flow")
     arguments = parser.parse_args()
     context = Context(arguments)
+    context.logic = not arguments.modulator_only
     if not COSIM_OBJECT.exists():
         raise BenchError(f"{COSIM_OBJECT} is missing: run make cosim")
 
@@ -579,54 +994,37 @@ def main():
     link.symlink_to(COSIM_OBJECT)
     started = time.time()
 
+    # model first, at the same corner
+    model, source = (None, "left out by --no-model") if arguments.no_model else model_flow(context, arguments)
+    if model is None:
+        print(f"# model: not run, {source}")
+    else:
+        print(f"# model.*: {source}")
+        print_figures({f"model_{key}": value for key, value in model["figures"].items()})
+
     # presets from this corner's block runs
     context.band = find_band(context)
-    (vctrl, frequency), points = find_vctrl(context, context.band)
-    trim, iup, idn = find_trim(context, vctrl)
-    context.bias_nodes, context.vref = bias_nodes(context)
+    vctrl, fitted, pump = find_vctrl(context, context.band)
+    dc_trim, iup, idn = pump
+    frequency = frequency_at(context, context.band, vctrl)
+    if model is None:
+        trim, trim_source = dc_trim, "pump_balance, least DC mismatch (model left out by --no-model)"
+    else:
+        trim, trim_source = model["trim"], "the calibration logic in the model at this corner (scenario cal)"
+    print(f"# preset_trim: {trim_source}")
     print_figures({"preset_band": context.band, "preset_vctrl_v": round(vctrl, 4), "preset_frequency_mhz": frequency / 1e6,
-                   "preset_trim": trim, "preset_mismatch_pct": 200 * (iup - idn) / (iup + idn)})
+                   "preset_trim": trim, "preset_dc_balance_trim": dc_trim,
+                   "preset_mismatch_pct": 200 * (iup[trim] - idn[trim]) / (iup[trim] + idn[trim]),
+                   "preset_oscillator_points": len(context.oscillator_runs)})
 
     if arguments.whole:
-        ref_first = reference_start(first_edges(context, "loop_start", trim, vctrl), PHASE_ERROR)
-        run_ngspice(context, "loop_whole", loop_deck(context, "loop_whole", trim, vctrl, ref_first, ref_first + arguments.loop_us * 1e-6))
+        text, ref_first = deck(context, "loop_whole", trim, vctrl, start_run(context, "loop_start", trim, vctrl), PHASE_ERROR,
+                               arguments.loop_us * 1e-6, probes_added="v(xpll.up) v(xpll.dn) v(xpll.avg_a) v(xpll.avg_b)")
+        run_ngspice(context, "loop_whole", text)
         print("# every figure below: loop_whole, one transient with every block on transistors")
         print_figures(whole_figures(context, "loop_whole", ref_first))
     else:
-        fits = parallel({volts: (oscillator_frequency, context, context.band, volts) for volts in (vctrl - FIT_SPAN, vctrl + FIT_SPAN)})
-        top, vctrl_fit = settle_top(context, points + list(fits.items()))
-        print_figures({"settle_vctrl_v": round(vctrl_fit, 5)})
-        firsts = parallel({"settle": (first_edges, context, "settle_start", trim, vctrl_fit, top),
-                           "check": (first_edges, context, "check_start", trim, vctrl)})
-        ref_settle = reference_start(firsts["settle"], PHASE_ERROR)
-        ref_check = reference_start(firsts["check"], CHECK_ERROR)
-        ref_cal = reference_start(firsts["settle"], 0)
-        jobs = {
-            "loop_settle": (run_ngspice, context, "loop_settle",
-                            loop_deck(context, "loop_settle", trim, vctrl_fit, ref_settle, ref_settle + arguments.loop_us * 1e-6, top)),
-            "loop_check": (run_ngspice, context, "loop_check",
-                           loop_deck(context, "loop_check", trim, vctrl, ref_check, ref_check + (CHECK_CYCLES + 0.5) / REF_HZ)),
-        }
-        if not arguments.no_cal:
-            az_end = ref_cal + CAL_ZERO_US * 1e-6
-            strobe_first = az_end + CAL_SETTLE_US * 1e-6
-            cal_stop = strobe_first + (CAL_STROBES * CAL_SPACING + 1) / REF_HZ
-            for sign, code in (("plus", trim + CAL_OFFSET), ("minus", trim - CAL_OFFSET)):
-                jobs[f"cal_{sign}"] = (run_ngspice, context, f"cal_{sign}",
-                                       loop_deck(context, f"cal_{sign}", code, vctrl_fit, ref_cal, cal_stop, top, (az_end, strobe_first)))
-        parallel(jobs)
-
-        print("# lock_time_us, static_phase_error_ps: loop_settle, oscillator and divider fitted to this corner's block runs")
-        print_figures(settle_figures(context, "loop_settle", ref_settle))
-        print(f"# transistor_* and power_mw: loop_check, {CHECK_CYCLES} reference cycles with every block on transistors")
-        print_figures(transistor_figures(context, "loop_check", ref_check))
-        if not arguments.no_cal:
-            # The averages sit below vdd by the on-time, so a stronger sink (a higher code) lengthens UP,
-            # lowers avg_a and reads low.
-            print("# cal_*: runs cal_plus and cal_minus, fitted oscillator, trim 4 codes either side of balance")
-            plus, minus = decisions(context, "cal_plus", strobe_first), decisions(context, "cal_minus", strobe_first)
-            print_figures({"cal_ones_trim_plus": plus, "cal_ones_trim_minus": minus,
-                           "cal_sign_ok": int(minus > CAL_STROBES // 2 > plus)})
+        split_runs(context, arguments, trim, (iup, idn), vctrl, fitted, model)
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print_figures({"bench_cpu_s": round(usage.ru_utime + usage.ru_stime, 1), "bench_wall_s": round(time.time() - started, 1)})

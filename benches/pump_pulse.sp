@@ -69,7 +69,8 @@ cwcb  vctrlb 0 10f
 .ic v(vcpb)=0.85 v(vctrlb)=0.85 v(xlfb.zero)=0.85
 
 .control
-tran 2p 262n 0 5p
+* A 2 ps step, since at 5 ps the net charge a cycle was off by up to 0.04 fC
+tran 1p 262n 0 2p
 
 * Ten reference cycles after 60 ns of settling
 meas tran qa integ i(vqa) from=61n to=261n

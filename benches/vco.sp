@@ -20,16 +20,16 @@ cref  vref 0 10f
 cwib  ibias_vco 0 10f
 
 * ---------------------------------------------------------------------------
-* Static logic levels
+* Band bits and enables
 * ---------------------------------------------------------------------------
-* Band bits and enables only change between runs, so a series resistor of
-* about a kit buffer's output stands in for the driver.
-vb5   b5in  0 0
-vb4   b4in  0 0
-vb3   b3in  0 0
-vb2   b2in  0 0
-vb1   b1in  0 0
-vb0   b0in  0 0
+* The band bits are rewritten as piecewise-linear steps before each run. A
+* series resistor of about a kit buffer's output stands in for the driver.
+vb5   b5in  0 pwl(0 0 1 0)
+vb4   b4in  0 pwl(0 0 1 0)
+vb3   b3in  0 pwl(0 0 1 0)
+vb2   b2in  0 pwl(0 0 1 0)
+vb1   b1in  0 pwl(0 0 1 0)
+vb0   b0in  0 pwl(0 0 1 0)
 venin enin  0 {vdd}
 
 rb5   b5in  band5     1k
@@ -77,128 +77,231 @@ set high = $&supply
 set vmid = $&half
 
 * ---------------------------------------------------------------------------
-* Band table
+* Timing of the sweeps
 * ---------------------------------------------------------------------------
-* Each run starts from the operating point, where the ring sits balanced
-* until numerical noise tips it, within three or four periods. The bias and
-* tail nodes then settle for about 10 ns more, so the three measured periods
-* start 10 ns plus three periods in. The first code of a sweep gets a long
-* window, every later one is sized from the code before it, at 50 steps a
-* cycle of that faster band.
+* Every control voltage is one transient in which the band code counts up
+* from 0 to 63. After each step the ring is left for settle_ns, and two
+* periods of out are then measured, an even count because the divider's load
+* alternates from one period to the next. With 1 ns of settling a reading
+* now and then fell up to 0.36 % low just after a step. A bank node that is
+* let go floats up over some tens of ns and holds the reading about 0.1 % low,
+* which no short wait removes and which is alike in neighbouring codes. The
+* first code starts from the operating point and gets start_ns, where the
+* tail nodes have settled to 0.01 %.
 setplot new
 set tabplot = $curplot
 let band = vector(192)
+let start_ns = 40
+let settle_ns = 2.5
+let edge_ns = 0.1
+let periods = 2
+let steps_cycle = 50
+
 let vctrl = vector(192)
 let freq = vector(192)
+let duty = vector(192)
+let margin_ns = vector(192)
+let steps = vector(192)
+let idd = vector(192)
+let guess = vector(64)
+let wait_ns = vector(64)
+let wait_ns = 0 * wait_ns + settle_ns
+let wait_ns[0] = start_ns
 let row = 0
-let duty_min_pct = 100
-let duty_max_pct = 0
 
-foreach volts 0.4 0.85 1.3
+* ---------------------------------------------------------------------------
+* Pilot run at 0.85 V
+* ---------------------------------------------------------------------------
+* Code 63 from the operating point, then code 0 from 20 ns, each read over
+* two periods. They size the windows of the first sweep, where a period is
+* taken as linear in the code because the bank is binary. A step of
+* 12.5 ps keeps 50 steps a cycle up to 1.6 GHz.
+foreach bit 5 4 3 2 1 0
+  alter vb$bit pwl = [ 0 $high 20n $high 20.1n 0 ]
+end
+tran 12.5p 30n 0 12.5p
+set runplot = $curplot
+meas tran pa when v(out)=$vmid cross=1 td=8n
+meas tran pb when v(out)=$vmid cross=5 td=8n
+meas tran pc when v(out)=$vmid cross=1 td=24n
+meas tran pd when v(out)=$vmid cross=5 td=24n
+let slow_ns = 1e9 * (pb - pa) / 2
+let fast_ns = 1e9 * (pd - pc) / 2
+setplot $tabplot
+let code = 0
+while code < 64
+  let guess[code] = 1.05 * ({$runplot}.fast_ns + ({$runplot}.slow_ns - {$runplot}.fast_ns) * code / 63)
+  let code = code + 1
+end
+let fmax = 1.05e9 / {$runplot}.fast_ns
+destroy $runplot
+
+* ---------------------------------------------------------------------------
+* Band table
+* ---------------------------------------------------------------------------
+* 0.85 V runs first, and its periods size the windows of 0.4 V (taken as
+* 35 % longer) and 1.3 V (taken as equal). The 0.4 V step is sized for 90 %
+* of the fastest code at 0.85 V, and the 1.3 V step for 105 % of that code
+* extrapolated from the two runs before it. The post script fails the run if
+* any point ends up under 50 steps a cycle or past its segment.
+foreach volts 0.85 0.4 1.3
   alter vc dc = $volts
-  let fprev = 1.6e9
-  let tstop = 30n
-  let tmeas = 18n
+
+  * segment starts on a 10 ps grid, so that each prints exactly
+  let begin_ns = vector(64)
+  let stop_ns = 0
   let code = 0
   while code < 64
-    let bits = code
-    foreach bit 5 4 3 2 1 0
-      let weight = 2^$bit
-      if bits >= weight
-        alter vb$bit dc = $high
-        let bits = bits - weight
-      else
-        alter vb$bit dc = 0
+    let begin_ns[code] = stop_ns
+    let stop_ns = stop_ns + wait_ns[code] + (periods + 1) * guess[code]
+    let stop_ns = 0.01 * ceil(100 * stop_ns)
+    let code = code + 1
+  end
+
+  * band bits as steps at the segment starts
+  foreach bit 5 4 3 2 1 0
+    let weight = 2^$bit
+    set points = ( 0 0 )
+    let code = 1
+    while code < 64
+      let now = floor(code / weight) - 2 * floor(code / (2 * weight))
+      let before = floor((code - 1) / weight) - 2 * floor((code - 1) / (2 * weight))
+      if now <> before
+        let t1 = 1e-9 * begin_ns[code]
+        let t2 = 1e-9 * (begin_ns[code] + edge_ns)
+        let v1 = $high * before
+        let v2 = $high * now
+        set points = ( $points $&t1 $&v1 $&t2 $&v2 )
       end
+      let code = code + 1
     end
-    let tmax = 1 / (50 * fprev)
-    set window = $&tmeas
-    tran $&tmax $&tstop 0 $&tmax
-    set runplot = $curplot
-    meas tran tfirst when v(out)=$vmid rise=1 td=$window
-    meas tran tlast  when v(out)=$vmid rise=4 td=$window
-    meas tran tfall1 when v(out)=$vmid fall=1 td=$window
-    meas tran tfall2 when v(out)=$vmid fall=2 td=$window
-    let fcode = 3 / (tlast - tfirst)
-    let thigh = tfall1 - tfirst
-    if tfall1 < tfirst
-      let thigh = tfall2 - tfirst
+    alter vb$bit pwl = [ $points ]
+  end
+
+  let tmax = 1 / (steps_cycle * fmax)
+  let tstop = 1e-9 * stop_ns
+  tran $&tmax $&tstop 0 $&tmax
+  set runplot = $curplot
+
+  * two periods, a rising edge and its falling edge, and the supply
+  setplot $tabplot
+  let code = 0
+  while code < 64
+    let window = 1e-9 * (begin_ns[code] + wait_ns[code])
+    let tend = 1e-9 * stop_ns
+    if code < 63
+      let tend = 1e-9 * begin_ns[code + 1]
     end
-    let dcode = 100 * thigh * fcode
+    set window = $&window
+    setplot $runplot
+    let ta = 0
+    let tb = 0
+    let tr = 0
+    let tf = 0
+    meas tran ta when v(out)=$vmid cross=1 td=$window
+    meas tran tb when v(out)=$vmid cross=5 td=$window
+    meas tran tr when v(out)=$vmid rise=1 td=$window
+    meas tran tf when v(out)=$vmid fall=1 td=tr
+    meas tran ia avg i(vddv) from=ta to=tb
+    let last = tb
+    if tf > tb
+      let last = tf
+    end
     setplot $tabplot
+    let period = ({$runplot}.tb - {$runplot}.ta) / periods
     let band[row] = code
     let vctrl[row] = $volts
-    let freq[row] = {$runplot}.fcode
-    let fprev = freq[row]
-    let duty = {$runplot}.dcode
-    if duty < duty_min_pct
-      let duty_min_pct = duty
-    end
-    if duty > duty_max_pct
-      let duty_max_pct = duty
-    end
-    destroy $runplot
-    let tstop = 10n + 7.5 / fprev
-    let tmeas = 10n + 3 / fprev
+    let freq[row] = 1 / period
+    let duty[row] = 100 * ({$runplot}.tf - {$runplot}.tr) / period
+    let margin_ns[row] = 1e9 * (tend - {$runplot}.last)
+    let steps[row] = period / tmax
+    let idd[row] = {$runplot}.ia
     let row = row + 1
     let code = code + 1
   end
+  setplot $tabplot
+  destroy $runplot
+
+  * windows of the next sweep
+  let first = row - 64
+  if $volts = 0.85
+    let code = 0
+    while code < 64
+      let guess[code] = 1.35e9 / freq[first + code]
+      let code = code + 1
+    end
+    let f85 = freq[first]
+    let fmax = 0.9 * 1.05 * f85
+  end
+  if $volts = 0.4
+    let code = 0
+    while code < 64
+      let guess[code] = 1.05e9 / freq[code]
+      let code = code + 1
+    end
+    let fmax = 1.05 * (2 * f85 - freq[first])
+  end
 end
 
-wrdata vco_table.dat vctrl freq
+wrdata vco_table.dat vctrl freq duty margin_ns steps
+
+* ---------------------------------------------------------------------------
+* Duty cycle over the table
+* ---------------------------------------------------------------------------
+let duty_min_pct = vecmin(duty)
+let duty_max_pct = vecmax(duty)
 
 * ---------------------------------------------------------------------------
 * Gain and power in the band nearest 720 MHz
 * ---------------------------------------------------------------------------
+* The band is read from the 0.85 V sweep, which also gives its frequency and
+* supply current there. 0.8 and 0.9 V are separate runs from the operating
+* point, each read over eight periods from 80 ns. Read at 30 ns, the start-up
+* drift moved K' by up to 5 % between runs that differed only in their step.
 let best = 0
 let miss = 1e12
-let row = 64
-while row < 128
+let row = 0
+while row < 64
   let error = abs(freq[row] - 720e6)
   if error < miss
     let miss = error
-    let best = band[row]
+    let best = row
   end
   let row = row + 1
 end
+let fcentre = freq[best]
+let icentre = idd[best]
 
 let bits = best
 foreach bit 5 4 3 2 1 0
   let weight = 2^$bit
   if bits >= weight
-    alter vb$bit dc = $high
+    alter vb$bit pwl = [ 0 $high 1 $high ]
     let bits = bits - weight
   else
-    alter vb$bit dc = 0
+    alter vb$bit pwl = [ 0 0 1 0 ]
   end
 end
 
-let fguess = 720e6
-let tmax = 1 / (60 * fguess)
-let tstop = 10n + 10 / fguess
-let tmeas = 10n + 4 / fguess
-let fnear = vector(3)
-let inear = vector(3)
+let tmax = 1 / (steps_cycle * 1.1 * fcentre)
+let tstop = 80n + 9.5 / fcentre
+let fnear = vector(2)
 let slot = 0
-foreach volts 0.8 0.9 0.85
+foreach volts 0.8 0.9
   alter vc dc = $volts
-  set window = $&tmeas
   tran $&tmax $&tstop 0 $&tmax
   set runplot = $curplot
-  meas tran tfirst when v(out)=$vmid rise=1 td=$window
-  meas tran tlast  when v(out)=$vmid rise=4 td=$window
-  meas tran idd avg i(vddv) from=tfirst to=tlast
-  let fcode = 3 / (tlast - tfirst)
+  meas tran ta when v(out)=$vmid cross=1 td=80n
+  meas tran tb when v(out)=$vmid cross=17 td=80n
   setplot $tabplot
-  let fnear[slot] = {$runplot}.fcode
-  let inear[slot] = {$runplot}.idd
+  let fnear[slot] = 8 / ({$runplot}.tb - {$runplot}.ta)
   destroy $runplot
   let slot = slot + 1
 end
 
 let band_720 = best
-let kprime_per_v = (fnear[1] - fnear[0]) / (0.1 * fnear[2])
-let power_mw = -1e3 * inear[2] * $high
+let kprime_per_v = (fnear[1] - fnear[0]) / (0.1 * fcentre)
+let power_mw = -1e3 * icentre * $high
 print band_720 kprime_per_v power_mw duty_min_pct duty_max_pct
 .endc
 

@@ -44,13 +44,39 @@ def pair_edges(ref, fb):
 def modulator_phase(ratios, n_mean, t_vco):
     ratios = as_vector(ratios, "ratios")
     n_mean = as_number(n_mean, "n_mean")
-    t_vco = as_number(t_vco, "t_vco")
-    if n_mean <= 0 or t_vco <= 0:
+    if np.ndim(t_vco) == 0:
+        t_vco = as_number(t_vco, "t_vco")
+    else:
+        t_vco = as_vector(t_vco, "t_vco")
+        if t_vco.size != ratios.size:
+            raise MeasureError(f"{t_vco.size} oscillator periods for {ratios.size} ratios")
+    if n_mean <= 0 or np.any(t_vco <= 0):
         raise MeasureError("n_mean and t_vco must be positive")
-    return t_vco * np.concatenate(([0.0], np.cumsum(ratios - n_mean)))
+    return np.concatenate(([0.0], np.cumsum((ratios - n_mean) * t_vco)))
 
 
-def phase_errors(ref, fb, ratios, n_mean, last=128):
+def mash111_offsets(fraction, count):
+    """Ratio offsets of rtl/mash111.sv from reset, one for each clock."""
+    fraction = as_count(fraction, "fraction", least=0)
+    count = as_count(count, "count")
+    if fraction >= 1 << 16:
+        raise MeasureError("fraction must be below 2^16")
+    first, second, third = 1, 0, 0
+    carry2, carry3, carry33, offset = 0, 0, 0, 0
+    offsets = np.zeros(count, dtype=int)
+    for index in range(count):
+        offsets[index] = offset
+        sum1 = first + fraction
+        sum2 = second + (sum1 & 0xFFFF)
+        sum3 = third + (sum2 & 0xFFFF)
+        c1, c2, c3 = sum1 >> 16, sum2 >> 16, sum3 >> 16
+        offset = c1 + c2 - carry2 + c3 - 2 * carry3 + carry33
+        first, second, third = sum1 & 0xFFFF, sum2 & 0xFFFF, sum3 & 0xFFFF
+        carry2, carry33, carry3 = c2, carry3, c3
+    return offsets
+
+
+def phase_errors(ref, fb, ratios, n_mean, last=128, local_period=False):
     ref = as_vector(ref, "ref edges", least=2)
     fb = as_vector(fb, "fb edges")
     ratios = as_vector(ratios, "ratios")
@@ -65,7 +91,19 @@ def phase_errors(ref, fb, ratios, n_mean, last=128):
     if fb_k[-1] > ratios.size:
         raise MeasureError(f"{ratios.size} ratios do not cover {fb_k[-1]} fb periods")
 
-    t_vco = (ref[-1] - ref[0]) / (ref.size - 1) / n_mean
+    # With local_period, each fb period takes the oscillator period that locks
+    # to the reference period around it, so a step of the reference period
+    # leaves the modulator's phase out of the error.
+    if local_period:
+        spans = np.diff(ref)
+        starts = fb[:min(fb.size, ratios.size)]
+        above = np.clip(np.searchsorted(ref, starts), 1, ref.size - 1)
+        nearest = np.where(np.abs(ref[above] - starts) < np.abs(starts - ref[above - 1]), above, above - 1)
+        index = np.clip(nearest, 0, spans.size - 1)
+        t_vco = np.full(ratios.size, spans[index[-1]] / n_mean)
+        t_vco[:index.size] = spans[index] / n_mean
+    else:
+        t_vco = (ref[-1] - ref[0]) / (ref.size - 1) / n_mean
     phase = modulator_phase(ratios, n_mean, t_vco)[fb_k]
 
     # The modulator phase starts from an arbitrary zero, so its mean over the
@@ -107,6 +145,126 @@ def static_error(errors, last=128):
     last = as_count(last, "last")
     errors = as_vector(errors, "errors", least=last)
     return float(abs(np.mean(errors[-last:])))
+
+
+# ---- Step response ---------------------------------------------------------
+
+STEP_KINDS = ("phase", "frequency")
+
+
+def step_figures(times, errors, step_time, kind, band=0.1, final=64):
+    """Peak excursion and settling time of the phase error after a step.
+
+    The response is the error from the step on, less the mean of its final
+    cycles. A phase step starts at its full size, so its peak is the overshoot
+    divided by the magnitude of that size. A frequency step starts at zero, so
+    its peak is the largest departure, in seconds. Settling ends at the first
+    cycle after which the response stays within band times the size (phase)
+    or the peak (frequency).
+    """
+    if kind not in STEP_KINDS:
+        raise MeasureError(f"kind must be one of {STEP_KINDS}, not {kind!r}")
+    final = as_count(final, "final")
+    band = as_number(band, "band")
+    step_time = as_number(step_time, "step_time")
+    if not 0 < band < 1:
+        raise MeasureError("band must lie between 0 and 1")
+    times = as_vector(times, "times", least=2)
+    errors = as_vector(errors, "errors", least=2)
+    if times.size != errors.size:
+        raise MeasureError(f"{times.size} times for {errors.size} errors")
+    if np.any(np.diff(times) <= 0):
+        raise MeasureError("times are not strictly increasing")
+
+    after = times >= step_time
+    times, errors = times[after] - step_time, errors[after]
+    if times.size < 2 * final:
+        raise MeasureError(f"{times.size} cycles after the step, at least {2 * final} needed")
+    response = errors - np.mean(errors[-final:])
+
+    if kind == "phase":
+        size = float(response[0])
+        if abs(size) < 1e-15:
+            raise MeasureError("the phase step has no size at its first cycle")
+        overshoot = max(float(np.max(-np.sign(size) * response)), 0.0)
+        peak = -np.sign(size) * overshoot / abs(size)
+        limit = band * abs(size)
+    else:
+        size = float(response[np.argmax(np.abs(response))])
+        if abs(size) < 1e-15:
+            raise MeasureError("the frequency step moves the phase error nowhere")
+        peak = size
+        limit = band * abs(size)
+
+    outside = np.flatnonzero(np.abs(response) > limit)
+    settled = 0 if outside.size == 0 else outside[-1] + 1
+    if times.size - settled < final:
+        raise MeasureError(f"only {times.size - settled} cycles follow the last one outside "
+                           f"{limit:g}, {final} needed")
+    return {"peak": float(peak), "size_s": size, "settling_s": float(times[settled])}
+
+
+def step_error_pct(model, transistor):
+    """The larger relative difference, model against transistors, in peak and settling time."""
+    differences = []
+    for key in ("peak", "settling_s"):
+        try:
+            ours, theirs = as_number(model[key], f"model {key}"), as_number(transistor[key], f"transistor {key}")
+        except (KeyError, TypeError) as error:
+            raise MeasureError(f"{key} is missing from a step response") from error
+        if theirs == 0:
+            raise MeasureError(f"the transistor {key} is zero, so no relative difference exists")
+        differences.append(abs(ours - theirs) / abs(theirs))
+    return float(100 * max(differences))
+
+
+# ---- Pump on-time balance --------------------------------------------------
+
+def pulse_widths(t, v, level):
+    """Width of every whole high pulse, rising crossing to the next falling one."""
+    t = as_vector(t, "t", least=2)
+    v = as_vector(v, "v", least=2)
+    level = as_number(level, "level")
+    if t.size != v.size:
+        raise MeasureError(f"t has {t.size} samples, v has {v.size}")
+    if np.any(np.diff(t) < 0):
+        raise MeasureError("t runs backwards")
+
+    above = v >= level
+    rise = np.flatnonzero(~above[:-1] & above[1:])
+    fall = np.flatnonzero(above[:-1] & ~above[1:])
+
+    def cross(index):
+        return t[index] + (level - v[index]) / (v[index + 1] - v[index]) * (t[index + 1] - t[index])
+
+    rises, falls = cross(rise), cross(fall)
+    falls = falls[falls > rises[0]] if rises.size else falls
+    count = min(rises.size, falls.size)
+    if count == 0:
+        raise MeasureError("no whole pulse crosses the level")
+    return falls[:count] - rises[:count], rises[:count]
+
+
+def balance_code(iup, idn, code, difference, on_time):
+    """Trim code at which the UP and DN on-times are equal, from one locked run.
+
+    In lock Iup (t + d) = Idn t - Q, with t the DN on-time and d the UP
+    on-time less the DN on-time, which is the signed static error where the
+    PFD delays UP and DN alike. The run at one code gives Q, and the code
+    sought has Idn = Iup + Q / t.
+    """
+    idn = as_vector(idn, "idn", least=2)
+    iup = as_number(iup, "iup")
+    code = as_count(code, "code", least=0)
+    difference = as_number(difference, "difference")
+    on_time = as_number(on_time, "on_time")
+    if code >= idn.size:
+        raise MeasureError(f"code {code} is outside the {idn.size} sink currents")
+    if iup <= 0 or np.any(idn <= 0) or on_time <= 0:
+        raise MeasureError("currents and on-time must be positive")
+
+    wanted = idn[code] - difference * iup / on_time
+    return int(np.argmin(np.abs(idn - wanted))), float(wanted)
 
 
 # ---- Power -----------------------------------------------------------------

@@ -69,3 +69,23 @@ def band_figures(band, vctrl, freq, vmin=0.4, vmax=1.3, vmid=0.85):
         "overlap_min_pct": float(np.min(overlap)),
         "step_max_pct":    float(np.max(step)),
     }
+
+
+def check_windows(margin_ns, steps, least_steps=50):
+    margin_ns = as_vector(margin_ns, "margin_ns")
+    steps = as_vector(steps, "steps")
+    least_steps = as_number(least_steps, "least_steps")
+    if margin_ns.size != steps.size:
+        raise MeasureError(f"margin_ns and steps have {margin_ns.size} and {steps.size} values")
+
+    # Window inside its segment
+    late = np.flatnonzero(margin_ns <= 0)
+    if late.size:
+        raise MeasureError(f"{late.size} measurements ran past the end of their segment, "
+                           f"the first at row {late[0]}")
+
+    # Time steps a cycle
+    coarse = np.flatnonzero(steps < least_steps)
+    if coarse.size:
+        raise MeasureError(f"row {coarse[0]} ran at {steps[coarse[0]]:.1f} steps a cycle, "
+                           f"under {least_steps:g}")

@@ -60,47 +60,207 @@ vdd, vss              supply     1.8 V and ground
 ------------
 
 benches/loop.py is the loop bench. It runs every block from the schematic and
-the modulator from rtl/mash111.sv through d_cosim, and presets the loop from
-its own block runs at the corner. A binary search over the band code at
-0.85 V, and then a secant search on vctrl, find the band and control voltage
-for 720 MHz in a deck of bias, ring, divider and output buffer. The pump is
-run at that control voltage for every trim code, and the code of least
-mismatch is preset. The bias block's operating point is given to every loop
-deck as .nodeset, and vref in each loop run must stay within 2 % of it.
+the control logic (rtl/pll_logic.sv, which holds the modulator) through
+d_cosim, and presets the loop from its own block runs at the corner. When the loop model is built, the bench runs
+the model bench's flow at the same corner first (section 3.4).
+
+3.1 Presets
+~~~~~~~~~~~
+
+The oscillator's block runs use a deck of bias, ring, divider at ratio 14 and
+output buffer, and read the frequency over 16 cycles from the eighth rising
+edge. Several points of one deck are swept with alter, and up to three decks
+run side by side. The presets are found in the turns given in the table below.
+
+=====  ==========================================  ================================
+Turn   Runs                                        Result
+=====  ==========================================  ================================
+1      bands 4, 32 and 60 at 0.85 V                band interpolated, the period
+                                                   being close to linear in the code
+2      the interpolated band and either neighbour  band nearer to 720 MHz of the
+                                                   two that bracket it
+3      0.75 and 0.95 V at that band, bias_point    vctrl interpolated, bias nodes
+4      vctrl and vctrl +-0.1 V, pump_balance       frequency confirmed, fitted
+                                                   oscillator, DC balance code
+=====  ==========================================  ================================
+
+A confirmed frequency more than 0.02 % from 720 MHz is run again at a control
+voltage corrected by the slope across the fitted points, up to twice. The
+fitted oscillator holds the confirmed point and the two points 0.1 V either
+side. pump_balance runs the pump at the control voltage for every trim code,
+and preset_dc_balance_trim is the code of least DC mismatch. The bias block's
+operating point is given to every loop deck as .nodeset, and vref in each loop
+run must stay within 2 % of it.
+
+3.2 Runs
+~~~~~~~~
 
 A closed loop with every block on transistors runs at about 0.8 s of CPU per
 nanosecond, so the 7 us that settling needs would take about 1.5 hours at a
-corner (doc/notes/loop_cpu_time.rst). The bench therefore makes its figures
-in the following runs, and each figure names its run.
+corner (doc/notes/loop_cpu_time.rst). The bench therefore makes its figures in
+the runs listed below, and each figure names its run. The runs on the fitted
+oscillator replace the ring, divider and output buffer by an oscillator fitted
+to this corner's block runs and a counter with the divider's ratio timing,
+with bias, PFD, pump, filter, preset switch and the calibration front end on
+transistors. Their largest step is 250 ps (doc/notes/loop_settle_step.rst).
 
-- loop_settle runs the loop for 7 us from a 2 ns phase error at ratio 14.4.
-  Bias, PFD, pump, filter, preset switch and the calibration front end are on
-  transistors. The ring, divider and output buffer are replaced by an
-  oscillator fitted to this corner's block runs (vctrl within 0.1 V of the
-  preset) and a counter with the divider's ratio timing. It gives
-  lock_time_us and static_phase_error_ps.
+- loop_settle runs the fitted loop for 7 us from a 2 ns phase error at ratio
+  14.4. It gives lock_time_us, static_phase_error_ps, the phase step figures
+  of section 3.3, and the on-times and averages of the last 128 cycles.
 - loop_check runs ten reference cycles with every block on transistors,
   started in lock with 0.5 ns of phase error. It gives the count of input
   edges in every divider period (transistor_count_errors), the sign of each
   cycle's vcp step against the phase error where that exceeds 100 ps
   (transistor_correction_ok), and the supply power (power_mw).
-- cal_plus and cal_minus run the settling configuration in lock with the trim
-  4 codes above and 4 codes below its balance. Both averages take UP and the
-  comparator is auto-zeroed for 5 us, the averages settle for 3 us, and 16
-  decisions follow 25 reference cycles apart. cal_sign_ok is 1 when the
-  decisions show the sign of the mismatch in both runs.
+- loop_step runs the fitted loop in lock for 50 reference cycles, then steps
+  the reference period from 20 ns to 20 x 14.4/14.5 ns, the frequency step of
+  a ratio change from 14.4 to 14.5, and runs 5 us more.
+- cal_plusN and cal_minusN run the fitted loop with the trim N codes above and
+  below the on-time balance code, for N of 1, 2 and 4.
+
+pll_logic runs in every loop deck from preset registers (START_CLOSED, band
+and trim forced to the presets, INT 14 and FRAC 26214). It releases the
+divider and the PFD on its own reference edges, drives the ratio, and its lock
+detector reads the transistors' UP and DN. The bias, pump and ring enables and
+the band and trim codes stay on the bench's sources at the levels of those
+registers, so that the operating point keeps the bias block on. The reference
+runs from 5 ns, and the edge of the first comparison is placed for the
+run's phase error. That error is taken less the modulator's phase, which the
+bench computes ahead from the modulator's sequence
+(doc/notes/loop_modulator_start_phase.rst). locked_rise_us is the time from
+the first comparison of loop_settle to the rise of locked. ``--modulator-only``
+cosimulates the modulator alone, as earlier versions of the bench did.
+
+loop_settle, loop_check and loop_step run side by side. The on-time balance
+code comes from loop_settle, so the six calibration runs follow it, three at a
+time. In lock the loop balances charge, Iup (t + e) = Idn t - Q, where t is
+the DN on-time, e the signed static error (fb late is positive) and Q the
+pump's own charge in a cycle. loop_settle gives e and t over its last 128
+cycles and pump_balance gives the currents, so the on-time balance code
+(cal_balance_trim) is the one whose sink current is nearest to Iup + Q/t.
+This takes the PFD to delay UP and DN alike. The calibration runs around it
+show where the front end itself balances (section 4).
+
+Each calibration run starts in lock. The reference is placed for the static
+error predicted at its code, the filter nets are set to the control voltage,
+and both averages are set to loop_settle's UP average by .ic. The comparator
+is auto-zeroed with both averages on UP for 1 us, zero falls on a falling
+reference edge, the difference of the averages settles for 3 us, and 16
+decisions follow 25 reference cycles apart. A decision against the sign of the
+mismatch is counted as wrong. A stronger sink (a higher code) lengthens UP, so
+a decision is wrong when it reads high above the balance code or low below it.
+cal_sign_ok is 1 when both runs at 4 codes show the sign by a majority.
 
 The phase error of a cycle is the fb edge less the reference edge, less the
 modulator's own phase, which is the running sum of the ratio's departure from
-14.4 in oscillator periods. lock_time_us is the time after which the mean over
-8 cycles stays within 100 ps of the mean of the last 128 cycles.
-static_phase_error_ps is the magnitude of that final mean.
+14.4 in oscillator periods. In loop_step each oscillator period is the
+reference period of its cycle divided by 14.4. lock_time_us is the time after
+which the mean over 8 cycles stays within 100 ps of the mean of the last 128
+cycles. static_phase_error_ps is the magnitude of that final mean.
+
+3.3 Model Against Transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The response to a step is the phase error of every cycle from the step on,
+less its mean over the last 64 cycles. A phase step starts at its full size,
+so its peak excursion is the overshoot past the final value, divided by the
+magnitude of the size. A frequency step starts at zero, and its peak
+excursion is the largest departure. The settling time runs from the step to
+the first cycle after which the response stays within 10 % of the size (phase
+step) or of the peak (frequency step). phase_step_error_pct and
+frequency_step_error_pct are the larger relative difference between model and
+transistors in peak excursion and in settling time, taken against the
+transistors' figure.
+
+The transistor responses are loop_settle from its first comparison and
+loop_step from its first short reference period. The model's are the
+scenarios phase_step and ref_step of model/run.py, run from the parameters
+that the model bench fits at the same corner, with the trim that the model's
+calibration ends on. The overshoot is taken relative to the size, so that the
+few picoseconds by which the transistor step departs from 2 ns do not enter
+the figure. dhow/loop.py holds the measure
+(step_figures, step_error_pct).
+
+3.4 Trim Preset
+~~~~~~~~~~~~~~~
+
+static_phase_error is specified with the trim preset to the calibration's
+result. When the model is built, the bench presets the code that the
+calibration logic ends on in the model at this corner (scenario cal), and
+names that source in its output. Until then it presets the DC balance code
+of pump_balance and says so, and prints neither step comparison. While
+working, ``--model-params FILE`` runs the model on a given params file in
+place of the model bench's flow, and ``--no-model`` leaves the model out.
 
 4 Results
 ---------
 
-The figures of ``signoff sim signoff/pll.toml loop --corner CORNER`` are given
-in the table below. They come from the schematic with estimated wire loads.
+4.1 Typical Corner
+~~~~~~~~~~~~~~~~~~
+
+The figures of the bench at typical are given in the table below, from run
+final3: ``python3 benches/loop.py --model-params
+tests/cases/model_typical.params`` with the header and netlist of ``signoff
+sim signoff/pll.toml loop --corner typical``. They come from the schematic
+with estimated wire loads, and the model figures from the params file as it
+stood at the start of that run. The model's calibration ended on code 27 with
+those params, and that code was preset.
+
+=============================  ==========  =======  ===================
+Figure                         Typical     Limit    Run
+=============================  ==========  =======  ===================
+preset_band                    23                   block runs
+preset_vctrl_v                 0.8437               block runs
+preset_trim                    27                   model, scenario cal
+preset_dc_balance_trim         32                   pump_balance
+lock_time_us                   2.60        10       loop_settle
+static_phase_error_ps          4.75        40       loop_settle
+locked_rise_us                 1.24                 loop_settle
+phase_step_overshoot_pct       -16.5                loop_settle
+phase_step_settling_us         1.96                 loop_settle
+frequency_step_peak_ps         1791                 loop_step
+frequency_step_settling_us     2.91                 loop_step
+phase_step_error_pct           3.6         20       model and loop_settle
+frequency_step_error_pct       7.5         20       model and loop_step
+transistor_count_errors        0           0        loop_check
+transistor_correction_ok       1           1        loop_check
+power_mw                       6.02        20       loop_check
+=============================  ==========  =======  ===================
+
+In the same params the model's phase step overshot by 16.4 % and settled in
+1.89 us, and its frequency step peaked at 1777 ps and settled in 3.13 us.
+locked rises before lock_time_us because the lock detector counts 64 cycles
+within its own window, which is wider than the 100 ps of the lock time.
+
+4.2 Calibration Runs
+~~~~~~~~~~~~~~~~~~~~
+
+In run final3 loop_settle put the on-time balance at code 30 (static error
+-4.75 ps at code 27, DN on-time 474 ps), 2 codes above the DC balance code.
+The counts of its calibration runs are given in the table below.
+
+=====  =======  ============  ===========  ===========
+Code   Offset   Ones of 16    Wrong of 16  Run
+=====  =======  ============  ===========  ===========
+26     -4       16            0            cal_minus4
+28     -2       15            1            cal_minus2
+29     -1       10            6            cal_minus1
+31     +1       0             0            cal_plus1
+32     +2       0             0            cal_plus2
+34     +4       0             0            cal_plus4
+=====  =======  ============  ===========  ===========
+
+The front end therefore balances between codes 29 and 30, and resolves one
+code on the upper side and two codes on the lower side in 16 decisions.
+cal_sign_ok is 1.
+
+4.3 Earlier Corners
+~~~~~~~~~~~~~~~~~~~
+
+The figures of the bench before this version, which preset the DC balance
+code, cosimulated the modulator alone and ran the calibration pair 4 codes
+either side of the DC balance, are given in the table below. The slow and
+fast corners have not been run with this version.
 
 =============================  =======  =======  =======  =======  =============
 Figure                         Typical  Slow     Fast     Limit    Run
@@ -116,17 +276,32 @@ power_mw                       5.99     5.07     7.15     20       loop_check
 cal_ones_trim_plus             0        0        6                 cal_plus
 cal_ones_trim_minus            16       13       14                cal_minus
 cal_sign_ok                    1        1        1        1        both
-bench_wall_s                   1974     2109     2562              whole bench
 =============================  =======  =======  =======  =======  =============
 
-The power row of the specification holds at typical only, and the other
-corners are given for reference. The slow and fast columns ran together as
-``signoff sim signoff/pll.toml loop --corner slow,fast``, and the typical
-column on its own, each on a machine shared with other simulations. At fast
-the run with the trim 4 codes above balance gave 6 ones in 16 decisions,
-which still shows the sign but with less margin than the other corners. The
-difference of the two averages wanders with the loop's phase by about as much
-as the signal of 4 trim codes there.
+Those lock times started from 1.44 ns less the modulator's phase, not 2 ns.
+
+4.4 Run Time
+~~~~~~~~~~~~
+
+The wall and CPU time of the bench at typical are given in the table below.
+Every run shared the machine's 8 cores with other simulations, with at most
+three ngspice processes of the bench at once. Before is ``signoff sim
+signoff/pll.toml loop --corner typical`` with the previous bench, after1 the
+first run of this version (modulator alone, stopped after its first
+calibration round), and final3 the run of section 4.1 (model on a given
+params file, which takes under a second). The six calibration runs of 12 us
+take two rounds of about 12 minutes and are now the longest part.
+
+=========================  =============  ==========  ==========
+Part                       Before         after1      final3
+=========================  =============  ==========  ==========
+Presets, wall              7.5 min        4.0 min     4.5 min
+Start runs, wall           1.3 min        1.4 min     3.9 min
+loop_settle, wall          16 min         7.5 min     7.0 min
+Calibration runs           2 of 16 us     6 of 12 us  6 of 12 us
+Whole bench, wall          54.1 min       stopped     39.1 min
+Whole bench, CPU           88.6 min       stopped     101.5 min
+=========================  =============  ==========  ==========
 
 5 Swap Sequence
 ---------------
@@ -164,9 +339,10 @@ settling figures of those steps are given.
 -------------------------
 
 The loop runs on schematics with estimated wire loads, and an extracted ring
-is expected to run at 0.45 to 0.8 of its schematic frequency. Band, trim and
-control voltage are preset by the bench, because the logic is not built yet,
-and the trim preset comes from the bench's own pump run, not from a
-calibration run of the model. The settling figures come from the fitted
-oscillator, whose transistor counterpart is checked over ten cycles only.
-Device noise is not simulated, so no jitter figure is given here.
+is expected to run at 0.45 to 0.8 of its schematic frequency. Band and control
+voltage are preset by the bench, and the logic starts from preset registers,
+so the band search and the calibration are not run on transistors. The
+settling and step figures come from the fitted oscillator, whose transistor
+counterpart is checked over ten cycles only. The on-time balance code assumes
+that the PFD delays UP and DN alike. Device noise is not simulated, so no
+jitter figure is given here.

@@ -5,32 +5,46 @@
 .subckt divider in ratio4 ratio3 ratio2 ratio1 ratio0 rst out vdd vss
 
 * ---------------------------------------------------------------------------
+* Reset release
+* ---------------------------------------------------------------------------
+* rst arrives on a reference edge, with in already running. It is retimed by
+* two flip-flops clocked by in, so that the cells leave reset a clock-to-output
+* delay after a rising edge of in and never near one, where some flip-flops of
+* the chain would take the edge and others miss it. The second stage gives the
+* first a whole period of in to settle. Assertion stays asynchronous, so the
+* divider is held at once and with in stopped.
+
+xarm    rst     vss vss vdd vdd arm                                 sky130_fd_sc_hd__inv_1
+xsync1  in      vdd arm vss vss vdd vdd sync                        sky130_fd_sc_hd__dfrtp_1
+xsync2  in      sync arm vss vss vdd vdd rstb                       sky130_fd_sc_hd__dfrtp_1
+xclear  rstb    vss vss vdd vdd clear                               sky130_fd_sc_hd__inv_1
+
+* ---------------------------------------------------------------------------
 * Load register
 * ---------------------------------------------------------------------------
 * The register is clocked by the third cell's modout, about four input periods
-* before the output edge, and is loaded asynchronously while rst is high so that
-* the first period after reset already has the ratio on the inputs.
+* before the output edge, and is loaded asynchronously while the divider is held
+* so that the first period after reset already has the ratio on the inputs.
 
-xrstb   rst     vss vss vdd vdd rstb                                sky130_fd_sc_hd__inv_1
 xclock  mod2    vss vss vdd vdd load                                sky130_fd_sc_hd__buf_1
 
-xset4   rst     ratio4 vss vss vdd vdd set4                         sky130_fd_sc_hd__nand2_1
+xset4   clear   ratio4 vss vss vdd vdd set4                         sky130_fd_sc_hd__nand2_1
 xclr4   rstb    ratio4 vss vss vdd vdd clr4                         sky130_fd_sc_hd__or2_1
 xreg4   load    ratio4 clr4 set4 vss vss vdd vdd p4 p4b             sky130_fd_sc_hd__dfbbp_1
 
-xset3   rst     ratio3 vss vss vdd vdd set3                         sky130_fd_sc_hd__nand2_1
+xset3   clear   ratio3 vss vss vdd vdd set3                         sky130_fd_sc_hd__nand2_1
 xclr3   rstb    ratio3 vss vss vdd vdd clr3                         sky130_fd_sc_hd__or2_1
 xreg3   load    ratio3 clr3 set3 vss vss vdd vdd p3 p3b             sky130_fd_sc_hd__dfbbp_1
 
-xset2   rst     ratio2 vss vss vdd vdd set2                         sky130_fd_sc_hd__nand2_1
+xset2   clear   ratio2 vss vss vdd vdd set2                         sky130_fd_sc_hd__nand2_1
 xclr2   rstb    ratio2 vss vss vdd vdd clr2                         sky130_fd_sc_hd__or2_1
 xreg2   load    ratio2 clr2 set2 vss vss vdd vdd p2 p2b             sky130_fd_sc_hd__dfbbp_1
 
-xset1   rst     ratio1 vss vss vdd vdd set1                         sky130_fd_sc_hd__nand2_1
+xset1   clear   ratio1 vss vss vdd vdd set1                         sky130_fd_sc_hd__nand2_1
 xclr1   rstb    ratio1 vss vss vdd vdd clr1                         sky130_fd_sc_hd__or2_1
 xreg1   load    ratio1 clr1 set1 vss vss vdd vdd p1 p1b             sky130_fd_sc_hd__dfbbp_1
 
-xset0   rst     ratio0 vss vss vdd vdd set0                         sky130_fd_sc_hd__nand2_1
+xset0   clear   ratio0 vss vss vdd vdd set0                         sky130_fd_sc_hd__nand2_1
 xclr0   rstb    ratio0 vss vss vdd vdd clr0                         sky130_fd_sc_hd__or2_1
 xreg0   load    ratio0 clr0 set0 vss vss vdd vdd p0 p0b             sky130_fd_sc_hd__dfbbp_1
 
@@ -48,10 +62,10 @@ xhold   p4      rstb vss vss vdd vdd rst3                           sky130_fd_sc
 * Prescaler chain
 * ---------------------------------------------------------------------------
 
-xcell0  in      p0 mod1 rst  mod0 q0 vdd vss                        div23
-xcell1  q0      p1 mod2 rst  mod1 q1 vdd vss                        div23
-xcell2  q1      p2 mod3 rst  mod2 q2 vdd vss                        div23
-xcell3  q2      p3 vdd  rst3 mod3 q3 vdd vss                        div23
+xcell0  in      p0 mod1 clear mod0 q0 vdd vss                       div23
+xcell1  q0      p1 mod2 clear mod1 q1 vdd vss                       div23
+xcell2  q1      p2 mod3 clear mod2 q2 vdd vss                       div23
+xcell3  q2      p3 vdd  rst3  mod3 q3 vdd vss                       div23
 
 * ---------------------------------------------------------------------------
 * Retiming
@@ -65,9 +79,12 @@ xretime in      mod0 rstb vss vss vdd vdd out                       sky130_fd_sc
 * 2 fF a net plus 1 fF for each 10 um of route expected in a row of four cells
 * with the register beside it.
 
-cw_in     in      vss  3f
-cw_rst    rst     vss  8f
+cw_in     in      vss  4f
+cw_rst    rst     vss  2f
+cw_arm    arm     vss  3f
+cw_sync   sync    vss  2f
 cw_rstb   rstb    vss  8f
+cw_clear  clear   vss  8f
 cw_load   load    vss  6f
 cw_rst3   rst3    vss  4f
 cw_q0     q0      vss  4f

@@ -6,8 +6,9 @@ import numpy as np
 import pytest
 
 from dhow import MeasureError
-from dhow.loop import (lock_time, mean_power, modulator_phase, pair_edges,
-                       phase_errors, static_error, worst_deviation)
+from dhow.loop import (balance_code, lock_time, mash111_offsets, mean_power, modulator_phase,
+                       pair_edges, phase_errors, pulse_widths, static_error,
+                       step_error_pct, step_figures, worst_deviation)
 
 T_REF = 20e-9
 INTEGER = 14
@@ -51,6 +52,17 @@ def test_mash_sequence():
     assert sequence.min() >= -3 and sequence.max() <= 4
     assert len(set(sequence[:400])) >= 5
     assert np.mean(sequence) == pytest.approx(FRACTION / 2**16, abs=1e-4)
+
+
+def test_mash111_offsets():
+    offsets = mash111_offsets(FRACTION, 2000)
+    assert np.array_equal(offsets[:12], [0, 0, 1, 1, -1, 1, 0, 1, 0, 1, 0, 1])
+    assert np.array_equal(offsets[1:], mash_111(FRACTION, 1999))
+    assert np.mean(offsets) == pytest.approx(FRACTION / 2**16, abs=2e-3)
+    with pytest.raises(MeasureError):
+        mash111_offsets(2**16, 10)
+    with pytest.raises(MeasureError):
+        mash111_offsets(FRACTION, 0)
 
 
 def test_pair_edges():
@@ -121,6 +133,33 @@ def test_phase_errors_bad_input():
         phase_errors(ref, [], ratios, N_MEAN)
     with pytest.raises(MeasureError):
         phase_errors(ref, fb, ratios, float("nan"))
+
+
+def stepped_edges(offset, cycles=400, step_at=150, ratio_after=14.5):
+    ratios = INTEGER + mash_111(FRACTION, cycles)
+    periods = np.where(np.arange(cycles) < step_at, T_REF, T_REF * N_MEAN / ratio_after)
+    t_vco = periods / N_MEAN
+    fb = offset + np.concatenate(([0.0], np.cumsum(ratios * t_vco)))
+    ref = np.concatenate(([0.0], np.cumsum(periods)))
+    return ref, fb, ratios
+
+
+def test_modulator_phase_local_periods():
+    phase = modulator_phase([15, 14, 14], 14.4, [1e-9, 2e-9, 1e-9])
+    assert np.allclose(phase, np.array([0, 0.6, -0.2, -0.6]) * 1e-9, atol=1e-21)
+    with pytest.raises(MeasureError):
+        modulator_phase([15, 14, 14], 14.4, [1e-9, 2e-9])
+
+
+@pytest.mark.parametrize("offset", [0.4e-9, -0.9e-9])
+def test_phase_errors_period_step(offset):
+    ref, fb, ratios = stepped_edges(offset)
+    local = phase_errors(ref, fb, ratios, N_MEAN, local_period=True)
+    assert np.allclose(local, np.mean(local[-128:]), rtol=0, atol=1e-15)
+    assert np.mean(local) == pytest.approx(offset, abs=1.5e-9)
+
+    # One mean period leaves the modulator's phase in the error after the step
+    assert np.ptp(phase_errors(ref, fb, ratios, N_MEAN)) > 5e-12
 
 
 # ---- Lock time -------------------------------------------------------------
@@ -204,6 +243,142 @@ def test_static_error_bad_input():
         static_error([])
     with pytest.raises(MeasureError):
         static_error(np.full(200, np.nan))
+
+
+# ---- Step response ---------------------------------------------------------
+
+PHASE_STEP = np.array([2.0, 1.0, 0.5, -0.3, -0.1, 0.15, 0.05])
+FREQUENCY_STEP = np.array([0.0, 0.5, 1.0, 0.8, 0.3, 0.05, -0.12, -0.02])
+
+
+def response(shape, scale=1e-9, final=10e-12, lead=5, cycles=300):
+    errors = np.full(lead + cycles, final)
+    errors[lead:lead + shape.size] += scale * shape
+    times = 1e-6 + T_REF * np.arange(errors.size)
+    return times, errors, times[lead] - 1e-12
+
+
+@pytest.mark.parametrize("scale", [1e-9, 2e-9, -1e-9])
+def test_step_figures_phase(scale):
+    times, errors, step = response(PHASE_STEP, scale)
+    figures = step_figures(times, errors, step, "phase")
+    assert figures["peak"] == pytest.approx(-0.15 * np.sign(scale), rel=1e-9)
+    assert figures["size_s"] == pytest.approx(2 * scale, rel=1e-9)
+    assert figures["settling_s"] == pytest.approx(4 * T_REF + 1e-12, rel=1e-9)
+
+
+@pytest.mark.parametrize("scale", [1e-9, 2e-9, -1e-9])
+def test_step_figures_frequency(scale):
+    times, errors, step = response(FREQUENCY_STEP, scale)
+    figures = step_figures(times, errors, step, "frequency")
+    assert figures["peak"] == pytest.approx(scale, rel=1e-9)
+    assert figures["settling_s"] == pytest.approx(7 * T_REF + 1e-12, rel=1e-9)
+
+
+def test_step_figures_overshoot_doubled():
+    doubled = PHASE_STEP.copy()
+    doubled[3] = -0.6
+    times, errors, step = response(doubled)
+    assert step_figures(times, errors, step, "phase")["peak"] == pytest.approx(-0.3, rel=1e-9)
+
+
+def test_step_figures_without_overshoot():
+    times, errors, step = response(np.array([2.0, 1.0, 0.5, 0.1]))
+    assert step_figures(times, errors, step, "phase")["peak"] == pytest.approx(0, abs=1e-9)
+
+
+def test_step_figures_bad_input():
+    times, errors, step = response(PHASE_STEP)
+    with pytest.raises(MeasureError):
+        step_figures(times, errors, step, "ratio")
+    with pytest.raises(MeasureError):
+        step_figures(times[:-1], errors, step, "phase")
+    with pytest.raises(MeasureError):
+        step_figures(times, errors, times[-100], "phase")
+    with pytest.raises(MeasureError):
+        step_figures(times[::-1], errors, step, "phase")
+    broken = errors.copy()
+    broken[50] = np.nan
+    with pytest.raises(MeasureError):
+        step_figures(times, broken, step, "phase")
+    with pytest.raises(MeasureError, match="frequency step"):
+        step_figures(times, np.full(times.size, 5e-12), step, "frequency")
+    ramp = errors + 10e-12 * np.arange(errors.size)
+    with pytest.raises(MeasureError, match="follow"):
+        step_figures(times, ramp, step, "frequency")
+
+
+def test_step_error_pct_worst_of_two():
+    transistor = {"peak": -0.12, "settling_s": 2.0e-6}
+    late = {"peak": -0.132, "settling_s": 2.6e-6}
+    high = {"peak": -0.18, "settling_s": 2.2e-6}
+    assert step_error_pct(late, transistor) == pytest.approx(30, rel=1e-9)
+    assert step_error_pct(high, transistor) == pytest.approx(50, rel=1e-9)
+    assert step_error_pct(transistor, transistor) == 0
+
+
+def test_step_error_pct_sign():
+    transistor = {"peak": 1e-9, "settling_s": 2e-6}
+    assert step_error_pct({"peak": -1e-9, "settling_s": 2e-6}, transistor) == pytest.approx(200, rel=1e-9)
+
+
+def test_step_error_pct_bad_input():
+    transistor = {"peak": 1e-9, "settling_s": 2e-6}
+    with pytest.raises(MeasureError):
+        step_error_pct({"peak": 1e-9}, transistor)
+    with pytest.raises(MeasureError):
+        step_error_pct({"peak": 1e-9, "settling_s": "soon"}, transistor)
+    with pytest.raises(MeasureError):
+        step_error_pct(transistor, {"peak": 0.0, "settling_s": 2e-6})
+    with pytest.raises(MeasureError):
+        step_error_pct(None, transistor)
+
+
+# ---- Pump on-time balance --------------------------------------------------
+
+def test_pulse_widths():
+    t = np.linspace(0, 100e-9, 100001)
+    v = np.zeros_like(t)
+    for start, width in ((10e-9, 0.8e-9), (30e-9, 0.6e-9), (50e-9, 1.6e-9)):
+        v[(t >= start) & (t < start + width)] = 1.8
+    widths, starts = pulse_widths(t, v, 0.9)
+    assert np.allclose(widths, [0.8e-9, 0.6e-9, 1.6e-9], atol=2e-12)
+    assert np.allclose(starts, [10e-9, 30e-9, 50e-9], atol=2e-12)
+
+
+def test_pulse_widths_cut_ends():
+    t = np.linspace(0, 10e-9, 10001)
+    v = np.where((t < 1e-9) | ((t > 4e-9) & (t < 5e-9)) | (t > 9e-9), 1.8, 0.0)
+    widths, _ = pulse_widths(t, v, 0.9)
+    assert np.allclose(widths, [1e-9], atol=2e-12)
+    with pytest.raises(MeasureError):
+        pulse_widths(t, np.zeros_like(t), 0.9)
+    with pytest.raises(MeasureError):
+        pulse_widths(t[:-1], v, 0.9)
+
+
+SINK = 15.68e-6 + 0.064e-6 * np.arange(64)
+
+
+@pytest.mark.parametrize("error, on_time, expected", [(6.4e-12, 0.8e-9, 30), (-6.4e-12, 0.8e-9, 34),
+                                                      (6.4e-12, 1.6e-9, 31), (0.0, 0.8e-9, 32)])
+def test_balance_code(error, on_time, expected):
+    code, wanted = balance_code(16e-6, SINK, 32, error, on_time)
+    assert code == expected
+    assert wanted == pytest.approx(SINK[32] - error * 16e-6 / on_time, rel=1e-12)
+
+
+def test_balance_code_bad_input():
+    with pytest.raises(MeasureError):
+        balance_code(16e-6, SINK, 64, 0.0, 0.8e-9)
+    with pytest.raises(MeasureError):
+        balance_code(16e-6, SINK, 32, 0.0, 0.0)
+    with pytest.raises(MeasureError):
+        balance_code(-16e-6, SINK, 32, 0.0, 0.8e-9)
+    with pytest.raises(MeasureError):
+        balance_code(16e-6, SINK, 32, float("nan"), 0.8e-9)
+    with pytest.raises(MeasureError):
+        balance_code(16e-6, ["a"] * 64, 32, 0.0, 0.8e-9)
 
 
 # ---- Power -----------------------------------------------------------------

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from dhow import MeasureError
-from dhow.tuning import band_figures
+from dhow.tuning import band_figures, check_windows
 
 VOLTS = (0.4, 0.85, 1.3)
 
@@ -114,3 +114,31 @@ def test_garbled_table():
     broken[3] = 0
     with pytest.raises(MeasureError):
         band_figures(band, vctrl, broken)
+
+
+# ---- Measurement windows ---------------------------------------------------
+
+def test_windows_inside():
+    check_windows([0.4, 2.0, 0.01], [50.0, 80.0, 120.0])
+
+
+def test_window_past_segment():
+    with pytest.raises(MeasureError, match="row 2"):
+        check_windows([0.4, 2.0, -0.01], [60.0, 60.0, 60.0])
+    with pytest.raises(MeasureError, match="row 0"):
+        check_windows([0.0, 2.0, 1.0], [60.0, 60.0, 60.0])
+
+
+def test_coarse_steps():
+    with pytest.raises(MeasureError, match="row 1"):
+        check_windows([1.0, 1.0, 1.0], [60.0, 49.9, 25.0])
+    check_windows([1.0, 1.0], [30.0, 40.0], least_steps=25)
+
+
+def test_garbled_windows():
+    with pytest.raises(MeasureError):
+        check_windows([1.0, 1.0], [60.0])
+    with pytest.raises(MeasureError):
+        check_windows([1.0, np.nan], [60.0, 60.0])
+    with pytest.raises(MeasureError):
+        check_windows(None, [60.0])

@@ -40,6 +40,30 @@ current to balance it, so a static measurement of either current would be
 wrong by more than Icp. The dump node has its own buffer, whose 20 uA tails
 can take the whole 16 uA of either current.
 
+The pump's own charge a cycle is set by how closely the dump node follows vcp,
+because the cascode drains pout and nout carry any offset between the two into
+vcp at every steering edge. The buffer is therefore built as two
+complementary transconductors whose outputs meet at the dump node, each with a
+cascoded pair and a cascoded mirror. The pairs are standard-threshold devices
+under low-threshold cascodes whose gates are on vcp, so both pair drains sit
+one threshold difference above the tail at any vcp. The mirrors have
+self-biased low-threshold cascodes, so both mirror drains also sit alike. The
+dump node then stays within 0.6 mV of vcp from 0.4 to 1.2 V at every corner,
+where the simple buffer was 9 mV off at 0.35 V. The standard-threshold pairs
+narrow the range of each half. At typical and 0.85 V only the NMOS half
+conducts (its tail at 0.18 V), and the PMOS half takes over below about 0.7 V.
+The offset holds through the crossover, and the idle supply is about 35 uW
+lower than with the low-threshold pairs.
+
+The two transmission gates of a current are both off near the crossing of
+their drives, so pout rises and nout falls at every edge and settles back
+through the gate resistance. The time constant is longer than the reset pulse,
+and the source and sink sides settle differently, which leaves a charge of
+opposite sign at the slow and fast corners. MIM capacitors of 75 fF on pout
+(C3) and 90 fF on nout (C4) balance the two sides. The design notes
+pump_dump_buffer_offset.rst and pump_switching_charge.rst give the runs that
+led to both measures.
+
 2 Ports
 -------
 
@@ -94,16 +118,16 @@ below, as least to greatest.
 ==================================== ============== ============== ============== ====
 Figure                               Typical        Slow           Fast           Unit
 ==================================== ============== ============== ============== ====
-mismatch_max_pct, 0.4 to 1.3 V       0.021 to 0.363 0.158 to 0.386 0.019 to 0.374 %
-Mismatch at 0.85 V after trim        0.012 to 0.354 0.002 to 0.379 0.010 to 0.366 %
+mismatch_max_pct, 0.4 to 1.3 V       0.022 to 0.364 0.176 to 0.413 0.019 to 0.374 %
+Mismatch at 0.85 V after trim        0.015 to 0.356 0.011 to 0.393 0.010 to 0.366 %
 Trim code found                      30 to 43       30 to 41       30 to 45
 Icp at 0.85 V                        15.6 to 16.8   13.5 to 14.4   18.0 to 19.5   uA
 Flatness, 0.35 V to vdd - 0.35 V     0.23 to 0.35   0.42 to 0.56   0.10 to 0.12   %
 Trim step                            0.381 to 0.394 0.379 to 0.389 0.385 to 0.400 %
-Sink at code 0 against code 32       -12.5 to -12.1 -12.3 to -12.0 -12.6 to -12.2 %
+Sink at code 0 against code 32       -12.5 to -12.1 -12.4 to -12.0 -12.6 to -12.2 %
 Sink at code 63 against code 32      11.6 to 12.4   11.6 to 12.3   11.7 to 12.7   %
-Supply power, idle                   153 to 164     124 to 132     188 to 202     uW
-Current at vcp with en low, largest  0.008          0.94           0.006          nA
+Supply power, idle                   118 to 124     100 to 106     143 to 150     uW
+Current at vcp with en low, largest  0.008          0.99           0.006          nA
 ==================================== ============== ============== ============== ====
 
 Flatness is the largest change of either current from its value at 0.85 V,
@@ -125,26 +149,26 @@ figures are given in the table below.
 ==================================== ======= ======= ======= ====
 Figure                               Typical Slow    Fast    Unit
 ==================================== ======= ======= ======= ====
-Icp from the 500 ps offset           16.08   14.15   17.86   uA
-Net charge a cycle, inputs aligned   +0.082  -0.053  +0.280  fC
-Feedback delay for zero net charge   -5.1    +3.7    -15.7   ps
+Icp from the 500 ps offset           15.88   13.55   17.91   uA
+Net charge a cycle, inputs aligned   -0.030  -0.030  +0.024  fC
+Feedback delay for zero net charge   +1.9    +2.2    -1.4    ps
 UP width less DN width at the pump   -0.1    -0.4    -0.1    ps
-vcp peak to peak over ten cycles     0.25    0.14    0.39    mV
-vctrl peak to peak in one cycle      5.4     2.5     21      uV
-Settling to 1 %, bias running        0.48    0.48    0.46    us
-Settling to 1 %, standby exit        0.72    0.85    0.59    us
-Charge into vcp on standby exit      -13.5   -9.4    -13.1   fC
-Largest current at vcp on that exit  7.4     6.1     8.7     uA
+vcp peak to peak over ten cycles     0.20    0.13    0.28    mV
+vctrl peak to peak in one cycle      2.8     1.7     2.8     uV
+Settling to 1 %, bias running        0.49    0.49    0.48    us
+Settling to 1 %, standby exit        0.74    0.88    0.61    us
+Charge into vcp on standby exit      -66.2   -51.1   -65.7   fC
+Largest current at vcp on that exit  7.9     6.7     9.3     uA
 ==================================== ======= ======= ======= ====
 
 The charge with aligned inputs is the pump's own, since the PFD's UP and DN
-widths differ by less than 1 ps in these runs. It comes from the transmission
-gates and from the few millivolts by which the dump node sits off vcp. The
-delay for zero net charge is interpolated between the two copies, and the loop
-would settle at that phase without calibration. The calibration compares the
-mean UP and DN on-times and trims this charge out with the sink current. At
-the fast corner and a mean on-time of 0.8 ns that takes a current offset of
-about 2 %, which the trim range covers.
+widths differ by less than 1 ps in these runs. The pulse bench steps at most
+2 ps, because at 5 ps its net charge was up to 0.04 fC off. The delay for zero
+net charge is interpolated between the two copies, and the loop would settle
+at that phase without calibration. The charge on standby exit is five times
+that of the previous buffer, from the larger buffer devices and C3 and C4
+charging as the bias starts. It moves vctrl by about 0.4 mV, which the loop
+removes within its settling.
 
 6 Crossings
 -----------
@@ -153,7 +177,9 @@ The crossings that the ranges allow were run once each: slow process at -40 C
 (``--corner slow --at temp=-40``) and fast process at 125 C and 1.71 V
 (``--corner fast --at temp=125 --at vdd=1.71``). The pump bench ran four
 mismatch samples at each (``--samples 4``), and the pulse and enable benches
-ran once without mismatch. The results are given in the table below.
+ran once without mismatch. These runs were made on the pump before the
+cascoded dump buffer and the capacitors C3 and C4, and are still to be
+repeated on the present schematic. The results are given in the table below.
 
 ==================================== ============== ============== ====
 Figure                               Slow, -40 C    Fast, 125 C,   Unit
@@ -176,3 +202,81 @@ Settling to 1 %, standby exit        0.94           0.63           us
 The first design failed at the second crossing in two ways, by leakage from
 the dump node into vcp with one current held on alone, and by leakage into
 vcp with en low. Both are described in notes, with their fixes.
+
+7 Own charge and lock-state ripple
+----------------------------------
+
+In lock the loop balances charge, so Iup t_up - Idn t_dn + Q = 0, where Q is
+the pump's own net charge a cycle. The calibration makes the mean UP and DN
+on-times equal, and therefore ends with the sink offset from the source by
+Q/t_on. The modulator gives mean on-times of 0.55 to 0.8 ns, and the plan
+allows 1 % of Icp after calibration. The table below gives Q/t_on from the
+pulse bench's net charge with aligned inputs, for the present schematic and
+for the one before the cascoded dump buffer and C3 and C4 (same bench at 5 ps,
+``signoff sim signoff/pll.toml pump_pulse --corner CORNER``).
+
+==================================== ======= ======= ======= ====
+Figure                               Typical Slow    Fast    Unit
+==================================== ======= ======= ======= ====
+Q/t_on at 0.55 ns, present           -0.34   -0.40   +0.24   % of Icp
+Q/t_on at 0.8 ns, present            -0.24   -0.28   +0.17   % of Icp
+Q/t_on at 0.55 ns, before            +0.93   -0.68   +2.85   % of Icp
+Dump node less vcp, DC, 0.4 V        +0.34   +0.53   +0.21   mV
+Dump node less vcp, DC, 0.85 V       -0.03   -0.08   -0.05   mV
+Dump node less vcp, DC, 1.2 V        -0.13   -0.16   -0.14   mV
+Dump node less vcp, DC, 1.3 V        -0.43   -0.89   -0.27   mV
+==================================== ======= ======= ======= ====
+
+The DC offsets come from a development sweep of the schematic with both
+currents dumped, code 32 and the bias block feeding ibias. Each millivolt of
+offset carries an estimated 0.23 fC a cycle into vcp (0.066 fC measured before
+C3 and C4 were added, plus their 165 fF). By that estimate the pump's own
+charge stays within 1 % of Icp at 0.55 ns from 0.5 to 1.2 V at every corner,
+and reaches about 1.6 % at 0.4 V and 2.7 % at 1.3 V at the slow corner, the
+ends of the control range.
+
+The reference spur comes from benches/refspur.py, a transistor run of the
+top level's analog core in lock: the bias block, PFD, pump, loop filter,
+preset switch, calibration filter, the ring's transconductor vco_vi as the
+load on vctrl, and the kit buffers and wire loads of spice/pll.spice (buf_8 on
+ref, buf_2 and buf_1 monitors on fb, up and dn). An ideal reference drives
+ref, and fb comes through a sky130_fd_sc_hd__buf_1 in place of the divider's
+output flip-flop. The trim inputs are held at the code of least DC mismatch at
+the control voltage (within one step of the code the calibration ends on,
+since Q/t_on is below one step). A short run of the two drivers gives the fb
+delay that aligns the edges at the detector's inputs. Two copies then run
+three reference cycles to settle and ten to measure, one with aligned edges
+and one with fb 60 ps earlier, and the ripple of vctrl is interpolated to the
+phase of zero net charge. A residual of 0.5 fC a cycle already doubles the
+ripple, so the phase matters more than the pump's own transient. The spur is
+the first FM sideband, 20 log10(Kvco A / (2 f_ref)), with A the 50 MHz
+amplitude of vctrl. The run also exports one period of the ripple on 200
+points as spur_wave_v of the model's parameters.
+
+The command was ``python3 benches/refspur.py --corner CORNER --vdd VDD --temp
+TEMP --kvco KVCO`` on the schematic, with Kvco taken as K' times 800 MHz from
+the vco bench's table in vco.rst (the highest gain of the range at that
+temperature). Its figures are given in the table below.
+
+==================================== ======= ======= ======= ====
+Figure                               Typical Slow    Fast    Unit
+==================================== ======= ======= ======= ====
+Control voltage, trim code           0.85/32 0.85/32 0.85/32 V
+fb lag at detector, equal sources    241     282     212     ps
+fb lead there for zero net charge    49      87      23      ps
+vctrl at 50 MHz, zero net charge     0.35    0.24    0.33    uV
+vctrl peak to peak, zero net charge  1.14    1.02    1.36    uV
+vctrl at 50 MHz, aligned inputs      17.0    16.6    14.8    uV
+vcp at 50 MHz, zero net charge       1.21    1.04    1.06    uV
+Kvco, K' times 800 MHz               382     333     420     MHz/V
+reference_spur, zero net charge      -117.6  -121.9  -117.3  dBc
+reference_spur, aligned inputs       -83.8   -85.2   -84.1   dBc
+CPU time of the run                  208     183     193     s
+==================================== ======= ======= ======= ====
+
+The lead of fb for zero net charge belongs to the buf_1 that stands in for the
+divider's output, whose slow edge sets the detector's flip-flop later than its
+mid-supply crossing. It is not a figure of the loop's static phase error. Even
+with the inputs aligned at mid-supply, which leaves about 1 fC a cycle, the
+spur stays near -84 dBc. Every corner is far below the -35 dBc row, so C3 of
+the loop filter keeps its value and the phase margin is unchanged.

@@ -43,15 +43,26 @@ unchanged. The fourth cell is released about four input periods before the first
 output period that needs it, always from this one state, and is held again
 about four input periods before the first period that does not.
 
-While rst is high every cell is held with out low and modout high, and every
+While the cells are held every cell has out low and modout high, and every
 node that holds state is driven, so the state holds with in stopped at either
 level. The load register follows ratio4 .. ratio0 through its asynchronous set
 and reset (a sky130_fd_sc_hd__nand2_1 and a sky130_fd_sc_hd__or2_1 on each bit),
-and out is held low. The first rising edge of in after rst falls gives the first
-rising edge of out, and the period that it starts has the ratio present on the
-inputs when rst fell. rst must fall while in is stopped, or about 1 ns before a
-rising edge of in as in the testbench, because an edge closer to the release
-can be taken by some of the flip-flops and missed by others.
+and out is held low. A cell must leave reset while in is stopped, or well away
+from a rising edge of in, because an edge close to the release can be taken by
+some of the flip-flops and missed by others.
+
+rst is asserted asynchronously and holds the cells at once. Its release is
+retimed by in, because the logic releases rst on a reference edge while the
+ring already runs (doc/notes/divider_release_retiming.rst). Two
+sky130_fd_sc_hd__dfrtp_1 flip-flops, reset by rst and clocked by in with their
+input tied high, form the internal reset, and a sky130_fd_sc_hd__inv_1 drives
+the cells with it. The cells therefore leave reset a clock-to-output delay,
+about half a nanosecond, after a rising edge of in. The second flip-flop gives
+the first a whole period of in to settle when rst falls close to an edge. The
+first rising edge of in after the cells leave reset gives the first rising edge
+of out, which is the second or third rising edge of in after rst falls, and the
+period that it starts has the ratio present on the inputs at that time. With
+in stopped, the divider stays held until in has run for two rising edges.
 
 A cell's reset relies on its modin being high, which the chain provides, since
 every cell is reset with the others and modout is high in reset.
@@ -78,7 +89,7 @@ Port               Direction  Function
 =================  =========  ===========================================================
 in                 input      Oscillator clock
 ratio4 .. ratio0   input      Division ratio, binary, MSB first, 8 to 31
-rst                input      Active high, holds the divider, loads the ratio, out low
+rst                input      Active high, holds the divider at once, loads the ratio, out low
 out                output     Divided clock, rising edges one flip-flop delay after in
 vdd                supply     1.8 V
 vss                supply     Ground
@@ -98,8 +109,10 @@ The load register takes the bus four input periods before edge k + 1, so the
 ratio must have settled by then. With the modulator's shortest period of 9
 input periods and in at 2 GHz, this leaves 2.5 ns of the 4.5 ns period for the
 modulator, and 2 ns at ratio 8. Edge 0 is
-the first rising edge of out after rst falls, and the period from edge 0 to
-edge 1 has the ratio present when rst fell. For the loop's phase measurement
+the first rising edge of out after rst falls. It follows the second or third
+rising edge of in after the fall, and the period from edge 0 to edge 1 has the
+ratio present when rst fell, which the modulator holds while it is reset with
+the divider. For the loop's phase measurement
 the ratio asked for the period from edge j to edge j + 1 is therefore the value
 presented after edge j - 1, and the value present at reset for j = 0.
 
@@ -108,16 +121,12 @@ presented after edge j - 1, and the value present at reset for j = 0.
 
 All figures in this section come from the schematic (build/netlist/div23.spice
 with its wire loads, and spice/divider.spice with the kit cells), simulated by
-``signoff sim signoff/pll.toml divider --corner typical``, ``--corner slow``
-and ``--corner fast``, and by the crossings ``--corner slow --at temp=-40`` and
-``--corner fast --at temp=125 --at vdd=1.71``, and likewise for the bench div23.
+``signoff sim signoff/pll.toml BENCH --corner CORNER`` for the benches
+divider, divider_step, divider_release and div23, and at the crossings of
+``make corners``, whose figures are listed in doc/corners.rst.
 
-The typical and slow rows come from the testbench as it stands. The fast row
-and the crossing of slow process and -40 C used its previous version, which made
-the same 0.2 ns and 1 ns bus delays inside the Verilog module. The crossing of
-fast process and 125 C and the fault run below are older still, from before the
-load register took the third cell's modout as its clock in place of the
-second's (doc/notes/divider_load_clock.rst).
+3.1 Divider Testbench
+~~~~~~~~~~~~~~~~~~~~~
 
 The divider testbench drives in from pulse sources through a
 sky130_fd_sc_hd__inv_2 and a sky130_fd_sc_hd__inv_4, first at 720 MHz and then,
@@ -162,26 +171,136 @@ load_setup_min_ns and load_hold_min_ns, and Max GHz is max_input_ghz.
 ========================  ======  =============  =======  =========  ============  ========  =======  ========  =======
 Corner                    Errors  Periods (top)  Top GHz  Spread ps  Bus delay ns  Setup ns  Hold ns  Power mW  Max GHz
 ========================  ======  =============  =======  =========  ============  ========  =======  ========  =======
-typical                   0       103 (33)       1.5625   0.61       0.22 to 1.09  3.16      2.37     0.215     2.375
+typical                   0       103 (33)       1.5625   0.57       0.22 to 1.10  3.17      2.36     0.240     2.375
 slow (ss, 1.71 V, 125 C)  0       103 (33)       1.25     0.68       0.26 to 1.14  4.19      2.94     0.200     1.994
 fast (ff, 1.89 V, -40 C)  0       103 (33)       2.0      0.31       0.18 to 0.97  2.35      1.87     0.234     2.891
 slow, -40 C               0       103 (33)       1.25     0.48       0.25 to 1.10  4.11      2.95     0.185     1.812
 fast, 125 C, 1.71 V       0       103 (33)       1.25     0.46       0.21 to 0.98  5.51      1.63     0.208     2.477
 ========================  ======  =============  =======  =========  ============  ========  =======  ========  =======
 
+The typical row comes from the divider as it stands, with its reset retimed by
+in. The other rows were measured before the retiming, when the testbench's own
+release about 1 ns before a rising edge of in reached the cells directly. The
+fast row and the crossing of slow process and -40 C used an earlier version of
+the testbench, which made the same 0.2 ns and 1 ns bus delays inside the
+Verilog module, and the crossing of fast process and 125 C predates the load
+register's clock from the third cell (doc/notes/divider_load_clock.rst).
+
 Every period was counted as asked at every corner, and ratios_covered is 12 (9
 to 20) in every run. The fourth cell started the same way on all 11 steps from
 15 to 16 to within a picosecond. The first cell counts correctly up to at least
-1.4 times the top frequency of each corner, and the divider takes about a tenth
-of its 2 mW budget. The late bus changes reach 1.1 ns, a little later than the
-modulator's, which only shortens the setup time of the load register.
+1.4 times the top frequency of each corner, and the divider takes about an
+eighth of its 2 mW budget. Its power at typical rose from 0.215 mW to 0.240 mW
+with the two retiming flip-flops, which are clocked by in.
+The late bus changes reach 1.1 ns, a little later than the modulator's, which
+only shortens the setup time of the load register.
 
-With tests/faults/divider_late_release.patch applied to a copy of the
-repository, which releases the fourth cell one output period late, the same
-testbench at typical gives count_errors = 22 over 123 periods.
+3.2 Step Testbench
+~~~~~~~~~~~~~~~~~~
 
-The hold in reset rests on every state node being driven. It was also checked
-once, outside the testbenches, at the fast process, 125 C and 1.71 V, with in
-stopped high and then low for 20 us while rst was high, and no output of any
-cell moved. Mismatch, extracted layout and the closed loop were not run on this
-block.
+benches/divider_step.sp is the divider testbench with a short pattern, built
+from benches/divider_pattern.v with STEPS_ONLY, and the same post script. At
+720 MHz it steps from 15 to 16 after one, two and three periods of 15 and back,
+and at the top frequency after one and two. The bus changes 0.2 ns after the
+output edge on some of these steps and 1 ns after it on others, in both
+directions. Its figures are listed in the table below.
+
+==========================  ======  =============  =======  =========  ============  ========  =======  ========
+Corner                      Errors  Periods (top)  Top GHz  Spread ps  Bus delay ns  Setup ns  Hold ns  Power mW
+==========================  ======  =============  =======  =========  ============  ========  =======  ========
+typical                     0       20 (9)         1.5625   0.57       0.22 to 1.03  7.10      2.37     0.239
+slow (ss, 1.71 V, 125 C)    0       20 (9)         1.25     1.33       0.26 to 1.09  8.75      2.94     0.221
+fast (ff, 1.89 V, -40 C)    0       20 (9)         2.0      0.34       0.19 to 1.00  5.56      1.87     0.260
+slow, -40 C                 0       20 (9)         1.25     0.74       0.25 to 1.06  8.69      2.95     0.206
+fast, 125 C, 1.71 V         0       20 (9)         1.25     0.44       0.21 to 1.02  8.69      3.02     0.231
+==========================  ======  =============  =======  =========  ============  ========  =======  ========
+
+The crossings of the passives against the devices give the figures of the slow
+and fast rows exactly, because the divider holds no resistor or capacitor of
+the kit.
+
+The fault tests/faults/divider_late_release.patch, which releases the fourth
+cell one output period late, is aimed at this testbench. Applied to a copy of
+the repository, it gave count_errors = 5 over 23 periods at typical, slow and
+fast, every first period of 16 after a period of 15 being counted 8 input edges
+short.
+
+3.3 Release Testbench
+~~~~~~~~~~~~~~~~~~~~~
+
+benches/divider_release.sp runs eight dividers from one 1 GHz clock, 1.25
+times the top of the range, each with its own kit clock buffers, ratio (8, 9,
+12, 15, 16, 17, 19 and 20) and reset buffer. rst falls 1/8 of a period of in
+later in each, so the releases cover one whole period. The figures are defined
+as follows.
+
+- release_errors is the number of releases whose first two periods differ from
+  the ratio, or after which out rose too early or too few times, over
+  releases_checked releases.
+- release_cycles_min and release_cycles_max are the rising edges of in from the
+  fall of rst to the edge that gives the first rising edge of out, both
+  included.
+- release_delay_min_ns and release_delay_max_ns are the delays from the fall of
+  rst to the first rising edge of out.
+- clear_after_edge_min_ps and clear_before_edge_min_ps are the least times from
+  the previous rising edge of in to the cells' release, and from it to the
+  next rising edge.
+
+The results are listed in the table below.
+
+========================  ======  ========  ======  ============  ===========  ============
+Corner                    Errors  Releases  Edges   Delay ns      After ps     Before ps
+========================  ======  ========  ======  ============  ===========  ============
+typical                   0       8         2 to 3  2.33 to 3.21  518.7        474.5
+slow (ss, 1.71 V, 125 C)  8       8         2 to 3  2.44 to 3.31  697.2        299.3
+fast (ff, 1.89 V, -40 C)  0       8         2 to 3  2.28 to 3.16  413.1        584.6
+========================  ======  ========  ======  ============  ===========  ============
+
+Errors is release_errors, Releases is releases_checked, Edges is
+release_cycles_min to release_cycles_max, Delay is release_delay_min_ns to
+release_delay_max_ns, and After and Before are clear_after_edge_min_ps and
+clear_before_edge_min_ps.
+
+At typical and fast every first period was counted as asked. A release that
+came a few picoseconds after a rising edge of in was taken by the first
+flip-flop on that edge, which gives the two-edge case.
+
+At the slow corner the first period after every release was one input edge
+long, and the second was right. With the input at 800 MHz and 900 MHz
+(``--at fin=800e6,900e6``), the ratios with ratio0 set (9 and 15, and 17 at 900
+MHz) still miscounted the first period, while 8, 12 and 16 were right, and the
+ratios of 17 and more at 800 MHz gave too few output edges in the 56 ns run to
+be checked. The cells then leave reset 0.70 ns after a rising edge and 0.55 ns
+before the next one at 800 MHz. This is an open point of the divider, and
+doc/notes/divider_release_retiming.rst gives the cause as far as it is known
+and the fix still to be made. The crossings are in doc/corners.rst.
+
+3.4 Run Times
+~~~~~~~~~~~~~
+
+The run times at typical, on this machine's 8 cores shared with other
+simulations, are listed in the table below.
+
+=====================  ==========  ==========
+Testbench              Wall        CPU
+=====================  ==========  ==========
+divider                12.97 min   12.6 min
+divider_step           3.60 min    3.03 min
+divider_release        4.02 min    3.21 min
+=====================  ==========  ==========
+
+The fault run of divider_step at typical, slow and fast, one after another,
+took 8.9 min of wall time and 8.2 min of CPU, about 2.7 min of CPU a corner,
+where the divider testbench takes about 12.6 min a corner. The fault on the
+divider testbench took 881 s of wall time at three corners in the earlier
+clean run of CI.
+
+3.5 Hold in Reset
+~~~~~~~~~~~~~~~~~
+
+The hold in reset rests on every state node being driven. It was checked once,
+outside the testbenches and before the retiming, at the fast process, 125 C and
+1.71 V, with in stopped high and then low for 20 us while rst was high, and no
+output of any cell moved. The retiming flip-flops are static kit cells held by
+their asynchronous reset. Mismatch, extracted layout and the closed loop were
+not run on this block.

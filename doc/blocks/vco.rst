@@ -95,6 +95,65 @@ through leakage, so out may make one late edge (up to 12.6 ns after en at the
 fast corner, 125 C and 1.71 V). The divider is held in reset in standby, so
 this edge is not counted.
 
+1.6 Floorplan and wire loads
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Until the cells are drawn, every net carries an estimated wire load of 1 fF
+for each 10 um of route, at least 2 fF inside a cell and 10 fF between
+blocks. The estimate rests on the floorplan below, which no layout has
+checked yet.
+
+Each vco_stage is a column 24 um wide. Its outp bank sits above the core and
+its outn bank below it, each an 8 x 8 array of unit sites at a 3 um pitch (63
+units and one dummy, 24 x 24 um), with the switch fingers under the MIM
+units. The core (inverters and latch, about 24 x 14 um) is between the banks,
+and the two 500 fF reservoirs lie over the tail devices in a strip of about
+24 x 34 um at the bottom of the column. The three columns are placed side by
+side at a 26 um pitch, with vco_vi at one end of the row and vco_buffer at
+the other, so the ring is about 80 x 110 um without the bias and buffer.
+
+The routes and loads of the ring are listed in the table below.
+
+===========================  =============  ========  ==================
+Net                          Route (um)     Estimate  In the schematic
+===========================  =============  ========  ==================
+Bank spine and core feed     36             3.6 fF    in the nets below
+Stage to stage (two nets)    26 + 36        6 fF      4 fF
+Return and buffer tap        52 + 36 + 20   11 fF     8 fF
+Bias lines vbp, vbn          80 + 20        10 fF     10 fF
+Bank bit node, per unit      in the cell    2 fF      2 fF
+Band bits, per bit           160            16 fF     none
+===========================  =============  ========  ==================
+
+The m4 straps over each row of a bank lie above the unit's own capacitor
+and are counted in its 2 fF of local route. The stage-to-stage and return
+loads of spice/vco.spice (4 and 8 fF) therefore sit about 30 % under this
+floorplan, and a run with both doubled brackets it. The band bits are static
+while the ring runs, so their load matters only to the buffers that drive
+them.
+
+``make vco-wire`` runs the vco bench at the slow corner and -40 C, the
+coldest and slowest point and so the lowest top of the range, with the six
+ring loads doubled (8 and 16 fF) and everything else as in the bench. On the
+schematic it gives f_low 223.6 MHz, f_high 899.1 MHz, overlap 42.9 %, step
+2.13 % and band 4 nearest 720 MHz, against 226.6, 921.3, 42.8, 2.16 and band
+5 with the loads as drawn (``signoff sim signoff/pll.toml vco --corner slow
+--at temp=-40``). Doubling the ring's wire therefore costs about 2.4 % of
+the top, and the range rows still hold.
+
+The wire estimate is not what threatens the top. A drawn ring runs at 0.45
+to 0.8 of its schematic through parasitics that the schematic lacks, and at
+0.8 the top at slow and -40 C would fall to about 720 MHz. Before the ring
+is drawn it needs about 11 % more top at this point, 1000 MHz with the
+doubled loads, so that a drawn ring at 0.8 still reaches 800 MHz. The
+frequency follows the tail current closely, so this is about 12 % more ring
+current (about 0.4 mW at slow) or as much less fixed node capacitance. The
+bottom of the range has room for it, because the highest f_low of any corner
+(514 MHz, fast at 125 C) would rise to about 575 MHz, still under 640 MHz. A
+drawn ring nearer 0.45 of its schematic cannot be recovered this way, so the
+cells must be drawn so that their parasitics cost the top no more than the
+20 % that this margin covers.
+
 2 Ports
 -------
 
@@ -151,19 +210,81 @@ vdd, vss         supply
 3 Measured Figures
 ------------------
 
-All figures in this section come from the schematic (the netlists of vco_stage,
-vco_vi and vco_buffer with their wire loads, and spice/vco.spice), simulated by
-``signoff sim signoff/pll.toml vco --corner typical``, ``--corner slow`` and
-``--corner fast``, each at -40, 27 and 125 C, and by ``signoff sim
-signoff/pll.toml vco --corner fast --at temp=125 --at vdd=1.71`` for the fast
-and hot crossing. The slow corner runs at 1.71 V, so its -40 C row is the slow
-and cold crossing. The oscillator is fed by the bias cell and loaded by the
-first div23 cell (dividing by 2) and by outbuf into 200 fF, with 10 fF of wire
-to each. The band bits and enables come through 1 kOhm, and vctrl through 5
-kOhm with 2 pF to ground, the filter's R3 and C3. Every one of the 192 points
-(64 codes at 0.4, 0.85 and 1.3 V) starts from the operating point, and three
-periods of out are measured from 10 ns plus three periods into the run, with
-trap at 50 steps a cycle.
+The vco bench (benches/vco.sp with benches/vco_post.py) feeds the oscillator
+from the bias cell and loads it with the first div23 cell (dividing by 2)
+and with outbuf into 200 fF, with 10 fF of wire to each. The band bits and
+enables come through 1 kOhm, and vctrl through 5 kOhm with 2 pF to ground,
+the filter's R3 and C3. All figures in this section come from the schematic
+(the netlists of vco_stage, vco_vi and vco_buffer with their wire loads, and
+spice/vco.spice).
+
+3.1 Band table bench
+~~~~~~~~~~~~~~~~~~~~
+
+Each control voltage (0.85, 0.4 and 1.3 V, in that order) is one transient
+from the operating point, in which the band bits step through codes 0 to 63
+as piecewise-linear sources. Code 0 gets 40 ns to settle and every later code
+2.5 ns, and two periods of out are then read. A short pilot run at codes 63
+and 0 sizes the windows of the first sweep, and each sweep sizes the next.
+The step is fixed for a sweep at 50 steps a cycle of its fastest code (trap),
+and the post script fails the run if any point falls under 50 steps a cycle
+or reads past its window. K' comes from two further runs at 0.8 and 0.9 V in
+the band nearest 720 MHz, each read over eight periods from 80 ns, and the
+power from the supply current of the 0.85 V sweep in that band.
+
+Against a slow sweep at typical and 0.85 V, with 30 ns of settling and eight
+periods a code, every frequency is within 0.11 % (0.05 % low on average) and
+every band step within 0.08 points. The deck of the previous revision, which
+started each of the 192 points from the operating point and read three
+periods from 10 ns plus three periods, was within 0.25 % and 0.20 points.
+At 0.4 V it read up to 0.56 % high for codes 1 to 8 at typical, where a single
+run of code 4 settled for 130 ns gives 733.19 MHz against 733.25 MHz from the
+current deck and 737.37 MHz from the previous one. At the slow corner and
+-40 C its step from code 0 to 1 was 1.81 %, against 2.16 % from the current
+deck and 2.17 % from single runs settled for 130 ns.
+
+The two decks are compared in the table below (``signoff sim
+signoff/pll.toml vco --corner typical --at temp=27`` and ``--corner slow --at
+temp=-40``, one run at a time on the 8-core machine shared with other
+simulations, the previous deck from revision d2bbee0). The slow runs were
+made before the 1.3 V sweep was given its 5 % margin of step, which at
+typical moved f_high by 0.01 % and the least overlap by 0.02 points.
+
+=======================  ===========  ===========  ===========  ===========
+Figure                   Typical,     Typical,     Slow, -40 C  Slow, -40 C
+                         previous     current      previous     current
+=======================  ===========  ===========  ===========  ===========
+f_low_mhz                348.20       348.58       225.87       226.56
+f_high_mhz               1169.32      1169.72      920.45       921.25
+overlap_min_pct          47.14        47.49        42.53        42.76
+step_max_pct             1.563        1.551        2.171        2.163
+band_720                 22           22           5            5
+kprime_per_v             0.4766       0.4800       0.4625       0.4675
+power_mw                 4.198        4.202        3.342        3.341
+duty_min_pct             49.21        49.49        49.55        49.94
+duty_max_pct             50.64        50.69        51.10        51.49
+Tuning (%)               39.1..42.8   39.3..42.7   36.2..40.5   36.3..40.1
+Time points              153851       100253       138370       101303
+CPU (min)                6.34         3.54         7.22         3.51
+Wall (min)               6.35         3.57         7.39         3.69
+=======================  ===========  ===========  ===========  ===========
+
+The largest difference at any one point is 0.56 % at typical and 0.35 % at
+the slow corner. The cost is set by the time step, which a sweep holds at the
+value of its fastest code, so the slow codes run at up to 110 steps a cycle.
+Splitting a sweep to follow the frequency costs a fresh start of 40 ns for
+each part and gains less than 20 %.
+
+3.2 Range, gain and drift
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The tables of this section come from the deck of the previous revision
+(d2bbee0), run by ``signoff sim signoff/pll.toml vco --corner typical``,
+``--corner slow`` and ``--corner fast``, each at -40, 27 and 125 C, and by
+``signoff sim signoff/pll.toml vco --corner fast --at temp=125 --at
+vdd=1.71`` for the fast and hot crossing. The slow corner runs at 1.71 V, so
+its -40 C row is the slow and cold crossing. The current deck moves them by
+the amounts of section 3.1.
 
 The range, overlap and band step are given in the table below.
 
@@ -194,7 +315,8 @@ The tuning curves at typical and 27 C are shown in the figure below.
 .. figure:: ../plots/vco_tuning.png
 
    Frequency against vctrl for every eighth band, from the vco_table.dat of
-   ``signoff sim signoff/pll.toml vco --corner typical`` at 27 C (schematic),
+   ``signoff sim signoff/pll.toml vco --corner typical`` at 27 C with the
+   deck of revision d2bbee0 (schematic),
    drawn by doc/plots/vco_tuning.py. The dashed lines mark 640 and 800 MHz.
 
 The gain, power and duty cycle are given in the table below.
@@ -274,18 +396,27 @@ schematic. The following design targets are not met everywhere.
 
 - The band step reaches 2.12 to 2.17 % at the slow corner, against 2 %. The MIM
   unit is 27 % larger at the cap-high corner, while the fixed node capacitance
-  grows less.
+  grows less. A 1.4 um unit meets it but moves every band
+  (doc/notes/vco_band_step_attempt.rst).
 - The least tuning of a band over 0.4 to 1.3 V is 34.1 to 36.4 % at 125 C and
   36.0 to 36.2 % at the slow corner's other temperatures, against 40 %,
   because the ring's frequency follows its current less closely at the top of
-  the range. The drift in the bands in use is under 5.4 %, which
-  moves vctrl by less than 0.13 V at K' 0.42.
+  the range. A stronger transconductor reaches 38.7 % at the fast and hot
+  crossing and raises K' by 10 % (doc/notes/vco_tuning_attempt.rst).
+- The drift at a fixed band and control voltage reaches 12.7 % at the slow
+  corner (band 63 at 0.4 V), against 10 %. The drift in the bands in use is
+  under 5.4 %, which moves vctrl by less than 0.13 V at K' 0.42. Less
+  standard-Vt PMOS brings the slow corner within 5.5 %, but it moves the drift
+  of the fast corner, already -10.4 %, further negative
+  (doc/notes/vco_drift_attempt.rst).
 - K' in the band nearest 720 MHz is 0.416 to 0.525 per volt, 8 % below to 17 %
   above the 0.45 of the loop design.
+
+None of the three attempts is in the circuit, which is as it was for the
+tables above.
 
 An extracted ring is expected to run at 0.45 to 0.8 of these schematic
 frequencies, so the range and gain must be measured again once the cells are
 drawn. Phase noise, mismatch and the standby current were not simulated.
-One run of the vco deck took 8.9 to 11.1 minutes of CPU, and a corner (three
-temperatures in parallel) 12 to 22 minutes of wall time, on a machine shared
-with other simulations. The single fast and hot run took 9.2 minutes.
+The floorplan behind the wire loads and the ring's need before it is drawn
+are in section 1.6.

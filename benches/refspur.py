@@ -1,0 +1,374 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# refspur.py : reference spur from PFD, pump and filter in lock
+# ---------------------------------------------------------------------------
+
+import argparse
+import os
+import re
+import resource
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from dhow import MeasureError, raw, spur  # noqa: E402
+
+# ---------------------------------------------------------------------------
+# Operating point and run lengths
+# ---------------------------------------------------------------------------
+
+REF_HZ          = 50e6
+EDGE            = 60e-12
+FIRST_EDGE      = 2e-9
+PROBE_SPAN      = 60e-12                # the first copy's fb this far ahead of aligned inputs
+SETTLE          = 3                     # reference cycles before the ripple is counted
+CYCLES          = 10
+STEP            = 10e-12                # largest step, the edges set their own
+WAVE_POINTS     = 200
+VCTRL           = 0.85
+
+# Cells that the decks instantiate, for a command bench's cell list
+CELLS = ["pfd", "chargepump", "loopfilter", "preset_switch", "bias", "cal_filter", "vco_vi",
+         "sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__buf_8"]
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ---------------------------------------------------------------------------
+# Corner
+# ---------------------------------------------------------------------------
+
+class Corner:
+    """Models and cells from signoff, or outside it from the kit and build/netlist."""
+
+    def __init__(self, folder=None, corner="typical", vdd=1.8, temp=27.0):
+        self.folder = Path(os.environ.get("SIGNOFF_DIR") or folder or "build/refspur").resolve()
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.corner = os.environ.get("SIGNOFF_CORNER", corner)
+        self.vdd = float(os.environ.get("SIGNOFF_VDD", vdd))
+        self.temp = float(os.environ.get("SIGNOFF_TEMP", temp))
+        self.header = os.environ.get("SIGNOFF_HEADER") or str(self._own_header())
+        self.netlist = os.environ.get("SIGNOFF_NETLIST") or str(self._own_netlist())
+        if not os.environ.get("SPICE_USERINIT_DIR"):
+            (self.folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n")
+
+    def _own_header(self):
+        """The kit's model files as signoff includes them for the corner, resistors and capacitors too."""
+        combined = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined")
+        process = {"typical": "tt", "slow": "ss", "fast": "ff"}[self.corner]
+        level = {"typical": "nom", "slow": "high", "fast": "low"}[self.corner]
+        rescap = {"typical": "res_typical__cap_typical", "slow": "res_high__cap_high", "fast": "res_low__cap_low"}[self.corner]
+        files = [f"continuous/parameters_fet_{process}.spice", f"continuous/parameters_res_{level}.spice",
+                 f"continuous/parameters_cap_{level}.spice"]
+        files += [f"continuous/models_{name}.spice" for name in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
+        files += [f"corners/{process}.spice", f"corners/{process}/specialized_cells.spice",
+                  f"rescap/{rescap}.spice", f"rescap/{rescap}__lin.spice"]
+        missing = [name for name in files if not (combined / name).exists()]
+        if missing:
+            raise BenchError(f"the kit has no {combined / missing[0]}")
+        lines = [f".param {name}" for name in ("MC_MM_SWITCH=0", "MC_PR_SWITCH=0", "corner_factor=1", "process_mc_factor=1", "mismatch_factor=1")]
+        lines += [f".include {combined / name}" for name in files]
+        lines += [f".temp {self.temp:g}", f".param vdd={self.vdd}"]
+        path = self.folder / "header.spice"
+        path.write_text("\n".join(lines) + "\n")
+        return path
+
+    def _own_netlist(self):
+        kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+        texts = [f'.include "{kit}"']
+        for path in sorted((ROOT / "build" / "netlist").glob("*.spice")):
+            text = re.sub(r"(?m)^\*\*(\.subckt|\.ends)", r"\1", path.read_text())
+            text = re.sub(r"(?m)^\*\+", "+", text)
+            texts.append(re.sub(r"(?mi)^\.end\s*$", "", text))
+        path = self.folder / "cells.spice"
+        path.write_text("\n".join(texts) + "\n")
+        return path
+
+    def common(self):
+        return f'.include "{self.header}"\n.include "{self.netlist}"'
+
+
+def run_ngspice(corner, name, body):
+    deck = corner.folder / f"{name}.sp"
+    log = corner.folder / f"{name}.log"
+    notes = corner.folder / f"{name}.err"
+    deck.write_text(f"* {name} at {corner.corner}\n{body}\n.end\n")
+
+    # ngspice writes its notes to stderr in the middle of printed lines, so the two stay apart
+    with open(log, "w") as stream, open(notes, "w") as note_stream:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder, stdout=stream, stderr=note_stream)
+    text = log.read_text(errors="replace")
+    lines = text.splitlines() + notes.read_text(errors="replace").splitlines()
+    errors = [line for line in lines if re.match(r"\s*(Error|ERROR|Fatal)\b|.*Timestep too small|.*simulation\(s\) aborted", line)]
+    if done.returncode != 0 or errors:
+        raise BenchError(f"ngspice failed in {name}: {(errors or ['exit code %d' % done.returncode])[0]}; see {log}")
+    return text
+
+
+def levels(prefix, code, width, vdd):
+    return "\n".join(f"v{prefix}{bit} {prefix}{bit} 0 {vdd * ((code >> bit) & 1)}" for bit in reversed(range(width)))
+
+
+# ---------------------------------------------------------------------------
+# Trim code of least DC mismatch at the control voltage
+# ---------------------------------------------------------------------------
+
+def balance_code(corner, vctrl):
+    vdd = corner.vdd
+    steps = []
+    for code in range(64):
+        steps += [f"alter vtrim{bit} dc = {vdd * ((code >> bit) & 1)}" for bit in range(6)]
+        steps += [f"alter vup dc = {vdd}", "alter vupb dc = 0", "alter vdn dc = 0", f"alter vdnb dc = {vdd}", "op", "print i(vout)",
+                  "alter vup dc = 0", f"alter vupb dc = {vdd}", f"alter vdn dc = {vdd}", "alter vdnb dc = 0", "op", "print i(vout)"]
+    text = run_ngspice(corner, "refspur_trim", f"""{corner.common()}
+vdd vdd 0 {vdd}
+vup up 0 0
+vupb upb 0 {vdd}
+vdn dn 0 0
+vdnb dnb 0 {vdd}
+{levels("trim", 0, 6, vdd)}
+vout vcp 0 {vctrl}
+xbias vdd ibias_cp ibias_vco ibias_cmp vref vdd 0 bias
+xpump up upb dn dnb trim5 trim4 trim3 trim2 trim1 trim0 vdd ibias_cp vcp vdd 0 chargepump
+xvcoload ibias_vco ibias_vco 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1
+xcmpload ibias_cmp ibias_cmp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
+.control
+set num_threads=1
+{chr(10).join(steps)}
+.endc""")
+    values = [float(value) for value in re.findall(r"(?m)^i\(vout\)\s*=\s*(\S+)", text)]
+    if len(values) != 128 or not np.all(np.isfinite(values)):
+        raise BenchError(f"the trim run gave {len(values)} of 128 currents")
+    iup, idn = np.array(values[0::2]), -np.array(values[1::2])
+    if np.any(iup <= 0) or np.any(idn <= 0):
+        raise BenchError("the trim run gave a current of the wrong sign")
+    code = int(np.argmin(np.abs(iup - idn)))
+    return code, float(iup[code]), float(idn[code])
+
+
+# ---------------------------------------------------------------------------
+# Lock deck: the top level's analog core with an ideal reference and feedback
+# ---------------------------------------------------------------------------
+
+def core(corner, tag, code, delay):
+    """One copy of the loop's analog core as spice/pll.spice builds it, the ring and divider left out.
+    The feedback edge comes through the divider's output drive, a kit cell, and vctrl carries the
+    ring's transconductor as its load."""
+    vdd = corner.vdd
+    period = 1 / REF_HZ
+    width = period / 2 - EDGE
+    nets = {name: f"{name}{tag}" for name in ("ref_in", "fb", "up", "upb", "dn", "dnb", "pump", "vcp", "vctrl", "ibias_cp",
+                                              "ibias_vco", "ibias_cmp", "vref", "avg_a", "avg_b", "fdiv", "up_mon", "dn_mon",
+                                              "refsrc", "fbsrc", "vbp", "vbn")}
+    n = nets
+    return f"""
+vref{tag} {n['refsrc']} 0 pulse(0 {vdd} {FIRST_EDGE:.6e} {EDGE:.3e} {EDGE:.3e} {width:.6e} {period:.6e})
+vfb{tag}  {n['fbsrc']} 0 pulse(0 {vdd} {FIRST_EDGE + delay:.6e} {EDGE:.3e} {EDGE:.3e} {width:.6e} {period:.6e})
+xbref{tag} {n['refsrc']} 0 0 vdd vdd {n['ref_in']} sky130_fd_sc_hd__buf_8
+xbfb{tag}  {n['fbsrc']} 0 0 vdd vdd {n['fb']} sky130_fd_sc_hd__buf_1
+xbfdiv{tag} {n['fb']} 0 0 vdd vdd {n['fdiv']} sky130_fd_sc_hd__buf_2
+xbupm{tag} {n['up']} 0 0 vdd vdd {n['up_mon']} sky130_fd_sc_hd__buf_1
+xbdnm{tag} {n['dn']} 0 0 vdd vdd {n['dn_mon']} sky130_fd_sc_hd__buf_1
+xbias{tag}   vdd {n['ibias_cp']} {n['ibias_vco']} {n['ibias_cmp']} {n['vref']} vdd 0 bias
+xpfd{tag}    {n['ref_in']} {n['fb']} 0 {n['up']} {n['upb']} {n['dn']} {n['dnb']} vdd 0 pfd
+xpump{tag}   {n['up']} {n['upb']} {n['dn']} {n['dnb']} code5 code4 code3 code2 code1 code0 vdd {n['ibias_cp']} {n['pump']} vdd 0 chargepump
+vq{tag}      {n['pump']} {n['vcp']} 0
+xfilter{tag} {n['vcp']} {n['vctrl']} 0 loopfilter
+xpreset{tag} 0 {n['vref']} {n['vctrl']} vdd 0 preset_switch
+xvi{tag}     {n['vctrl']} vdd {n['ibias_vco']} {n['vbp']} {n['vbn']} vdd 0 vco_vi
+xavg{tag}    {n['up']} {n['dn']} 0 0 {n['avg_a']} {n['avg_b']} vdd 0 cal_filter
+xcmp{tag}    {n['ibias_cmp']} {n['ibias_cmp']} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
+cw_ref{tag}  {n['ref_in']} 0 10f
+cw_fb{tag}   {n['fb']} 0 20f
+cw_up{tag}   {n['up']} 0 15f
+cw_upb{tag}  {n['upb']} 0 10f
+cw_dn{tag}   {n['dn']} 0 15f
+cw_dnb{tag}  {n['dnb']} 0 10f
+cw_vcp{tag}  {n['pump']} 0 10f
+cw_vctl{tag} {n['vctrl']} 0 10f
+cw_icp{tag}  {n['ibias_cp']} 0 10f
+cw_ivco{tag} {n['ibias_vco']} 0 10f
+cw_icmp{tag} {n['ibias_cmp']} 0 10f
+cw_vref{tag} {n['vref']} 0 10f
+cw_avga{tag} {n['avg_a']} 0 10f
+cw_avgb{tag} {n['avg_b']} 0 10f
+cw_mu{tag}   {n['up_mon']} 0 5f
+cw_md{tag}   {n['dn_mon']} 0 5f"""
+
+
+def filter_nodes(corner):
+    body = re.search(r"(?ims)^\.subckt\s+loopfilter\s+(\S+)\s+(\S+)\s+(\S+)\s*$(.*?)^\.ends", Path(corner.netlist).read_text())
+    if not body:
+        raise BenchError("the netlist has no loopfilter")
+    nets = set()
+    for line in body[4].replace("\n+", " ").splitlines():
+        words = line.split()
+        if words and words[0][0].lower() in "xrc":
+            nets.update(word for word in words[1:3] if "=" not in word)
+    return sorted(nets - {"0", *body.group(1, 2, 3)})
+
+
+def lock_deck(corner, copies, code, vctrl, cycles, probes):
+    """Copies of the core with their fb delays; the filter starts at the control voltage."""
+    ics = []
+    for tag in copies:
+        ics += [f"v(vcp{tag})={vctrl:.5f}", f"v(vctrl{tag})={vctrl:.5f}"]
+        ics += [f"v(xfilter{tag}.{net})={vctrl:.5f}" for net in filter_nodes(corner)]
+    stop = FIRST_EDGE + cycles / REF_HZ + 1e-9
+    return f"""{corner.common()}
+vdd vdd 0 {corner.vdd}
+{levels("code", code, 6, corner.vdd)}
+{"".join(core(corner, tag, code, delay) for tag, delay in copies.items())}
+.ic {" ".join(ics)}
+.option method=trap
+.save {" ".join(probes)}
+.control
+set num_threads=1
+set filetype=binary
+tran {STEP:.3g} {stop:.6e} 0 {STEP:.3g}
+write refspur.raw
+.endc"""
+
+
+def charge_per_cycle(waves, tag, settle, cycles):
+    time = waves["time"]
+    start = FIRST_EDGE - 1e-9 + settle / REF_HZ
+    end = start + cycles / REF_HZ
+    inside = (time >= start) & (time <= end)
+    if np.count_nonzero(inside) < 100 or time[-1] < end:
+        raise BenchError(f"the run does not cover {cycles} cycles after {settle} of settling")
+    return float(np.trapezoid(waves[f"i(vq{tag})"][inside], time[inside])) / cycles
+
+
+# ---------------------------------------------------------------------------
+# Reference spur
+# ---------------------------------------------------------------------------
+
+def input_skew(corner):
+    """fb edge less ref edge at the detector's inputs for equal source edges, from the two drivers alone."""
+    vdd = corner.vdd
+    period = 1 / REF_HZ
+    width = period / 2 - EDGE
+    run_ngspice(corner, "refspur_skew", f"""{corner.common()}
+vdd vdd 0 {vdd}
+vref refsrc 0 pulse(0 {vdd} {FIRST_EDGE:.6e} {EDGE:.3e} {EDGE:.3e} {width:.6e} {period:.6e})
+vfb  fbsrc  0 pulse(0 {vdd} {FIRST_EDGE:.6e} {EDGE:.3e} {EDGE:.3e} {width:.6e} {period:.6e})
+xbref  refsrc 0 0 vdd vdd ref_in sky130_fd_sc_hd__buf_8
+xbfb   fbsrc  0 0 vdd vdd fb     sky130_fd_sc_hd__buf_1
+xbfdiv fb 0 0 vdd vdd fdiv sky130_fd_sc_hd__buf_2
+xpfd   ref_in fb 0 up upb dn dnb vdd 0 pfd
+cw_ref ref_in 0 10f
+cw_fb  fb 0 20f
+cw_up  up 0 25f
+cw_upb upb 0 15f
+cw_dn  dn 0 25f
+cw_dnb dnb 0 15f
+.control
+set num_threads=1
+tran 1p {FIRST_EDGE + 2e-9:.4e} 0 2p
+meas tran tref when v(ref_in)={vdd / 2} rise=1
+meas tran tfb when v(fb)={vdd / 2} rise=1
+let skew = tfb - tref
+print skew
+.endc""")
+    found = re.findall(r"(?m)^skew\s*=\s*(\S+)", (corner.folder / "refspur_skew.log").read_text())
+    if len(found) != 1:
+        raise BenchError("the skew run printed no skew")
+    return float(found[0])
+
+
+def reference_spur(corner, kvco_hz_per_v, vctrl=VCTRL, code=None):
+    """Lock state on transistors at the trim code given, or at DC balance, which the calibration's code
+    differs from by the pump's own charge over the on-time, under one step. Two copies run, one with aligned
+    edges at the detector's inputs and one with fb PROBE_SPAN early, and the ripple is interpolated to
+    the phase of zero net charge, because a residual of 0.5 fC a cycle already doubles the ripple at vctrl."""
+    started = resource.getrusage(resource.RUSAGE_CHILDREN)
+    clock = time.time()
+    if code is None:
+        code, iup, idn = balance_code(corner, vctrl)
+    else:
+        iup = idn = float("nan")
+    skew = input_skew(corner)
+
+    delays = {"a": -skew - PROBE_SPAN, "b": -skew}
+    probes = [f"{kind}({name}{tag})" for tag in delays for kind, name in (("i", "vq"), ("v", "vctrl"), ("v", "vcp"))]
+    run_ngspice(corner, "refspur_lock", lock_deck(corner, delays, code, vctrl, SETTLE + CYCLES + 1, probes))
+    waves = raw.read_raw(corner.folder / "refspur.raw")
+    period = 1 / REF_HZ
+    start = FIRST_EDGE - 1e-9 + SETTLE * period
+    charge = {tag: charge_per_cycle(waves, tag, SETTLE, CYCLES) for tag in delays}
+    ripple = {tag: spur.period_wave(waves["time"], waves[f"v(vctrl{tag})"], period, start, CYCLES, WAVE_POINTS) for tag in delays}
+    swing = {tag: spur.period_wave(waves["time"], waves[f"v(vcp{tag})"], period, start, CYCLES, WAVE_POINTS) for tag in delays}
+
+    # Zero net charge between the copies
+    icp = (charge["b"] - charge["a"]) / PROBE_SPAN
+    if not 5e-6 < icp < 40e-6:
+        raise BenchError(f"the two copies give a pump current of {icp * 1e6:.3g} uA")
+    share = -charge["a"] / (charge["b"] - charge["a"])
+    if not -4 <= share <= 5:
+        raise BenchError(f"zero net charge lies {share:.2f} of the span from the first copy, too far to interpolate")
+    wave = ripple["a"] + share * (ripple["b"] - ripple["a"])
+    amplitude = spur.wave_amplitude(wave)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return {
+        "ref_spur_dbc": spur.fm_spur_dbc(kvco_hz_per_v, amplitude, REF_HZ),
+        "ripple_amplitude_v": amplitude,
+        "ripple_pp_v": float(np.ptp(wave)),
+        "vcp_amplitude_v": spur.wave_amplitude(swing["a"] + share * (swing["b"] - swing["a"])),
+        "kvco_hz_per_v": float(kvco_hz_per_v),
+        "trim_code": code,
+        "iup_a": iup,
+        "idn_a": idn,
+        "input_skew_s": skew,
+        "icp_pulse_a": icp,
+        "charge_aligned_c": charge["b"],
+        "fb_delay_s": delays["a"] + share * PROBE_SPAN,
+        "static_phase_s": -skew - (delays["a"] + share * PROBE_SPAN),
+        "copy_amplitudes_v": (spur.wave_amplitude(ripple["a"]), spur.wave_amplitude(ripple["b"])),
+        "spur_wave_v": wave,
+        "cpu_s": (usage.ru_utime + usage.ru_stime) - (started.ru_utime + started.ru_stime),
+        "wall_s": time.time() - clock,
+    }
+
+
+def params_text(result):
+    """The params file's lines for the ripple waveform and the gain it was judged with."""
+    lines = [f"spur_wave_v[{index}] {value:.6e}" for index, value in enumerate(result["spur_wave_v"])]
+    lines.append(f"spur_kvco_hz_per_v {result['kvco_hz_per_v']:.6e}")
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--folder", default="build/refspur")
+    parser.add_argument("--corner", default="typical", choices=["typical", "slow", "fast"])
+    parser.add_argument("--vdd", type=float, default=1.8)
+    parser.add_argument("--temp", type=float, default=27.0)
+    parser.add_argument("--kvco", type=float, required=True, help="measured oscillator gain at the output, Hz/V")
+    parser.add_argument("--vctrl", type=float, default=VCTRL)
+    parser.add_argument("--code", type=int, help="trim code, the DC balance code if left out")
+    arguments = parser.parse_args()
+    corner = Corner(arguments.folder, arguments.corner, arguments.vdd, arguments.temp)
+    result = reference_spur(corner, arguments.kvco, arguments.vctrl, arguments.code)
+    (corner.folder / "spur_wave.txt").write_text(params_text(result))
+    for key, value in result.items():
+        if key == "copy_amplitudes_v":
+            print(f"copy_amplitudes_v = {value[0]:.6g} {value[1]:.6g}")
+        elif key != "spur_wave_v":
+            print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, MeasureError) as error:
+        print(f"Error: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,397 @@
+Control Logic
+=============
+
+1 Design
+--------
+
+pll_logic (rtl/pll_logic.sv) holds the sequencer, the band search, the trim
+calibration, the lock detector, the register block and the modulator
+(rtl/mash111.sv). Everything runs from ref_clk except the modulator, its reset
+release and the band search's edge counter, which are clocked by fdiv. Every
+output that reaches an analog block comes from a flip-flop, so no decode glitch
+reaches a buffer. The modules are listed in the table below.
+
+=================  ====================  ============================================
+Module             File                  Function
+=================  ====================  ============================================
+pll_logic          rtl/pll_logic.sv      Top, synchronizers and analog control flops
+pll_sequencer      rtl/pll_sequencer.sv  States from reset to lock, commit and standby
+band_search        rtl/band_search.sv    Binary search of the band, nearer of a pair
+fdiv_counter       rtl/fdiv_counter.sv   fdiv edges counted in the fdiv domain
+trim_cal           rtl/trim_cal.sv       Successive approximation and tracking
+lock_detect        rtl/lock_detect.sv    locked and lost_lock
+pll_regs           rtl/pll_regs.sv       Registers, ratio check and commit
+pll_sync           rtl/pll_sync.sv       Two-flop synchronizer
+pll_reset_sync     rtl/pll_reset_sync.sv Asynchronous assert, synchronous release
+mash111            rtl/mash111.sv        MASH 1-1-1 modulator
+pll_regs_pkg       rtl/pll_regs_pkg.sv   Addresses, fields, ratio limits, state codes
+=================  ====================  ============================================
+
+1.1 Sequencer
+~~~~~~~~~~~~~
+
+After reset the sequencer waits in IDLE until CTRL.enable is set. It then
+enables the bias for BIAS_WAIT cycles (1 us), and holds vctrl at the preset
+voltage with the pump off for PRESET_WAIT cycles (10 us) while C1 charges and
+the ring runs. The band search follows with the divider and the modulator
+running. The loop is closed by holding the divider and PFD in reset with the
+pump enabled for RING_LEAD cycles, then releasing both as described in
+section 5, with the preset switch opened on the same edge. Once locked, the
+calibration runs if CTRL.cal_en is set and CTRL.trim_force is clear, and it
+then tracks for as long as the loop stays locked. The states are listed in the
+table below, with the outputs that are high in each (B bias_en, V vco_en, P
+pump_en, S preset_en, O out_en, D div_rst, R pfd_rst, M modulator held).
+
+====  ===========  ==============  ==============================================
+Code  State        Outputs high    Leaves when
+====  ===========  ==============  ==============================================
+0     IDLE         D R M           enable is set
+1     BIAS         B D R M         BIAS_WAIT cycles have passed
+2     PRESET       B V S D R M     PRESET_WAIT cycles have passed and no commit
+                                   waits, to SEARCH, or to CLOSE with band_force
+3     SEARCH       B V S R         the search is done
+4     CLOSE        B V P S D R     RING_LEAD cycles have passed
+5     LOCK_WAIT    B V P O         locked rises, to CAL or LOCKED
+6     LOCKED       B V P O         cal_en set and trim_force clear, or locked falls
+7     CAL          B V P O         locked falls, or cal_en cleared
+8     COMMIT       B V S D R M     the new ratio is loaded, to PRESET
+9     SLEEP_IN     B V P D R       one cycle has passed
+10    SLEEP        D R             standby is released
+11    WAKE_BIAS    B D R           BIAS_WAIT cycles have passed, to WAKE_RING, or
+                                   to PRESET if no band was found before
+12    WAKE_RING    B V P D R       RING_LEAD cycles have passed, to LOCK_WAIT
+====  ===========  ==============  ==============================================
+
+A cleared enable returns every state to IDLE. Standby (the standby pin or
+CTRL.standby) is taken from any state from BIAS to CAL except COMMIT. A commit
+waiting in SEARCH, CLOSE, LOCK_WAIT, LOCKED or CAL moves the sequencer to
+COMMIT, which clears locked and search_done, holds the divider, the PFD and the
+modulator, loads the ratio and goes back to PRESET, so the band search is run
+again for the new ratio. Band and trim are kept through a commit, and so are
+cal_done and the tracking.
+
+1.2 Band search
+~~~~~~~~~~~~~~~
+
+A higher band code adds capacitance, so a band whose count exceeds the target
+is too fast and keeps its bit. The search sets one bit at a time from code 32.
+For each trial it waits 8 cycles, opens the gate for COUNT_CYCLES (512)
+reference cycles, and reads the count of fdiv edges once the gate has closed in
+the fdiv domain. The target is COUNT_CYCLES, since fdiv runs at the reference
+frequency when the band is right. After six trials the search has the last band
+that counted fast (b) and counts b and b + 1 once more, and the band whose count
+is nearer the target is kept. A tie keeps b. A search that ends at 63 keeps 63.
+Each count takes about 528 cycles, so the eight counts take about 85 us.
+
+1.3 Calibration
+~~~~~~~~~~~~~~~
+
+A comparison follows the sequence of doc/blocks/cal.rst, section 3. chop is
+set and zero raised together, az is high for the last CAL_AZ (50) cycles of a
+CAL_SETTLE (400, 8 us) wait, and zero falls on the falling edge after az falls.
+After another CAL_SETTLE wait, CAL_DECISIONS (16) strobes of one cycle are
+given CAL_SPACING (25) cycles apart, and each decision is read just before the
+next strobe. A comparison takes 1200 cycles (24 us). More than 8 decisions high
+reads as a weaker sink with chop low, and as a stronger sink with chop high.
+
+The trim is found by a successive approximation from code 32, once with chop
+low and once with chop high, and the mean of the two codes, rounded up, is
+kept. cal_done is then set. Tracking runs comparisons in pairs, chop low then
+chop high, and moves the trim by one code when both comparisons of a pair ask
+for the same direction with a majority (a count of 8 of 16 asks for neither). A search that ends at code 0 or 63,
+or tracking that reaches either, sets cal_fail. The trim is then held at that
+code and calibration stops, while the loop stays closed and locked. Clearing
+cal_en clears cal_done and cal_fail, and setting it again restarts the search.
+A loss of lock stops a comparison. After relock the search starts again if it
+had not finished, and tracking resumes if it had.
+
+1.4 Lock detector
+~~~~~~~~~~~~~~~~~
+
+up_mon and dn_mon are sampled on the falling edge of ref_clk through two flops
+on that edge. A cycle is good when neither was high. locked rises after
+LOCK_CYCLES (64) good cycles in a row, and falls after LOSS_CYCLES (4) bad
+cycles in a row, which also sets the sticky lost_lock. The detector runs only
+in LOCK_WAIT, LOCKED and CAL, and holds locked low elsewhere.
+
+1.5 Ratio and modulator
+~~~~~~~~~~~~~~~~~~~~~~~
+
+INT, FRAC and CTRL.frac_en are written freely and take effect together through
+a commit (CTRL.commit written as one). The commit checks the mean ratio
+INT + FRAC/65536 (FRAC counted only with frac_en set) against 12.8 to 16.0.
+12.8 is not a whole number of steps, so the lowest ratio taken is INT 12 with
+FRAC 52429. A ratio outside the range is refused, the ratio in use is kept and
+bad_ratio is set. An accepted commit clears bad_ratio and waits until the
+sequencer holds the modulator in reset, and only then loads int_ratio and frac.
+The modulator is released on fdiv edges through two flops, so both are steady
+for two fdiv edges before the first one that uses them.
+
+The modulator is held in IDLE, BIAS, PRESET and COMMIT. Everywhere else it
+runs whenever fdiv runs, during the band search as well, so the count sees the
+mean ratio. In standby and in CLOSE, fdiv stops with the divider and the
+modulator keeps its state.
+
+1.6 Standby
+~~~~~~~~~~~
+
+On entry the output buffer is disabled, and pfd_rst and div_rst rise on the
+next falling edge of ref_clk, between the pulses that follow the rising edges.
+The pump, the ring and the bias are switched off on the rising edge after
+that, once the PFD is held. preset_en
+stays low, so the filter holds vctrl. Band, trim, the calibration state and the
+modulator state are kept. On exit the bias is enabled for BIAS_WAIT cycles, the
+ring and the pump for RING_LEAD cycles (60 ns, longer than the ring's start-up
+of 12.6 to 16.3 ns), and the divider and PFD are then released as in section 5.
+
+1.7 Start in the closed loop
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With START_CLOSED set, reset leaves the sequencer in WAKE_RING with the band
+ready, so the logic starts as it does on a standby exit. For the loop deck the
+registers are preset through the parameters: CTRL_RESET 16'h0035 (enable,
+frac_en, band_force, trim_force), BAND_RESET and TRIM_RESET the preset codes,
+and INT_RESET and FRAC_RESET the ratio. Counting rising ref_clk edges after
+rst_n rises, the reset synchronizer releases on the second, bias_en, vco_en and
+pump_en rise on the third, div_rst falls on the sixth and pfd_rst on the
+falling edge after it. The lock detector then runs, so locked rises 64 good
+cycles after lock. The cosimulated top is compiled with these parameters, for
+example ``iverilog -g2012 -s logic_cosim -P logic_cosim.START_CLOSED=1 -P
+logic_cosim.CTRL_RESET=16'h0035 -P logic_cosim.BAND_RESET=6'd25 -P
+logic_cosim.TRIM_RESET=6'd36``, with the files of the cosim rule in the
+Makefile.
+
+2 Ports
+-------
+
+The ports of pll_logic are listed in the table below. The analog controls have
+the names and levels of spice/pll.spice.
+
+=========  =========  ==========================================================
+Port       Direction  Function
+=========  =========  ==========================================================
+ref_clk    input      Reference clock, 50 MHz
+rst_n      input      Asynchronous reset, low active, released on ref_clk
+standby    input      High requests standby, synchronized to ref_clk
+reg_sel    input      Register access on this cycle
+reg_write  input      With reg_sel, writes reg_wdata on the rising ref_clk edge
+reg_addr   input      Register address, 4 bits
+reg_wdata  input      Write data, 16 bits
+reg_rdata  output     Read data of reg_addr while reg_sel is high, else 0
+locked     output     Lock detector output, also STATUS bit 0
+fdiv       input      Divider output, clocks the modulator and the edge counter
+up_mon     input      UP of the PFD, for the lock detector
+dn_mon     input      DN of the PFD, for the lock detector
+cal_out    input      Comparator decision
+bias_en    output     High enables the bias
+pump_en    output     High enables the charge pump
+vco_en     output     High enables the ring
+preset_en  output     High closes the preset switch
+pfd_rst    output     High holds the PFD in reset
+div_rst    output     High holds the divider in reset
+out_en     output     High enables the output buffer, in the closed-loop states
+band       output     Band code, 6 bits, high adds capacitance
+trim       output     Sink trim code, 6 bits, high sinks more
+ratio      output     Division ratio from the modulator, 5 bits, fdiv domain
+cal_chop   output     Chop state of the calibration filter, changes on falling edges
+cal_zero   output     Both averages on UP, changes on falling edges
+cal_az     output     Comparator auto-zero
+cal_clk    output     Comparator strobe, high for one cycle
+=========  =========  ==========================================================
+
+The parameters and their defaults are listed in the table below. The waits
+count ref_clk cycles of 20 ns.
+
+=============  =========  =====================================================
+Parameter      Default    Function
+=============  =========  =====================================================
+BIAS_WAIT      50         Bias settling, 1 us
+PRESET_WAIT    500        C1 charging with the preset switch, 10 us
+COUNT_CYCLES   512        Count window of the band search, also its target
+LOCK_CYCLES    64         Good cycles before locked
+LOSS_CYCLES    4          Bad cycles before lost_lock
+CAL_SETTLE     400        Settling of the averages, 8 tau
+CAL_AZ         50         Length of az
+CAL_SPACING    25         Cycles between decisions
+CAL_DECISIONS  16         Decisions in one comparison
+RING_LEAD      3          Ring running before the release, 60 ns
+START_CLOSED   0          Reset leaves the sequencer in WAKE_RING
+CTRL_RESET     16'h000c   Reset value of CTRL
+INT_RESET      14         Reset value of INT and of the ratio in use
+FRAC_RESET     26214      Reset value of FRAC, and of the fraction in use
+BAND_RESET     32         Reset value of BAND and of the band found
+TRIM_RESET     32         Reset value of TRIM and of the calibrated trim
+=============  =========  =====================================================
+
+3 Registers
+-----------
+
+Registers are written on the rising ref_clk edge with reg_sel and reg_write
+high, from the third rising edge after rst_n rises. The registers and their
+bits are listed in the table below.
+
+=======  ======  =======  ======  ======================================================
+Address  Name    Bits     Access  Function
+=======  ======  =======  ======  ======================================================
+0        CTRL    0        RW      enable, starts the sequence, cleared stops everything
+0        CTRL    1        RW      standby
+0        CTRL    2        RW      frac_en, FRAC counts in the next commit
+0        CTRL    3        RW      cal_en, calibration and tracking in lock
+0        CTRL    4        RW      band_force, band from BAND and no search
+0        CTRL    5        RW      trim_force, trim from TRIM and no calibration
+0        CTRL    6        W       commit, writing one applies INT, FRAC and frac_en
+1        INT     15:0     RW      Integer part of the ratio, 12 to 16
+2        FRAC    15:0     RW      Fraction of the ratio in units of 2^-16
+3        BAND    5:0      RW      Write: forced band. Read: band in use
+4        TRIM    5:0      RW      Write: forced trim. Read: trim in use
+5        STATUS  0        R       locked
+5        STATUS  1        R, W1C  lost_lock, sticky, cleared by writing one
+5        STATUS  2        R       search_done, cleared by a commit
+5        STATUS  3        R       cal_done
+5        STATUS  4        R       cal_fail
+5        STATUS  5        R, W1C  bad_ratio, also cleared by an accepted commit
+5        STATUS  11:8     R       Sequencer state, codes of section 1.1
+=======  ======  =======  ======  ======================================================
+
+4 Clock-Domain Crossings
+------------------------
+
+The logic has two clocks, ref_clk and fdiv, and takes four asynchronous
+inputs. Each crossing is listed in the table below.
+
+=================  ============  ============  =========================================
+Signal             From          To            Scheme
+=================  ============  ============  =========================================
+rst_n              pin           ref_clk       pll_reset_sync, released on two edges
+standby            pin           ref_clk       pll_sync, two flops
+up_mon, dn_mon     PFD           ref_clk fall  Two flops on the falling edge
+cal_out            comparator    ref_clk       pll_sync, read 20 or more cycles later
+gate               ref_clk       fdiv          Two flops in fdiv_counter
+gate_seen          fdiv          ref_clk       pll_sync, closes the handshake
+count (12 bits)    fdiv          ref_clk       Read only after gate_seen has returned
+                                               low, when the count no longer moves
+modulator hold     ref_clk       fdiv          Asserted at once, released by
+                                               pll_reset_sync on two fdiv edges
+int_ratio, frac    ref_clk       fdiv          Changed only under the modulator hold
+ratio              fdiv          divider       Settles after the fdiv edge, a whole
+                                               period before the divider loads it
+=================  ============  ============  =========================================
+
+A band search with no fdiv edges never sees gate_seen rise, and reads a count
+of zero after a 32-cycle time-out, so a dead ring reads as a slow band and the
+search can't stall. fdiv_counter leaves reset on rst_n directly, while its gate
+is low, so no flop sees its input change at release.
+
+5 Release Timing
+----------------
+
+The divider, the PFD and the modulator are released in the same way after the
+band search and on a standby exit. div_rst falls just after a rising edge of
+ref_clk (t0), and pfd_rst falls on the following falling edge (t0 + 10 ns).
+The logic relies on the divider's rule that its first output edge (edge 0)
+follows the second or third rising edge of the ring after div_rst falls, and
+that the period from edge 0 to edge 1 has the ratio present when div_rst fell
+(doc/blocks/divider.rst, sections 1 and 2). Edge 0 must come before the PFD
+leaves reset at t0 + 10 ns, which holds for any ring above 300 MHz, so it is
+not compared. The first comparison then pairs the reference edge at t0 + 20 ns
+with edge 1, about one ratio of ring periods after t0. The first phase error is then the divider's delay
+plus the modulator's excursion of that cycle, not the ring's start-up. The
+ring runs for RING_LEAD cycles before t0, so its 12.6 to 16.3 ns start-up is
+over before the release.
+
+The modulator keeps its state across the release, so the ratio present at t0
+is the one it last presented, and the sequence continues from there. After a
+commit the modulator starts from its reset state and presents INT for the first
+three periods, because its reset is released on two fdiv edges.
+
+6 Verification
+--------------
+
+The logic bench (benches/logic.py, run as ``signoff sim signoff/pll.toml logic
+--corner typical``) builds benches/logic_tb.sv with the loop model
+(model/pll_plant.sv) in Verilator through ``make logic``, and runs each case
+as its own simulation on the model parameters of the typical corner,
+tests/cases/model_typical.params. Each case starts from reset and checks
+itself. The cases are listed in the table below.
+
+===========  ==================================================================
+Case         Checks
+===========  ==================================================================
+cold_640     Cold start at 12.8: the band kept is the nearer of the final pair
+             by the search's own counts, and by the oscillator's frequency
+             within two counts, and within 3 % of the target, lock, cal_done
+             without cal_fail or lost_lock, frequency within 0.1 %, on-time
+             balance within 2 % over 20 us
+cold_720     The same at 14.4
+cold_800     The same at 16.0
+retune       640 to 800 MHz and back through commits: locked and search_done
+             clear at once, the band changes and is checked as above, relock
+             and frequency
+path_offset  Cold start at 14.4 with a 30 ps path offset in the calibration
+             path, modulator running, on-time balance within 2 %
+ramp         Path offset of 30 ps, lock at -40 C, then a ramp to 125 C at
+             10 C/ms with tracking: still locked, no lost_lock or cal_fail,
+             on-time balance within 2 % at the end
+cal_fail     30 % added sink mismatch: cal_fail set, trim held at 0 or 63,
+             locked kept, no lost_lock
+standby      100 us of standby from lock: every block off, bias 1 us before the
+             ring, ring 40 ns or more before the release, band, trim and
+             modulator state kept, first phase error under 5 ns, relock within
+             20 us, no lost_lock, calibration state kept
+loss         5 % step of the reference period: lost_lock set and locked
+             cleared, relock, lost_lock sticky until written, and relock after
+             the step back
+bad_writes   INT 17, 16 + 1/65536, 12 + 52428/65536 and 12 without frac_en
+             refused with bad_ratio, the ratio in use, band and lock kept
+===========  ==================================================================
+
+The bench prints failures (failed cases, plus one if Yosys infers a latch or
+can't run), cases and latches, and runs the Icarus reset test
+(tests/rtl/tb_logic_reset.sv), which holds rst_n low, reads every register
+address, releases rst_n and prints reset_unknowns, the reads in which any
+output of pll_logic is X or Z. The latch check synthesizes the RTL with
+``yosys -p "read_slang ...; synth -top pll_logic"`` and counts latch cells.
+tests/faults/band_search_farther.patch makes the search keep the farther band
+of the pair, and the bench must then fail.
+
+7 Results
+---------
+
+The figures in this section come from ``signoff sim signoff/pll.toml logic
+--corner typical``, on the loop model with tests/cases/model_typical.params,
+which the model bench made from the schematic block runs of the typical
+corner. They are figures of the model, not of transistors. The bench printed
+failures = 0, cases = 10, latches = 0 and reset_unknowns = 0, and took 16 s of
+wall time and 17 s of CPU time with the build up to date. Building the bench
+in Verilator takes about 25 s of wall time and 35 s of CPU time more. The main results of the cases are given in the
+table below. Balance is the difference of the mean UP and DN on-times over
+1000 cycles, relative to their mean.
+
+===========  =====  ===========  =====  =========  ===========================
+Case         Band   Frequency    Trim   Balance    Other
+===========  =====  ===========  =====  =========  ===========================
+cold_640     30     640.045 MHz  27     -0.044 %   band 29 at 646.28 MHz
+cold_720     20     720.048 MHz  28     0.485 %    band 21 at 713.73 MHz
+cold_800     13     799.983 MHz  28     0.555 %    band 14 at 790.48 MHz
+path_offset  20     720.048 MHz  28     0.485 %    30 ps path offset
+ramp         19     720.018 MHz  25     -0.819 %   at 125 C, trim 26 at -40 C
+cal_fail     20     locked       0      none       cal_fail set, lock kept
+standby      20     720.085 MHz  28     none       relock 1.59 us, first phase
+                                                   error 1.58 ns
+===========  =====  ===========  =====  =========  ===========================
+
+The retune case returned to band 30 at 640 MHz after band 13 at 800 MHz. In
+the loss case the loop relocked at 758.39 MHz after the 5 % reference step,
+with lost_lock set and held until it was written. In the model the path offset
+enters path a alone, so the comparator's auto-zero stores it with the
+comparator's own offset and removes it before the chop mean is taken. The
+successive approximation with chop low then ends on the same code as the mean
+at 720 MHz, with or without the offset. The chop mean itself acts only on the
+front end's error ahead of the swap (cal_offset_s, 0.0056 ps in this file).
+
+With tests/faults/band_search_farther.patch applied to a copy of the
+repository, the same bench gave failures = 9, every case that runs a band
+search. At 720 MHz the final counts were 515 for band 20 and 508 for band 21,
+and the patched search kept band 21. Its frequency is 0.37 % farther from the
+target, inside the two counts that the frequency check allows, so that case is
+caught by the count check alone.
