@@ -170,10 +170,11 @@ def levels(prefix, code, width, vdd):
 def oscillator_deck(context, points):
     """Bias, oscillator, divider at the integer ratio and output buffer, as in the loop, one
     transient a point."""
-    stop = 25e-9 + 26 / 450e6
     step = 1 / TARGET_HZ / STEPS
     sweep = []
     for band, vctrl in points:
+        # The upper bands run near 285 MHz at slow and 125 C, so their window is longer.
+        stop = 25e-9 + 26 / 450e6 if band < 32 else 30e-9 + 26 / 200e6
         sweep += [f"alter vband{bit} dc = {context.vdd * ((band >> bit) & 1)}" for bit in range(6)]
         sweep += [f"alter vctl dc = {vctrl:.4f}",
                   f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",

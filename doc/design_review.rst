@@ -33,7 +33,8 @@ The first review's findings are listed in the table below.
      - Serious
      - K' set by a resistor ratio, Icp 16 uA, R3 5 kOhm, crossover 0.48 MHz.
      - Model bench, bandwidth_mhz and phase_margin_deg at 640, 720 and
-       800 MHz at every corner. Not built: model (signoff/pending).
+       800 MHz at every corner, worst printed, and tests/test_loop_linear.py
+       (a hand-worked loop with the delay and C3).
    * - R2
      - A self-biased generator gives Icp times R1 from 0.745 to 1.40 times
        nominal, and the slow corner's margin falls to 51 degrees.
@@ -42,15 +43,16 @@ The first review's findings are listed in the table below.
        res_high_po matched to R1 and to the ring transconductor.
      - Bias bench, icp_r1_v and kprime_current_per_v at every corner and both
        temperature ends (0.1331 to 0.1350 V, 0.656 to 0.685 per volt), and
-       kprime_per_v of the vco bench. The model's use of them is not built
-       yet.
+       kprime_per_v of the vco bench. The model bench measures both again
+       at each corner (icp_r1_v, kprime_per_v).
    * - R3
      - A band chosen at -40 C put vctrl at 1.33 V by 125 C.
      - Serious
      - Tuning of 40 % or more per band, band steps of 2 % at most, drift of
        10 % at most, 512-cycle counts, nearer of the final two bands.
      - vco bench, step_max_pct and the range rows at every corner and
-       temperature. ramp_unlocks and ramp_headroom_mv need the model.
+       temperature. Model bench, ramp_unlocks and ramp_headroom_mv at 640
+       and 800 MHz in both directions.
    * - R4
      - With ratios under 16 the fourth 2/3 cell kept running and entered a
        ratio of 16 or more at an arbitrary phase, giving 8 in place of 16 on
@@ -69,7 +71,8 @@ The first review's findings are listed in the table below.
      - Divider, retiming flip-flop and PFD held in reset in standby and
        released on one ref_clk edge.
      - The pfd and divider cells have their rst inputs now. relock_us from
-       the model and the standby bench are not built.
+       the model is the model bench's relock_us. The standby bench on
+       transistors is not built (signoff/pending).
    * - R6
      - The standby bench would take 65 minutes at the fine step.
      - Serious
@@ -82,8 +85,8 @@ The first review's findings are listed in the table below.
      - Moderate
      - Settle 8 tau after each chop change, one successive approximation in
        each chop state, mean code kept, decisions 4 cycles apart.
-     - Logic bench with a path offset and the modulator running. Not built:
-       logic. The loop bench shows the front end's sign in lock.
+     - Logic bench with a path offset and the modulator running (case
+       path_offset). The loop bench shows the front end's sign in lock.
    * - R8
      - The static phase error budget left out the fractional on-time, and
        the loop bench preset the trim from the pump bench.
@@ -98,12 +101,15 @@ The first review's findings are listed in the table below.
      - Moderate
      - frac_spur_dbc covers fractions whose first spur lies between 50 kHz
        and 1 MHz, with the mismatch at plus and minus 2 %.
-     - The model's own test with a planted 10 % mismatch. Not built: model.
+     - The model's own test with a planted 10 % mismatch
+       (tests/test_model_runs.py), which checks that the spur rises by
+       10 dB or more (model-r9-level in signoff/pending).
    * - R10
      - relock_us had no definition that could fail.
      - Moderate
      - relock_us uses the lock_time_us criterion from standby exit.
-     - The model's own test with the pump left disabled. Not built: model.
+     - The model's own test with the pump left disabled
+       (tests/test_model_runs.py), relock_us infinite.
 
 The second reading's cases are listed in the table below.
 
@@ -130,7 +136,7 @@ The second reading's cases are listed in the table below.
      - Serious
      - INT and FRAC take effect together through one commit, which clears
        locked and reruns the band search.
-     - Logic case retuning 640 to 800 MHz and back. Not built: logic.
+     - Logic bench case retune, 640 to 800 MHz and back.
    * - S3
      - Trim tracking has a dead zone as wide as the averaging paths' offset.
      - Moderate
@@ -138,20 +144,21 @@ The second reading's cases are listed in the table below.
        comparator's auto-zero, so the path offset is stored with the
        comparator's own.
      - cal bench (auto-zero with zero high). The temperature-ramp case with a
-       path offset belongs to the logic bench.
+       path offset is the logic bench's case ramp.
    * - S4
      - The jitter budget leaves out the bandgap noise that modulates the ring
        current.
      - Moderate
      - Bias output noise target of 0.12 ppm/rtHz, measured on ibias_vco.
-     - bias_noise bench. The budget source belongs to the model.
+     - bias_noise bench, and the jitter budget's source on ibias_vco
+       (5.6 ps at typical, doc/jitter.rst).
    * - S5
      - At ratio 14.5 the modulator repeats every four cycles and its 12.5 MHz
        tone can exceed -35 dBc at the spread's edge.
      - Moderate
      - The first accumulator restarts at one LSB.
      - tests/test_mash.py (fractions 1/4, 1/2 and 3/4 give no repeating
-       sequence). frac_spur_dbc at those fractions belongs to the model.
+       sequence). frac_spur_dbc of the model bench covers those fractions.
 
 Simulation of the first closed loop changed the plan once more. The case is
 listed in the table below.
@@ -172,6 +179,124 @@ listed in the table below.
        a few.
      - Moderate
      - Decisions at least 25 reference cycles (0.5 us) apart.
-     - Loop bench runs cal_plus and cal_minus (row calibration_sign) use
-       this spacing. The logic's spacing belongs to the logic bench. Not
-       built: logic.
+     - The loop bench's calibration runs (row calibration_sign) use this
+       spacing, and so does the logic (CAL_SPACING of rtl/trim_cal.sv),
+       whose calibration cases run in the logic bench.
+
+The review of the first closed loop gave the cases listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - .ci/run took 3697 s on a clean clone with half of the specification
+       built. Each corner's loop bench spent about 19 minutes on oscillator
+       points run one after another, and the divider fault reran the whole
+       divider bench at three corners (881 s).
+     - Serious
+     - Oscillator points of the loop bench swept by alter in up to three
+       decks side by side, presets interpolated and only the final point
+       confirmed, fitted-oscillator runs at a 250 ps largest step;
+       calibration runs started in lock by .ic (12 us in place of 16).
+       The vco bench steps the band codes inside one transient for each
+       control voltage. The divider fault is aimed at the short
+       divider_step bench. The model bench makes its block runs as
+       sweeps.
+     - doc/ci_time.rst, from the clean run named there. At typical,
+       outside CI, the loop bench went from 54.1 to 39.1 minutes of wall
+       time (88.6 to 101.5 CPU minutes, with six calibration runs in
+       place of two), the vco bench from 6.3 to 3.5 CPU minutes a point,
+       and the divider fault from 12.6 to 2.7 CPU minutes a corner. What
+       stays above the aim is listed (ci-time).
+   * - C2
+     - The pump's own charge a cycle (+0.28 fC at fast) moves the code that
+       the calibration ends on 5 to 7 codes away from the DC balance, so the
+       calibration runs at plus and minus 4 codes mixed that offset with the
+       front end's resolution, and a model pump of currents alone converged
+       elsewhere.
+     - Serious
+     - The pump's dump buffer is cascoded on both halves, and 75 fF and
+       90 fF MIM capacitors on pout and nout balance the steering gates'
+       charge. The pulse bench gives -0.030, -0.030 and +0.024 fC (0.34,
+       0.40 and 0.24 % of Icp at 0.55 ns) at typical, slow and fast. The
+       model's pump carries the net charge measured at each corner with
+       the top level's loads.
+     - pump_pulse bench at every corner; pump_mismatch still holds (0.413
+       % worst). The model bench prints cal_code, cal_residual_ps and
+       cal_mismatch_pct, and frac_spur_dbc at the calibration's mismatch
+       and at plus and minus 2 %. The loop bench finds the on-time
+       balance code and the wrong decisions at plus and minus 1, 2 and 4
+       codes about it (runs cal_*). The range ends stay listed
+       (chargepump-range-ends).
+   * - C3
+     - The loop bench preset the trim code of least DC mismatch, while
+       static_phase_error is specified with the calibration's result.
+     - Moderate
+     - The loop bench runs the model bench's flow first at the same
+       corner, presets the code that the calibration logic ends on in the
+       model, prints it (preset_trim) and names its source.
+     - Loop bench at every corner, figures preset_trim and
+       model_cal_code.
+   * - C4
+     - The ring's wire loads (4 fF between stages, 8 fF on the return) were
+       not based on a floorplan, and the slow corner's top at -40 C is 15 %
+       above 800 MHz.
+     - Moderate
+     - A floorplan of the three stages and the 6-bit bank
+       (doc/blocks/vco.rst section 1.6) gives about 6 fF between stages
+       and 11 fF on the return. With the loads doubled the top at slow
+       and -40 C is 899 MHz.
+     - make vco-wire, outside CI. The ring needs about 11 % more top
+       before it is drawn, listed as vco-ring-margin.
+   * - C5
+     - The limits of the drawn pump were locked but not copied.
+     - Minor
+     - signoff/chargepump.limits.toml copied unchanged.
+     - signoff lock, in every run. The configuration of the drawn pump is
+       listed in signoff/pending (chargepump-analog).
+   * - C6
+     - The ring starts 12.6 to 16.3 ns after its enable, so releasing ring,
+       divider and PFD on one reference edge gives a first phase error of
+       up to 18 ns and a relock of about 5.4 us at slow.
+     - Serious
+     - The sequencer enables the ring and the pump 3 reference cycles (60
+       ns) before the release. div_rst falls on a rising reference edge
+       and the divider retimes its own release to the ring with two flip-
+       flops; pfd_rst falls on the next falling edge. The modulator keeps
+       its state. The model ring starts ring_start_s after its enable.
+     - Logic bench case standby (first phase error 1.58 ns, relock 1.59
+       us, no lost_lock), model bench relock_us at every corner,
+       divider_release bench (met at typical and fast, open at slow and
+       listed). The standby bench on transistors is listed (standby-
+       bench) with the exit order it must follow.
+   * - C7
+     - The pump's switching transient leaves 21 uV peak to peak at vctrl
+       each cycle at fast, about -38 to -32 dBc of reference spur, which a
+       model pump of currents alone does not show.
+     - Serious
+     - A transistor run of bias, PFD, pump, filter and the
+       transconductor's load in lock (benches/refspur.py), at the phase
+       of zero net charge, gives the 50 MHz component of vctrl. The
+       review's estimate of -38 to -32 dBc does not follow from 21 uV
+       peak to peak and 380 MHz/V, which give about -82 dBc, so C3 is
+       unchanged.
+     - Model bench, reference_spur from the lock-state run (-117.4,
+       -121.2 and -117.7 dBc in the model bench's runs at typical, slow
+       and fast), with the period's waveform carried into the model as
+       spur_wave_v.
+   * - C8
+     - A ratio step in lock needs a commit, which reruns the band search, so
+       it is not a legal frequency step.
+     - Moderate
+     - The frequency step is a step of the reference period from 20 ns to
+       20 times 14.4/14.5 ns after 50 cycles in lock, in the model
+       (scenario ref_step) and in the fitted-oscillator deck (run
+       loop_step). The logic keeps the commit.
+     - Loop bench, frequency_step_error_pct at every corner. Logic bench
+       case retune (640 to 800 MHz and back).

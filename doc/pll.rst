@@ -61,7 +61,7 @@ vdd, vss              supply     1.8 V and ground
 
 benches/loop.py is the loop bench. It runs every block from the schematic and
 the control logic (rtl/pll_logic.sv, which holds the modulator) through
-d_cosim, and presets the loop from its own block runs at the corner. When the loop model is built, the bench runs
+d_cosim, and presets the loop from its own block runs at the corner. It runs
 the model bench's flow at the same corner first (section 3.4).
 
 3.1 Presets
@@ -185,12 +185,12 @@ the figure. dhow/loop.py holds the measure
 ~~~~~~~~~~~~~~~
 
 static_phase_error is specified with the trim preset to the calibration's
-result. When the model is built, the bench presets the code that the
-calibration logic ends on in the model at this corner (scenario cal), and
-names that source in its output. Until then it presets the DC balance code
-of pump_balance and says so, and prints neither step comparison. While
-working, ``--model-params FILE`` runs the model on a given params file in
-place of the model bench's flow, and ``--no-model`` leaves the model out.
+result. The bench presets the code that the calibration logic ends on in
+the model at this corner (scenario cal), and names that source in its
+output. A model flow that fails fails the bench. While working,
+``--model-params FILE`` runs the model on a given params file in place of the
+model bench's flow, and ``--no-model`` leaves the model out, presets the DC
+balance code of pump_balance and prints neither step comparison.
 
 4 Results
 ---------
@@ -344,5 +344,5 @@ voltage are preset by the bench, and the logic starts from preset registers,
 so the band search and the calibration are not run on transistors. The
 settling and step figures come from the fitted oscillator, whose transistor
 counterpart is checked over ten cycles only. The on-time balance code assumes
-that the PFD delays UP and DN alike. Device noise is not simulated, so no
-jitter figure is given here.
+that the PFD delays UP and DN alike. Device noise is not simulated in these
+runs, and the jitter estimate comes from the linear budget of doc/jitter.rst.
