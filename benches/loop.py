@@ -10,6 +10,7 @@ import re
 import resource
 import subprocess
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -561,19 +562,31 @@ write {name}.raw
 .endc"""
 
 
+LOGIC_BUILD = threading.Lock()
+
+
 def logic_object(context, trim):
     """pll_logic compiled with this run's preset registers; ngspice lowers the case of its name."""
+    with LOGIC_BUILD:
+        return _logic_object(context, trim)
+
+
+def _logic_object(context, trim):
+    # Runs side by side share the object, so it is built once, under a lock, and renamed into place
+    # only when complete.
     name = f"logic_b{context.band}_t{trim}"
     path = context.folder / name
     if not path.exists():
         package = ROOT / "rtl" / "pll_regs_pkg.sv"
         sources = [package] + sorted(set((ROOT / "rtl").glob("*.sv")) - {package}) + [ROOT / "benches" / "cosim" / "logic_cosim.sv"]
+        partial = path.with_name(name + ".partial")
         registers = {"START_CLOSED": "1'b1", "CTRL_RESET": LOGIC_CTRL, "INT_RESET": INT_RATIO, "FRAC_RESET": FRAC,
                      "BAND_RESET": context.band, "TRIM_RESET": trim}
         done = subprocess.run(["iverilog", "-g2012", "-s", "logic_cosim", *[f"-Plogic_cosim.{key}={value}" for key, value in registers.items()],
-                               "-o", str(path), *map(str, sources)], capture_output=True, text=True)
+                               "-o", str(partial), *map(str, sources)], capture_output=True, text=True)
         if done.returncode != 0:
             raise BenchError(f"iverilog failed on the logic: {(done.stderr or done.stdout).strip()[:300]}")
+        partial.replace(path)
     return name
 
 
