@@ -33,38 +33,65 @@ The leaf cells are xschem schematics in `schematic/`. The oscillator
 (`spice/vco.spice`), the divider (`spice/divider.spice`) and the top level
 (`spice/pll.spice`) are SPICE netlists that instantiate them, with kit buffer
 cells wherever logic meets an analog block. The modulator is synthesisable
-SystemVerilog (`rtl/mash111.sv`) and runs inside the transistor loop through
-ngspice's d_cosim with Icarus Verilog. The cells' datasheets are in
+SystemVerilog in `rtl/` (`rtl/pll_logic.sv`, which holds the modulator
+`rtl/mash111.sv`) and runs inside the transistor loop through ngspice's
+d_cosim with Icarus Verilog. The cells' datasheets are in
 `doc/blocks/`, the loop and its bench in `doc/pll.rst`, the review of the plan
 in `doc/design_review.rst`, and the notes on design failures in `doc/notes/`.
 
 ## 2 Results
 
-The rows of the specification that are built so far are given in the table
-below. Every figure comes from the schematics with estimated wire loads, and is
-the worst over the corners that the row holds (typical, slow and fast, and
-for the oscillator -40, 27 and 125 °C at each). The closed-loop figures name
-the run of the loop bench that made them (`doc/pll.rst`).
+The rows of the specification are given in the table below. Every figure
+comes from the schematics with estimated wire loads, from the clean CI run of
+commit a3ecdb7 (`doc/ci_time.rst`) unless the row says otherwise, and is the
+worst over the corners that the row holds (typical, slow and fast, and for the
+oscillator -40, 27 and 125 °C at each). Model rows come from the real-number
+model fitted to each corner's block runs (`doc/blocks/model.rst`,
+`doc/model_fit.rst`), and the jitter from the linear budget (`doc/jitter.rst`).
 
-| Row | Limit | Worst figure | Where | Run |
+| Row | Limit | Worst figure | Where | Source and run |
 |---|---|---|---|---|
-| range_low | ≤ 640 MHz | 514.0 MHz | fast, 125 °C | `signoff sim signoff/pll.toml vco --corner fast` |
-| range_high | ≥ 800 MHz | 920.5 MHz | slow, −40 °C | `signoff sim signoff/pll.toml vco --corner slow` |
-| band_overlap | ≥ 3 % | 40.4 % | slow, 125 °C | `signoff sim signoff/pll.toml vco --corner slow` |
-| pump_mismatch | ≤ 2 % | 0.386 % | slow, 16 samples | `signoff sim signoff/pll.toml pump --corner slow` |
-| lock_typical | ≤ 10 µs | 2.20 µs | typical | loop bench, run loop_settle |
-| lock_corners | ≤ 10 µs | 2.54 µs | slow | loop bench, run loop_settle |
-| static_phase_error | ≤ 40 ps | 11.2 ps | fast | loop bench, run loop_settle |
-| power | ≤ 20 mW | 5.99 mW | typical | loop bench, run loop_check |
-| divider_count | 0 | 0 | every corner | `signoff sim signoff/pll.toml divider --corner CORNER` |
-| loop_transistor_count | 0 | 0 | every corner | loop bench, run loop_check |
-| loop_transistor_correction | 1 | 1 | every corner | loop bench, run loop_check |
-| calibration_sign | 1 | 1 | every corner | loop bench, runs cal_plus and cal_minus |
+| range_low | ≤ 640 MHz | 514.0 MHz | fast, 125 °C | schematic, vco bench |
+| range_high | ≥ 800 MHz | 921.3 MHz | slow, −40 °C | schematic, vco bench |
+| band_overlap | ≥ 3 % | 40.8 % | slow, 125 °C | schematic, vco bench |
+| pump_mismatch | ≤ 2 % | 0.413 % | slow, 16 samples | schematic, pump bench (`doc/blocks/chargepump.rst`) |
+| lock_typical | ≤ 10 µs | 2.60 µs | typical | schematic, loop bench run loop_settle |
+| lock_corners | ≤ 10 µs | 2.98 µs | slow | schematic, loop bench run loop_settle; fast not measured in that run |
+| static_phase_error | ≤ 40 ps | 2.65 ps | slow | schematic, loop bench run loop_settle; fast not measured in that run |
+| power | ≤ 20 mW | 5.98 mW | typical | schematic, loop bench run loop_check |
+| model_phase_step | ≤ 20 % | 2.28 % | typical | model against loop_settle; fast not measured in that run |
+| model_frequency_step | ≤ 20 % | 22.7 % (unmet) | slow | model against loop_step; listed in `signoff/pending` |
+| reference_spur | ≤ −35 dBc | −117.4 dBc | typical | lock-state transistor run through the fitted Kvco, model bench |
+| fractional_spur | ≤ −35 dBc | −45.9 dBc | fast, 14.75, +2 % | model bench |
+| fractional_spur_stretch | ≤ −40 dBc | −45.9 dBc | fast | model bench, gates nothing |
+| jitter | ≤ 45 ps | 113.8 ps (unmet) | fast | linear budget, estimate; listed in `signoff/pending` |
+| bandwidth | 0.4 to 1.2 MHz | 0.654 to 0.868 MHz | slow, fast | linear loop of the fitted model, model bench |
+| phase_margin | ≥ 55° | 62.8° | fast, 800 MHz | linear loop of the fitted model, model bench |
+| relock | ≤ 5 µs | 3.95 µs | slow | model bench, 100 µs of standby |
+| ramp_lock | 0 | 0 | every corner | model bench, 640 and 800 MHz, both directions |
+| ramp_headroom | ≥ 0 mV | 356 mV | slow | model bench |
+| logic_failures | 0 | 0 | none | logic bench (Verilator, model with typical parameters) |
+| logic_cases | ≥ 6 | 10 | none | logic bench |
+| logic_reset | 0 | 0 | none | Icarus reset test |
+| relock_transistors, flow rows | | not built | | listed in `signoff/pending` |
 
-The loop bench is `signoff sim signoff/pll.toml loop --corner CORNER`. The
-rows of the loop model, the standby bench, the logic and its flow are not
-built yet. They fail, and stand in `signoff/pending` with the parts still to
-come and the block budgets not yet met.
+The project's own rows are given in the table below.
+
+| Row | Limit | Worst figure | Source and run |
+|---|---|---|---|
+| divider_count | 0 | 0 | schematic, divider bench |
+| divider_step_count | 0 | 0 | schematic, divider_step bench (the divider fault's bench) |
+| divider_release_count | 0 | 8 at slow (unmet) | schematic, divider_release bench; listed in `signoff/pending` |
+| loop_transistor_count | 0 | 0 at typical and slow | loop bench run loop_check; fast not measured in that run |
+| loop_transistor_correction | 1 | 1 at typical and slow | loop bench run loop_check |
+| calibration_sign | 1 | see the run | loop bench, calibration runs about the on-time balance code |
+
+The loop bench at fast failed in that run, because two of its runs compiled
+the cosimulated logic into the same file at once. Commit 50370c6 builds it once
+under a lock; its clean CI run was not complete when this table was written.
+The loop bench is `signoff sim signoff/pll.toml loop --corner CORNER`, and the
+model bench `signoff sim signoff/pll.toml model --corner CORNER`. The block
+budgets not yet met and the parts still to come stand in `signoff/pending`.
 
 ## 3 Running
 
@@ -82,12 +109,12 @@ then the list of open items):
 
     make test
 
-`.ci/run` installs what the project uses, builds every netlist and the
-cosimulated modulator from source, and runs `make test`. On a clean clone with
-an empty HOME on this machine's 8 cores it took 3697 s (62 minutes), against
-an aim of 30 minutes. Of that, `signoff run` spent 2808 s on the rows, where
-the loop bench runs 32 to 37 minutes at each corner (its two calibration runs
-of 16 us are the longest), and 881 s on the divider fault at three corners.
+`.ci/run` installs what the project uses, builds every netlist, the
+cosimulated logic and the Verilator model from source, and runs `make test`.
+Its latest clean run (commit a3ecdb7, `doc/ci_time.rst`) ran for over 60
+minutes on this machine's 8 cores against an aim of 30, and failed at the loop
+bench's fast corner (section 2). The loop bench, which runs the model bench's
+flow first, is the critical path.
 
 Other targets: `make loop-whole` runs the loop as one transient with every
 block on transistors (about 1.2 hours of CPU at typical, estimated from the
