@@ -37,8 +37,8 @@ model               fast         20:52       7.9         8.8
 divider             each         20:53       18.6 to 20  12.6, run alone
 divider_step        each         21:00       4.4 to 5.2  3.0, run alone
 divider_release     each         21:05       3.6 to 6.0  not measured alone
-loop                typical      20:52       over 50     not yet printed
-loop                slow         20:52       over 50     not yet printed
+loop                typical      20:52       over 50     not printed, the spec check ended at 21:48
+loop                slow         20:52       over 50     not printed, the spec check ended at 21:48
 loop                fast         20:52       failed      failed at 21:21, section 4
 ==================  ===========  ==========  ==========  ====================================
 
@@ -52,26 +52,27 @@ rounds of three. At typical, run alone, it took 39.1 minutes of wall time and
 3 Faults
 --------
 
-The faults run after the rows. The divider fault now aims at the divider_step
-bench, about 3 CPU minutes a corner in place of 12.6 for the whole divider
-bench, and the logic fault at the logic bench, under a minute.
+The faults run after the rows, and both were caught in 209 s. The divider fault
+now aims at the divider_step bench, about 3 CPU minutes a corner in place of
+12.6 for the whole divider bench, and the logic fault at the logic bench.
 
 4 Verdict of the Run
 --------------------
 
-The loop bench failed at fast in this run. Two of its runs, started side by
-side, each compiled the cosimulated logic into the same file, and ngspice read
-it half written. Commit 50370c6 builds it once under a lock and renames it into
-place. The run of the loop bench at fast on that commit and a clean CI run of it
-were not complete when this page was written. The run also gave a frequency
-step comparison of 22.7 % at slow, over the 20 % row, which is listed in
-signoff/pending.
+The whole run took 67 minutes of wall time (4022 s) and 434 CPU minutes (430
+user and 4 system, from bash's time), of which signoff's spec check took 3782 s
+and its faults 209 s. The verdict was SIGNOFF FAIL. The loop bench failed at
+fast because two of its runs, started side by side, each compiled the
+cosimulated logic into the same file, and ngspice read it half written. Commit
+50370c6 builds it once under a lock and renames it into place. A clean CI run
+of that commit was not made. The run also gave a frequency step comparison of
+22.7 % at slow, over the 20 % row, which is listed in signoff/pending.
 
 5 Against the Aim
 -----------------
 
-The run took over 60 minutes against the 30-minute aim and the 40-minute target
-for this stage, and stays listed in signoff/pending (ci-time). The loop bench's
+The run took 67 minutes against the 30-minute aim and the 40-minute target for
+this stage, and stays listed in signoff/pending (ci-time). The loop bench's
 calibration runs and its model flow are the parts to cut next: the model flow
 repeats the model bench's block runs, and the six calibration runs could share
 one transient each side of the balance code.

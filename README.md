@@ -111,9 +111,9 @@ then the list of open items):
 
 `.ci/run` installs what the project uses, builds every netlist, the
 cosimulated logic and the Verilator model from source, and runs `make test`.
-Its latest clean run (commit a3ecdb7, `doc/ci_time.rst`) ran for over 60
-minutes on this machine's 8 cores against an aim of 30, and failed at the loop
-bench's fast corner (section 2). The loop bench, which runs the model bench's
+Its latest clean run (commit a3ecdb7, `doc/ci_time.rst`) took 4022 s
+(67 minutes, 434 CPU minutes) on this machine's 8 cores against an aim of 30
+minutes, and failed at the loop bench's fast corner (section 2). The loop bench, which runs the model bench's
 flow first, is the critical path.
 
 Other targets: `make loop-whole` runs the loop as one transient with every
