@@ -267,13 +267,14 @@ The review of the first closed loop gave the cases listed in the table below.
      - Serious
      - The sequencer enables the ring and the pump 3 reference cycles (60
        ns) before the release. div_rst falls on a rising reference edge
-       and the divider retimes its own release to the ring with two flip-
-       flops; pfd_rst falls on the next falling edge. The modulator keeps
+       and the divider retimes its own release to the ring with three
+       flip-flops and a clock gate on its first cell, so the cells leave
+       reset while their clock is stopped; pfd_rst falls on the next
+       falling edge. The modulator keeps
        its state. The model ring starts ring_start_s after its enable.
      - Logic bench case standby (first phase error 1.58 ns, relock 1.59
        us, no lost_lock), model bench relock_us at every corner,
-       divider_release bench (met at typical and fast, open at slow and
-       listed). The standby bench on transistors is listed (standby-
+       divider_release bench (met at typical, slow and fast). The standby bench on transistors is listed (standby-
        bench) with the exit order it must follow.
    * - C7
      - The pump's switching transient leaves 21 uV peak to peak at vctrl

@@ -7,17 +7,31 @@
 * ---------------------------------------------------------------------------
 * Reset release
 * ---------------------------------------------------------------------------
-* rst arrives on a reference edge, with in already running. It is retimed by
-* two flip-flops clocked by in, so that the cells leave reset a clock-to-output
-* delay after a rising edge of in and never near one, where some flip-flops of
-* the chain would take the edge and others miss it. The second stage gives the
-* first a whole period of in to settle. Assertion stays asynchronous, so the
-* divider is held at once and with in stopped.
+* rst arrives on a reference edge, with in already running. Three flip-flops
+* clocked by in release the cells on the second edge and open the clock gate
+* on the third, so the cells leave reset while their clock is stopped and
+* never race an edge of in. Assertion stays asynchronous.
 
 xarm    rst     vss vss vdd vdd arm                                 sky130_fd_sc_hd__inv_1
 xsync1  in      vdd arm vss vss vdd vdd sync                        sky130_fd_sc_hd__dfrtp_1
 xsync2  in      sync arm vss vss vdd vdd rstb                       sky130_fd_sc_hd__dfrtp_1
+xsync3  in      rstb arm vss vss vdd vdd enable                     sky130_fd_sc_hd__dfrtp_1
 xclear  rstb    vss vss vdd vdd clear                               sky130_fd_sc_hd__inv_1
+
+* ---------------------------------------------------------------------------
+* Chain clock gate
+* ---------------------------------------------------------------------------
+* A latch open while in is low holds enable, so the gated clock only starts
+* or stops with a whole high phase. It is built from nand2 cells because the
+* loop and model benches take a fixed list of kit cells.
+
+xinb    in      vss vss vdd vdd inb                                 sky130_fd_sc_hd__inv_1
+xpass   enable  inb vss vss vdd vdd pass                            sky130_fd_sc_hd__nand2_1
+xblock  pass    inb vss vss vdd vdd block                           sky130_fd_sc_hd__nand2_1
+xgate   pass    gateb vss vss vdd vdd gate                          sky130_fd_sc_hd__nand2_1
+xgateb  block   gate vss vss vdd vdd gateb                          sky130_fd_sc_hd__nand2_1
+xgated  in      gate vss vss vdd vdd gatedb                         sky130_fd_sc_hd__nand2_1
+xdrive  gatedb  vss vss vdd vdd gated                               sky130_fd_sc_hd__inv_4
 
 * ---------------------------------------------------------------------------
 * Load register
@@ -62,7 +76,7 @@ xhold   p4      rstb vss vss vdd vdd rst3                           sky130_fd_sc
 * Prescaler chain
 * ---------------------------------------------------------------------------
 
-xcell0  in      p0 mod1 clear mod0 q0 vdd vss                       div23
+xcell0  gated   p0 mod1 clear mod0 q0 vdd vss                       div23
 xcell1  q0      p1 mod2 clear mod1 q1 vdd vss                       div23
 xcell2  q1      p2 mod3 clear mod2 q2 vdd vss                       div23
 xcell3  q2      p3 vdd  rst3  mod3 q3 vdd vss                       div23
@@ -70,8 +84,10 @@ xcell3  q2      p3 vdd  rst3  mod3 q3 vdd vss                       div23
 * ---------------------------------------------------------------------------
 * Retiming
 * ---------------------------------------------------------------------------
+* Clocked by the gated clock, as the first cell is, so that mod0 keeps its
+* setup time at the top frequency.
 
-xretime in      mod0 rstb vss vss vdd vdd out                       sky130_fd_sc_hd__dfrtp_1
+xretime gated   mod0 rstb vss vss vdd vdd out                       sky130_fd_sc_hd__dfrtp_1
 
 * ---------------------------------------------------------------------------
 * Wire loads
@@ -80,9 +96,17 @@ xretime in      mod0 rstb vss vss vdd vdd out                       sky130_fd_sc
 * with the register beside it.
 
 cw_in     in      vss  4f
+cw_inb    inb     vss  2f
+cw_gated  gated   vss  6f
+cw_gatedb gatedb  vss  2f
 cw_rst    rst     vss  2f
 cw_arm    arm     vss  3f
 cw_sync   sync    vss  2f
+cw_enable enable  vss  2f
+cw_pass   pass    vss  3f
+cw_block  block   vss  2f
+cw_gate   gate    vss  3f
+cw_gateb  gateb   vss  2f
 cw_rstb   rstb    vss  8f
 cw_clear  clear   vss  8f
 cw_load   load    vss  6f

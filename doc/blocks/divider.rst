@@ -10,8 +10,10 @@ arrangement. Each cell divides its input by 2, or by 3 once in an output period
 when its p input is high and its modin is asserted, and its modout drives the
 modin of the cell before it. The first cell's modout is high for one input
 period in every output period, and a kit flip-flop (sky130_fd_sc_hd__dfrtp_1)
-clocked by in retimes it to out, so every edge of out follows a rising edge of
-in by one flip-flop delay and out is high for one input period.
+retimes it to out. The first cell and this flip-flop are clocked by in through
+a clock gate that is open whenever the divider runs, so every edge of out
+follows a rising edge of in by the delay of the gate and one flip-flop, and out
+is high for one input period.
 
 For ratios of 16 and more all four cells count, and the division ratio is the
 binary value of ratio4 .. ratio0. For ratios under 16 the fourth cell is held in
@@ -47,22 +49,29 @@ While the cells are held every cell has out low and modout high, and every
 node that holds state is driven, so the state holds with in stopped at either
 level. The load register follows ratio4 .. ratio0 through its asynchronous set
 and reset (a sky130_fd_sc_hd__nand2_1 and a sky130_fd_sc_hd__or2_1 on each bit),
-and out is held low. A cell must leave reset while in is stopped, or well away
-from a rising edge of in, because an edge close to the release can be taken by
-some of the flip-flops and missed by others.
+and out is held low. A cell must leave reset while its clock is stopped, or
+well away from a rising edge of it, because an edge close to the release can be
+taken by some of the flip-flops and missed by others.
 
 rst is asserted asynchronously and holds the cells at once. Its release is
 retimed by in, because the logic releases rst on a reference edge while the
-ring already runs (doc/notes/divider_release_retiming.rst). Two
-sky130_fd_sc_hd__dfrtp_1 flip-flops, reset by rst and clocked by in with their
-input tied high, form the internal reset, and a sky130_fd_sc_hd__inv_1 drives
-the cells with it. The cells therefore leave reset a clock-to-output delay,
-about half a nanosecond, after a rising edge of in. The second flip-flop gives
-the first a whole period of in to settle when rst falls close to an edge. The
-first rising edge of in after the cells leave reset gives the first rising edge
-of out, which is the second or third rising edge of in after rst falls, and the
-period that it starts has the ratio present on the inputs at that time. With
-in stopped, the divider stays held until in has run for two rising edges.
+ring already runs (doc/notes/divider_release_retiming.rst). Three
+sky130_fd_sc_hd__dfrtp_1 flip-flops, reset by rst and clocked by in, form the
+release sequence. The second releases the cells and the load register through a
+sky130_fd_sc_hd__inv_1, and the third opens the clock gate one period of in
+later, so the cells leave reset while their clock is stopped. The first
+flip-flop gives the second a whole period of in to settle when rst falls close
+to an edge. The gate is a latch of four sky130_fd_sc_hd__nand2_1 cells that is
+open while in is low, followed by a sky130_fd_sc_hd__nand2_1 and a
+sky130_fd_sc_hd__inv_4, so the gated clock starts and stops only with a whole
+high phase. On assertion the gate closes within half a period of in.
+
+The first rising edge of the gated clock gives the first rising edge of out. It
+follows the fourth rising edge of in after rst falls, or the third when rst
+falls just after a rising edge, and the period that it starts has the ratio
+present on the inputs when the cells left reset. With in stopped, the cells
+stay held until in has run for two rising edges, and the gate stays closed for
+one more.
 
 A cell's reset relies on its modin being high, which the chain provides, since
 every cell is reset with the others and modout is high in reset.
@@ -90,7 +99,7 @@ Port               Direction  Function
 in                 input      Oscillator clock
 ratio4 .. ratio0   input      Division ratio, binary, MSB first, 8 to 31
 rst                input      Active high, holds the divider at once, loads the ratio, out low
-out                output     Divided clock, rising edges one flip-flop delay after in
+out                output     Divided clock, rising edges a gate and a flip-flop after in
 vdd                supply     1.8 V
 vss                supply     Ground
 =================  =========  ===========================================================
@@ -109,10 +118,10 @@ The load register takes the bus four input periods before edge k + 1, so the
 ratio must have settled by then. With the modulator's shortest period of 9
 input periods and in at 2 GHz, this leaves 2.5 ns of the 4.5 ns period for the
 modulator, and 2 ns at ratio 8. Edge 0 is
-the first rising edge of out after rst falls. It follows the second or third
-rising edge of in after the fall, and the period from edge 0 to edge 1 has the
-ratio present when rst fell, which the modulator holds while it is reset with
-the divider. For the loop's phase measurement
+the first rising edge of out after rst falls. It follows the fourth rising edge
+of in after the fall, or the third when rst falls just after a rising edge, and
+the period from edge 0 to edge 1 has the ratio present when rst fell, which the
+modulator holds while it is reset with the divider. For the loop's phase measurement
 the ratio asked for the period from edge j to edge j + 1 is therefore the value
 presented after edge j - 1, and the value present at reset for j = 0.
 
@@ -171,27 +180,29 @@ load_setup_min_ns and load_hold_min_ns, and Max GHz is max_input_ghz.
 ========================  ======  =============  =======  =========  ============  ========  =======  ========  =======
 Corner                    Errors  Periods (top)  Top GHz  Spread ps  Bus delay ns  Setup ns  Hold ns  Power mW  Max GHz
 ========================  ======  =============  =======  =========  ============  ========  =======  ========  =======
-typical                   0       103 (33)       1.5625   0.57       0.22 to 1.10  3.17      2.36     0.240     2.375
-slow (ss, 1.71 V, 125 C)  0       103 (33)       1.25     0.68       0.26 to 1.14  4.19      2.94     0.200     1.994
-fast (ff, 1.89 V, -40 C)  0       103 (33)       2.0      0.31       0.18 to 0.97  2.35      1.87     0.234     2.891
+typical                   0       103 (33)       1.5625   0.54       0.22 to 1.10  3.17      2.38     0.372     2.375
+slow (ss, 1.71 V, 125 C)  0       103 (33)       1.25     0.36       0.26 to 1.14  4.19      2.94     0.341     1.994
+fast (ff, 1.89 V, -40 C)  0       103 (33)       2.0      0.65       0.19 to 1.07  2.26      1.88     0.407     2.891
 slow, -40 C               0       103 (33)       1.25     0.48       0.25 to 1.10  4.11      2.95     0.185     1.812
 fast, 125 C, 1.71 V       0       103 (33)       1.25     0.46       0.21 to 0.98  5.51      1.63     0.208     2.477
 ========================  ======  =============  =======  =========  ============  ========  =======  ========  =======
 
-The typical row comes from the divider as it stands, with its reset retimed by
-in. The other rows were measured before the retiming, when the testbench's own
-release about 1 ns before a rising edge of in reached the cells directly. The
-fast row and the crossing of slow process and -40 C used an earlier version of
-the testbench, which made the same 0.2 ns and 1 ns bus delays inside the
-Verilog module, and the crossing of fast process and 125 C predates the load
-register's clock from the third cell (doc/notes/divider_load_clock.rst).
+The typical, slow and fast rows come from the divider as it stands, with the
+clock gate. The two crossings were measured before the release was retimed,
+when the testbench's own release about 1 ns before a rising edge of in reached
+the cells directly. The crossing of slow process and -40 C used an earlier
+version of the testbench, which made the same 0.2 ns and 1 ns bus delays inside
+the Verilog module, and the crossing of fast process and 125 C predates the
+load register's clock from the third cell (doc/notes/divider_load_clock.rst).
 
 Every period was counted as asked at every corner, and ratios_covered is 12 (9
 to 20) in every run. The fourth cell started the same way on all 11 steps from
 15 to 16 to within a picosecond. The first cell counts correctly up to at least
-1.4 times the top frequency of each corner, and the divider takes about an
-eighth of its 2 mW budget. Its power at typical rose from 0.215 mW to 0.240 mW
-with the two retiming flip-flops, which are clocked by in.
+1.4 times the top frequency of each corner, and the divider takes about a
+fifth of its 2 mW budget. Its power at typical rose from 0.215 mW to 0.240 mW
+with the retiming flip-flops and to 0.372 mW with the clock gate, whose
+sky130_fd_sc_hd__inv_4 now drives the first cell's clock from the divider's
+supply, a load that the testbench's clock buffer carried before.
 The late bus changes reach 1.1 ns, a little later than the modulator's, which
 only shortens the setup time of the load register.
 
@@ -208,22 +219,25 @@ directions. Its figures are listed in the table below.
 ==========================  ======  =============  =======  =========  ============  ========  =======  ========
 Corner                      Errors  Periods (top)  Top GHz  Spread ps  Bus delay ns  Setup ns  Hold ns  Power mW
 ==========================  ======  =============  =======  =========  ============  ========  =======  ========
-typical                     0       20 (9)         1.5625   0.57       0.22 to 1.03  7.10      2.37     0.239
-slow (ss, 1.71 V, 125 C)    0       20 (9)         1.25     1.33       0.26 to 1.09  8.75      2.94     0.221
-fast (ff, 1.89 V, -40 C)    0       20 (9)         2.0      0.34       0.19 to 1.00  5.56      1.87     0.260
-slow, -40 C                 0       20 (9)         1.25     0.74       0.25 to 1.06  8.69      2.95     0.206
+typical                     0       20 (9)         1.5625   0.54       0.22 to 1.03  6.36      2.36     0.372
+slow (ss, 1.71 V, 125 C)    0       20 (9)         1.25     0.29       0.26 to 1.07  8.19      2.95     0.342
+fast (ff, 1.89 V, -40 C)    0       20 (9)         2.0      0.32       0.19 to 1.00  4.75      1.88     0.407
+slow, -40 C                 0       20 (9)         1.25     0.39       0.25 to 1.06  8.11      2.96     0.320
 fast, 125 C, 1.71 V         0       20 (9)         1.25     0.44       0.21 to 1.02  8.69      3.02     0.231
 ==========================  ======  =============  =======  =========  ============  ========  =======  ========
 
-The crossings of the passives against the devices give the figures of the slow
-and fast rows exactly, because the divider holds no resistor or capacitor of
-the kit.
+The typical, slow and fast rows and the crossing of slow process and -40 C
+(``--at temp=-40`` at slow) come from the divider with the clock gate, and the
+crossing of fast process and 125 C was measured before it was added. The
+crossings of the passives against the devices give the figures of the slow and
+fast rows exactly, because the divider holds no resistor or capacitor of the
+kit.
 
 The fault tests/faults/divider_late_release.patch, which releases the fourth
 cell one output period late, is aimed at this testbench. Applied to a copy of
-the repository, it gave count_errors = 5 over 23 periods at typical, slow and
-fast, every first period of 16 after a period of 15 being counted 8 input edges
-short.
+the repository with the clock gate, it gave count_errors = 5 over 23 periods at
+typical, slow and fast, every first period of 16 after a period of 15 being
+counted 8 input edges short.
 
 3.3 Release Testbench
 ~~~~~~~~~~~~~~~~~~~~~
@@ -251,9 +265,10 @@ The results are listed in the table below.
 ========================  ======  ========  ======  ============  ===========  ============
 Corner                    Errors  Releases  Edges   Delay ns      After ps     Before ps
 ========================  ======  ========  ======  ============  ===========  ============
-typical                   0       8         2 to 3  2.33 to 3.21  518.7        474.5
-slow (ss, 1.71 V, 125 C)  8       8         2 to 3  2.44 to 3.31  697.2        299.3
-fast (ff, 1.89 V, -40 C)  0       8         2 to 3  2.28 to 3.16  413.1        584.6
+typical                   0       8         3 to 4  3.49 to 4.37  523.3        474.5
+slow (ss, 1.71 V, 125 C)  0       8         3 to 4  3.66 to 4.54  701.3        295.2
+fast (ff, 1.89 V, -40 C)  0       8         3 to 4  3.41 to 4.29  424.8        570.4
+slow, -40 C               0       8         3 to 4  3.70 to 4.59  722.3        274.8
 ========================  ======  ========  ======  ============  ===========  ============
 
 Errors is release_errors, Releases is releases_checked, Edges is
@@ -261,39 +276,40 @@ release_cycles_min to release_cycles_max, Delay is release_delay_min_ns to
 release_delay_max_ns, and After and Before are clear_after_edge_min_ps and
 clear_before_edge_min_ps.
 
-At typical and fast every first period was counted as asked. A release that
-came a few picoseconds after a rising edge of in was taken by the first
-flip-flop on that edge, which gives the two-edge case.
+Every first period was counted as asked at every corner. The gate blocks the
+rising edge of in that Before is measured to and passes the next one, so the
+cells leave reset at least Before plus one period of in ahead of the first edge
+of their clock, 1.29 ns at the slow corner. A release that came a few
+picoseconds after a rising edge of in was taken by the first flip-flop on that
+edge, which gives the three-edge case. The divider retimed by two flip-flops
+without the gate miscounted the first period of all eight releases at the slow
+corner (doc/notes/divider_release_retiming.rst). The crossing of slow process
+and -40 C was run with ``--at temp=-40`` at slow, and the crossings listed in
+doc/corners.rst were measured on the divider without the gate.
 
-At the slow corner the first period after every release was one input edge
-long, and the second was right. With the input at 800 MHz and 900 MHz
-(``--at fin=800e6,900e6``), the ratios with ratio0 set (9 and 15, and 17 at 900
-MHz) still miscounted the first period, while 8, 12 and 16 were right, and the
-ratios of 17 and more at 800 MHz gave too few output edges in the 56 ns run to
-be checked. The cells then leave reset 0.70 ns after a rising edge and 0.55 ns
-before the next one at 800 MHz. This is an open point of the divider, and
-doc/notes/divider_release_retiming.rst gives the cause as far as it is known
-and the fix still to be made. The crossings are in doc/corners.rst.
+With in at 1.25 times the top band of each corner (``--at fin=1.25e9`` at
+slow, ``--at fin=1.5625e9`` at typical and ``--at fin=2e9`` at fast),
+release_errors was also 0 at every corner, with 3 to 4 edges.
 
 3.4 Run Times
 ~~~~~~~~~~~~~
 
-The run times at typical, on this machine's 8 cores shared with other
-simulations, are listed in the table below.
+The run times at typical of the divider with the clock gate, on this machine's
+8 cores shared with other simulations, are listed in the table below.
 
 =====================  ==========  ==========
 Testbench              Wall        CPU
 =====================  ==========  ==========
-divider                12.97 min   12.6 min
-divider_step           3.60 min    3.03 min
-divider_release        4.02 min    3.21 min
+divider                16.4 min    16.0 min
+divider_step           3.27 min    3.23 min
+divider_release        3.37 min    3.37 min
 =====================  ==========  ==========
 
 The fault run of divider_step at typical, slow and fast, one after another,
-took 8.9 min of wall time and 8.2 min of CPU, about 2.7 min of CPU a corner,
-where the divider testbench takes about 12.6 min a corner. The fault on the
-divider testbench took 881 s of wall time at three corners in the earlier
-clean run of CI.
+took 10.8 min of wall time and 10.8 min of CPU, about 3.6 min of CPU a corner.
+The divider testbench took 12.6 min of CPU at typical before the clock gate,
+run alone. The fault on the divider testbench took 881 s of wall time at three
+corners in the earlier clean run of CI.
 
 3.5 Hold in Reset
 ~~~~~~~~~~~~~~~~~
@@ -301,6 +317,7 @@ clean run of CI.
 The hold in reset rests on every state node being driven. It was checked once,
 outside the testbenches and before the retiming, at the fast process, 125 C and
 1.71 V, with in stopped high and then low for 20 us while rst was high, and no
-output of any cell moved. The retiming flip-flops are static kit cells held by
-their asynchronous reset. Mismatch, extracted layout and the closed loop were
-not run on this block.
+output of any cell moved. The flip-flops of the release are static kit cells
+held by their asynchronous reset, and the latch of the clock gate is built of
+static kit cells. Mismatch, extracted layout and the closed loop were not run
+on this block.

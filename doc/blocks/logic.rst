@@ -289,11 +289,13 @@ The divider, the PFD and the modulator are released in the same way after the
 band search and on a standby exit. div_rst falls just after a rising edge of
 ref_clk (t0), and pfd_rst falls on the following falling edge (t0 + 10 ns).
 The logic relies on the divider's rule that its first output edge (edge 0)
-follows the second or third rising edge of the ring after div_rst falls, and
+follows the fourth rising edge of the ring after div_rst falls (the third when
+div_rst falls just after a rising edge), and
 that the period from edge 0 to edge 1 has the ratio present when div_rst fell
 (doc/blocks/divider.rst, sections 1 and 2). Edge 0 must come before the PFD
-leaves reset at t0 + 10 ns, which holds for any ring above 300 MHz, so it is
-not compared. The first comparison then pairs the reference edge at t0 + 20 ns
+leaves reset at t0 + 10 ns, which holds for any ring above about 430 MHz, so
+it is not compared. The band search leaves the ring within 640 to 800 MHz
+before every release. The first comparison then pairs the reference edge at t0 + 20 ns
 with edge 1, about one ratio of ring periods after t0. The first phase error is then the divider's delay
 plus the modulator's excursion of that cycle, not the ring's start-up. The
 ring runs for RING_LEAD cycles before t0, so its 12.6 to 16.3 ns start-up is

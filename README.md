@@ -81,7 +81,7 @@ The project's own rows are given in the table below.
 |---|---|---|---|
 | divider_count | 0 | 0 | schematic, divider bench |
 | divider_step_count | 0 | 0 | schematic, divider_step bench (the divider fault's bench) |
-| divider_release_count | 0 | 8 at slow (unmet) | schematic, divider_release bench; listed in `signoff/pending` |
+| divider_release_count | 0 | 0 | schematic, divider_release bench |
 | loop_transistor_count | 0 | 0 at typical and slow | loop bench run loop_check; fast not measured in that run |
 | loop_transistor_correction | 1 | 1 at typical and slow | loop bench run loop_check |
 | calibration_sign | 1 | see the run | loop bench, calibration runs about the on-time balance code |
