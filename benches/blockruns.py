@@ -41,7 +41,7 @@ PULSE_STEP      = 2e-12                 # the pump's net charge converges at 2 p
 PULSE_SETTLE    = 1                     # reference cycles before the charge is counted
 PULSE_CYCLES    = 2
 DIVIDER_HZ      = 720e6
-DIVIDER_RATIO   = 9                     # the delay is one flip-flop's, so the shortest period will do
+DIVIDER_RATIO   = 9                     # the delay is a gate's and a flip-flop's, so the shortest period will do
 CAL_NOISE_BAND  = (10e3, 1e9)
 CAL_STEP        = 20e-12                # reltol 1e-4 refines the pulse edges
 BOLTZMANN       = 1.380649e-23
@@ -149,6 +149,42 @@ def printed(text, name, count=None):
 
 def bits(prefix, code, width, vdd):
     return "\n".join(f"v{prefix}{bit} {prefix}{bit} 0 {vdd * ((code >> bit) & 1)}" for bit in reversed(range(width)))
+
+
+def pump_balance(corner, common, vcp, name):
+    """Every trim code with vcp held: UP current into vcp, then DN current out of it, the pump fed
+    by the bias block. common holds the deck's includes."""
+    vdd = corner.vdd
+    steps = []
+    for code in range(64):
+        steps += [f"alter vtrim{bit} dc = {vdd * ((code >> bit) & 1)}" for bit in range(6)]
+        steps += [f"alter vup dc = {vdd}", "alter vupb dc = 0", "alter vdn dc = 0", f"alter vdnb dc = {vdd}", "op", "print i(vout)",
+                  "alter vup dc = 0", f"alter vupb dc = {vdd}", f"alter vdn dc = {vdd}", "alter vdnb dc = 0", "op", "print i(vout)"]
+    step_text = "\n".join(steps)
+    text = run_ngspice(corner, name, f"""{common}
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+vup up 0 0
+vupb upb 0 {vdd}
+vdn dn 0 0
+vdnb dnb 0 {vdd}
+{bits("trim", 0, 6, vdd)}
+vout vcp 0 {vcp}
+xbias en ibias_cp ibias_vco ibias_cmp vref vdd 0 bias
+xpump up upb dn dnb trim5 trim4 trim3 trim2 trim1 trim0 en ibias_cp vcp vdd 0 chargepump
+xvcoload ibias_vco ibias_vco 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1
+xcmpload ibias_cmp ibias_cmp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
+.control
+set num_threads=1
+{step_text}
+.endc""")
+    values = [float(value) for value in re.findall(r"(?m)^i\(vout\)\s*=\s*(\S+)", text)]
+    if len(values) != 128 or not np.all(np.isfinite(values)):
+        raise BenchError(f"{name}: {len(values)} of 128 currents")
+    iup, idn = np.array(values[0::2]), -np.array(values[1::2])
+    if np.any(iup <= 0) or np.any(idn <= 0):
+        raise BenchError(f"{name}: a current of the wrong sign")
+    return iup, idn
 
 
 # ---------------------------------------------------------------------------

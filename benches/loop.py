@@ -20,6 +20,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from benches import blockruns  # noqa: E402
+from benches.blockruns import BenchError, pump_balance, run_ngspice  # noqa: E402
 from dhow import MeasureError, edges, loop, raw  # noqa: E402
 
 # ---------------------------------------------------------------------------
@@ -46,7 +48,8 @@ BAND_VCTRL      = 0.85
 BAND_PROBES     = (4, 32, 60)
 VCTRL_PROBES    = (0.75, 0.95)
 FIT_SPAN        = 0.1                   # fitted oscillator points, volts either side of the preset
-FREQUENCY_MATCH = 2e-4
+FIT_NEAR        = 0.04                  # and nearer points, so the slope at lock is local
+FIT_SPACING     = 0.015                 # a preset this far from the first guess reruns the pump there
 
 LOOP_US         = 7.0
 STEP_RATIO      = 14.5                  # the frequency step, as the ratio it would need
@@ -75,10 +78,6 @@ COSIM_OBJECT    = ROOT / "build" / "cosim" / "mash"
 SETTLE_REPLACED = ("xvco ", "xdiv ", "xout ", "cw_fvco ")
 
 
-class BenchError(RuntimeError):
-    pass
-
-
 # ---------------------------------------------------------------------------
 # Corner context
 # ---------------------------------------------------------------------------
@@ -89,33 +88,12 @@ class Context:
         self.folder.mkdir(parents=True, exist_ok=True)
         self.vdd = float(os.environ.get("SIGNOFF_VDD", arguments.vdd))
         self.corner = os.environ.get("SIGNOFF_CORNER", arguments.corner)
-        self.header = os.environ.get("SIGNOFF_HEADER") or str(self._own_header(arguments))
-        if not os.environ.get("SPICE_USERINIT_DIR"):
-            # the settings that signoff gives its own runs
-            (self.folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n")
-        netlist = os.environ.get("SIGNOFF_NETLIST") or str(self._own_netlist())
+        # models and cells from signoff, or outside it as the model bench makes them
+        place = blockruns.Corner(self.folder, self.corner, self.vdd, float(os.environ.get("SIGNOFF_TEMP") or arguments.temp))
+        self.header = str(place.header)
         self.behavioural = [name for name in arguments.behavioural.split(",") if name]
-        self.netlist = self._cells(Path(netlist))
+        self.netlist = self._cells(Path(place.netlist))
         self.oscillator_runs = {}
-
-    def _own_header(self, arguments):
-        process = {"typical": "tt", "slow": "ss", "fast": "ff"}[arguments.corner]
-        library = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined/sky130.lib.spice")
-        path = self.folder / "header.spice"
-        path.write_text(f".lib {library} {process}\n.temp {arguments.temp}\n.param vdd={self.vdd}\n")
-        return path
-
-    def _own_netlist(self):
-        """Outside signoff: the kit's cells and the xschem netlists, with their top .subckt restored."""
-        kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
-        texts = [f'.include "{kit}"']
-        for path in sorted((ROOT / "build" / "netlist").glob("*.spice")):
-            text = re.sub(r"(?m)^\*\*(\.subckt|\.ends)", r"\1", path.read_text())
-            text = re.sub(r"(?m)^\*\+", "+", text)
-            texts.append(re.sub(r"(?mi)^\.end\s*$", "", text))
-        path = self.folder / "cells.spice"
-        path.write_text("\n".join(texts) + "\n")
-        return path
 
     def _cells(self, netlist):
         """The cells as simulated: the netlist less any cell swapped for its behavioural model."""
@@ -141,23 +119,6 @@ class Context:
             path = BEHAVIOURAL / Path(name).name if Path(name).stem in self.behavioural else ROOT / name
             includes.append(f'.include "{path}"')
         return "\n".join(includes)
-
-
-def run_ngspice(context, name, body):
-    deck = context.folder / f"{name}.sp"
-    log = context.folder / f"{name}.log"
-    notes = context.folder / f"{name}.err"
-    deck.write_text(f"* {name} at {context.corner}\n{body}\n.end\n")
-
-    # ngspice writes its notes to stderr in the middle of printed lines, so the two stay apart
-    with open(log, "w") as stream, open(notes, "w") as note_stream:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=context.folder, stdout=stream, stderr=note_stream)
-    text = log.read_text(errors="replace")
-    lines = text.splitlines() + notes.read_text(errors="replace").splitlines()
-    errors = [line for line in lines if re.match(r"\s*(Error|ERROR|Fatal)\b|.*Timestep too small|.*simulation\(s\) aborted", line)]
-    if done.returncode != 0 or errors:
-        raise BenchError(f"ngspice failed in {name}: {(errors or ['exit code %d' % done.returncode])[0]}; see {log}")
-    return text
 
 
 def levels(prefix, code, width, vdd):
@@ -287,75 +248,83 @@ def vctrl_guess(context, band):
     return float(np.clip(np.polyval(fit, TARGET_HZ), 0.4, 1.3))
 
 
-def find_vctrl(context, band):
-    """Control voltage for the target, interpolated from points at this band and then run
-    together with the fitted oscillator's points either side. The pump and bias runs share
-    the same turns."""
-    jobs = oscillator_jobs(context, [[(band, volts)] for volts in VCTRL_PROBES])
-    jobs["bias"] = (bias_nodes, context)
-    context.bias_nodes, context.vref = parallel(jobs)["bias"]
+def table_preset(path):
+    """Band and control voltage for the target from the ring table of this corner's model flow,
+    by the model's own band search. The oscillator runs then start at their final turn."""
+    spec = importlib.util.spec_from_file_location("loop_linear", ROOT / "model" / "loop_linear.py")
+    loop_linear = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(loop_linear)
+    try:
+        band, vctrl, _ = loop_linear.lock_point(loop_linear.read_params(path), N_MEAN)
+    except (loop_linear.ParamsError, OSError, ValueError) as error:
+        raise BenchError(f"the model flow's ring table gives no preset: {error}") from error
+    return band, vctrl
 
-    first = vctrl = round(vctrl_guess(context, band), 4)
-    jobs = oscillator_jobs(context, [[(band, volts)] for volts in (vctrl, vctrl - FIT_SPAN, vctrl + FIT_SPAN)])
-    jobs["pump"] = (find_trim, context, vctrl)
-    pump = parallel(jobs)["pump"]
 
-    # A miss is run again from the slope across the fitted points, because points a few
-    # millivolts apart differ by about as much as the run-to-run spread of the measure.
-    slope = (frequency_at(context, band, first + FIT_SPAN) - frequency_at(context, band, first - FIT_SPAN)) / (2 * FIT_SPAN)
-    for _ in range(2):
-        if abs(frequency_at(context, band, vctrl) / TARGET_HZ - 1) < FREQUENCY_MATCH or slope <= 0:
-            break
-        vctrl = round(vctrl + (TARGET_HZ - frequency_at(context, band, vctrl)) / slope, 4)
-        jobs = oscillator_jobs(context, [[(band, vctrl)]])
-        jobs["pump"] = (find_trim, context, vctrl)
-        pump = parallel(jobs)["pump"]
-    if abs(frequency_at(context, band, vctrl) / TARGET_HZ - 1) > 0.01:
-        raise BenchError(f"band {band} does not reach {TARGET_HZ / 1e6:.1f} MHz within 0.4 to 1.3 V")
-    fitted = [(volts, frequency_at(context, band, volts)) for volts in (first - FIT_SPAN, vctrl, first + FIT_SPAN)]
-    return vctrl, fitted, pump
+def band_fit(context, band, first):
+    """The quadratic through this band's runs within FIT_SPAN of first, and its voltage for the target."""
+    points = sorted((volts, hertz) for (code, volts), hertz in context.oscillator_runs.items()
+                    if code == band and abs(volts - first) <= FIT_SPAN + 1e-6)
+    try:
+        return loop.tuning_fit(*zip(*points), TARGET_HZ)
+    except MeasureError as error:
+        raise BenchError(f"band {band} about {first:.4f} V: {error}") from error
+
+
+def find_vctrl(context, band, guess=None):
+    """Control voltage for the target from a quadratic through runs at this band, 0.04 and 0.1 V
+    either side of a first guess, which comes from two probes or from the model's ring table.
+    The measure spreads by about 0.15 % from run to run, so no single run sets the preset. The
+    pump and bias runs share the same turns."""
+    jobs = {"bias": (bias_nodes, context)}
+    if guess is None:
+        jobs.update(oscillator_jobs(context, [[(band, volts)] for volts in VCTRL_PROBES]))
+        context.bias_nodes, context.vref = parallel(jobs)["bias"]
+        jobs = {}
+        guess = vctrl_guess(context, band)
+
+    first = round(float(np.clip(guess, 0.4 + FIT_SPAN, 1.3 - FIT_SPAN)), 4)
+    for _ in range(3):
+        spread = [first + offset for offset in (-FIT_SPAN, -FIT_NEAR, 0, FIT_NEAR, FIT_SPAN)]
+        jobs.update(oscillator_jobs(context, [[(band, round(volts, 4))] for volts in spread]))
+        jobs["pump"] = (find_trim, context, first)
+        found = parallel(jobs)
+        jobs = {}
+        if "bias" in found:
+            context.bias_nodes, context.vref = found["bias"]
+        pump = found["pump"]
+        try:
+            vctrl, coefficients, residual = band_fit(context, band, first)
+        except BenchError:
+            # the target lies outside this span, so the next one is centred where the line through it points
+            low, high = frequency_at(context, band, round(first - FIT_SPAN, 4)), frequency_at(context, band, round(first + FIT_SPAN, 4))
+            if high <= low:
+                raise
+            first = round(float(np.clip(first + (TARGET_HZ - (low + high) / 2) * 2 * FIT_SPAN / (high - low),
+                                        0.4 + FIT_SPAN, 1.3 - FIT_SPAN)), 4)
+            continue
+        vctrl = round(vctrl, 4)
+        if abs(vctrl - first) > FIT_SPACING:
+            # the pump's currents follow vcp, so they are run again at the preset, with one more point
+            jobs = oscillator_jobs(context, [[(band, vctrl)]])
+            jobs["pump"] = (find_trim, context, vctrl)
+            pump = parallel(jobs)["pump"]
+            vctrl, coefficients, residual = band_fit(context, band, first)
+            vctrl = round(vctrl, 4)
+        context.fit_residual = residual
+        fitted = [(volts, float(np.polyval(coefficients, volts))) for volts in sorted({round(first + offset, 4)
+                  for offset in (-FIT_SPAN, -FIT_NEAR, FIT_NEAR, FIT_SPAN)} | {vctrl})]
+        return vctrl, fitted, pump
+    raise BenchError(f"band {band} does not reach {TARGET_HZ / 1e6:.1f} MHz within three spans of {2 * FIT_SPAN:g} V")
 
 
 # ---------------------------------------------------------------------------
 # Block run: pump balance
 # ---------------------------------------------------------------------------
 
-def pump_deck(context, vcp):
-    vdd = context.vdd
-    steps = []
-    for code in range(64):
-        steps += [f"alter vtrim{bit} dc = {vdd * ((code >> bit) & 1)}" for bit in range(6)]
-        steps += [f"alter vup dc = {vdd}", "alter vupb dc = 0", "alter vdn dc = 0", f"alter vdnb dc = {vdd}", "op", "print i(vout)",
-                  "alter vup dc = 0", f"alter vupb dc = {vdd}", f"alter vdn dc = {vdd}", "alter vdnb dc = 0", "op", "print i(vout)"]
-    step_text = "\n".join(steps)
-    return f"""{context.common()}
-vdd vdd 0 {vdd}
-ven en 0 {vdd}
-vup up 0 0
-vupb upb 0 {vdd}
-vdn dn 0 0
-vdnb dnb 0 {vdd}
-{levels("trim", 0, 6, vdd)}
-vout vcp 0 {vcp}
-xbias en ibias_cp ibias_vco ibias_cmp vref vdd 0 bias
-xpump up upb dn dnb trim5 trim4 trim3 trim2 trim1 trim0 en ibias_cp vcp vdd 0 chargepump
-xvcoload ibias_vco ibias_vco 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1
-xcmpload ibias_cmp ibias_cmp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
-.control
-set num_threads=1
-{step_text}
-.endc"""
-
-
 def find_trim(context, vcp):
-    """Every trim code at the control voltage: UP current into vcp, then DN current out of it."""
-    text = run_ngspice(context, "pump_balance", pump_deck(context, vcp))
-    values = [float(value) for value in re.findall(r"(?m)^i\(vout\)\s*=\s*(\S+)", text)]
-    if len(values) != 128 or not np.all(np.isfinite(values)):
-        raise BenchError(f"the pump balance run gave {len(values)} of 128 currents")
-    iup, idn = np.array(values[0::2]), -np.array(values[1::2])
-    if np.any(iup <= 0) or np.any(idn <= 0):
-        raise BenchError("the pump balance run gave a current of the wrong sign")
+    """Every trim code at the control voltage, and the code of least DC mismatch."""
+    iup, idn = pump_balance(context, context.common(), vcp, "pump_balance")
     return int(np.argmin(np.abs(iup - idn))), iup, idn
 
 
@@ -793,7 +762,7 @@ def model_flow(context, arguments):
                           report=lambda line: print(f"# model block run: {line}"))
             params, figures = result["params"], result["figures"]
             code = int(figures["cal_code"])
-        return {"figures": figures, "trim": code,
+        return {"figures": figures, "trim": code, "table": None if arguments.model_params else params,
                 "phase_step": scenario(params, "phase_step", folder, trim=code),
                 "ref_step": scenario(params, "ref_step", folder, trim=code)}, \
             f"model/run.py on {arguments.model_params}" if arguments.model_params else "benches/model.py flow and model/run.py at this corner"
@@ -1017,16 +986,24 @@ def main():
         print_figures({f"model_{key}": value for key, value in model["figures"].items()})
 
     # presets from this corner's block runs
-    context.band = find_band(context)
-    vctrl, fitted, pump = find_vctrl(context, context.band)
+    table = model["table"] if model else None
+    if table:
+        context.band, guess = table_preset(table)
+        print(f"# preset_band: the model's band search on the ring table of this corner's model flow ({table})")
+    else:
+        context.band, guess = find_band(context), None
+        print("# preset_band: oscillator runs at 0.85 V, the nearer of the two codes that bracket the target")
+    vctrl, fitted, pump = find_vctrl(context, context.band, guess)
     dc_trim, iup, idn = pump
-    frequency = frequency_at(context, context.band, vctrl)
+    nearest = min((volts for code, volts in context.oscillator_runs if code == context.band), key=lambda volts: abs(volts - vctrl))
     if model is None:
         trim, trim_source = dc_trim, "pump_balance, least DC mismatch (model left out by --no-model)"
     else:
         trim, trim_source = model["trim"], "the calibration logic in the model at this corner (scenario cal)"
     print(f"# preset_trim: {trim_source}")
-    print_figures({"preset_band": context.band, "preset_vctrl_v": round(vctrl, 4), "preset_frequency_mhz": frequency / 1e6,
+    print("# preset_vctrl_v: quadratic through the band's runs; preset_run_*: the run nearest to it")
+    print_figures({"preset_band": context.band, "preset_vctrl_v": round(vctrl, 4), "preset_fit_rms_pct": 100 * context.fit_residual,
+                   "preset_run_vctrl_v": nearest, "preset_run_frequency_mhz": frequency_at(context, context.band, nearest) / 1e6,
                    "preset_trim": trim, "preset_dc_balance_trim": dc_trim,
                    "preset_mismatch_pct": 200 * (iup[trim] - idn[trim]) / (iup[trim] + idn[trim]),
                    "preset_oscillator_points": len(context.oscillator_runs)})

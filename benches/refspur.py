@@ -4,10 +4,8 @@
 # ---------------------------------------------------------------------------
 
 import argparse
-import os
 import re
 import resource
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -17,6 +15,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from benches.blockruns import BenchError, Corner, pump_balance, run_ngspice  # noqa: E402
+from benches.blockruns import bits as levels  # noqa: E402
 from dhow import MeasureError, raw, spur  # noqa: E402
 
 # ---------------------------------------------------------------------------
@@ -38,118 +38,12 @@ CELLS = ["pfd", "chargepump", "loopfilter", "preset_switch", "bias", "cal_filter
          "sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__buf_8"]
 
 
-class BenchError(RuntimeError):
-    pass
-
-
-# ---------------------------------------------------------------------------
-# Corner
-# ---------------------------------------------------------------------------
-
-class Corner:
-    """Models and cells from signoff, or outside it from the kit and build/netlist."""
-
-    def __init__(self, folder=None, corner="typical", vdd=1.8, temp=27.0):
-        self.folder = Path(os.environ.get("SIGNOFF_DIR") or folder or "build/refspur").resolve()
-        self.folder.mkdir(parents=True, exist_ok=True)
-        self.corner = os.environ.get("SIGNOFF_CORNER", corner)
-        self.vdd = float(os.environ.get("SIGNOFF_VDD", vdd))
-        self.temp = float(os.environ.get("SIGNOFF_TEMP", temp))
-        self.header = os.environ.get("SIGNOFF_HEADER") or str(self._own_header())
-        self.netlist = os.environ.get("SIGNOFF_NETLIST") or str(self._own_netlist())
-        if not os.environ.get("SPICE_USERINIT_DIR"):
-            (self.folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n")
-
-    def _own_header(self):
-        """The kit's model files as signoff includes them for the corner, resistors and capacitors too."""
-        combined = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined")
-        process = {"typical": "tt", "slow": "ss", "fast": "ff"}[self.corner]
-        level = {"typical": "nom", "slow": "high", "fast": "low"}[self.corner]
-        rescap = {"typical": "res_typical__cap_typical", "slow": "res_high__cap_high", "fast": "res_low__cap_low"}[self.corner]
-        files = [f"continuous/parameters_fet_{process}.spice", f"continuous/parameters_res_{level}.spice",
-                 f"continuous/parameters_cap_{level}.spice"]
-        files += [f"continuous/models_{name}.spice" for name in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
-        files += [f"corners/{process}.spice", f"corners/{process}/specialized_cells.spice",
-                  f"rescap/{rescap}.spice", f"rescap/{rescap}__lin.spice"]
-        missing = [name for name in files if not (combined / name).exists()]
-        if missing:
-            raise BenchError(f"the kit has no {combined / missing[0]}")
-        lines = [f".param {name}" for name in ("MC_MM_SWITCH=0", "MC_PR_SWITCH=0", "corner_factor=1", "process_mc_factor=1", "mismatch_factor=1")]
-        lines += [f".include {combined / name}" for name in files]
-        lines += [f".temp {self.temp:g}", f".param vdd={self.vdd}"]
-        path = self.folder / "header.spice"
-        path.write_text("\n".join(lines) + "\n")
-        return path
-
-    def _own_netlist(self):
-        kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
-        texts = [f'.include "{kit}"']
-        for path in sorted((ROOT / "build" / "netlist").glob("*.spice")):
-            text = re.sub(r"(?m)^\*\*(\.subckt|\.ends)", r"\1", path.read_text())
-            text = re.sub(r"(?m)^\*\+", "+", text)
-            texts.append(re.sub(r"(?mi)^\.end\s*$", "", text))
-        path = self.folder / "cells.spice"
-        path.write_text("\n".join(texts) + "\n")
-        return path
-
-    def common(self):
-        return f'.include "{self.header}"\n.include "{self.netlist}"'
-
-
-def run_ngspice(corner, name, body):
-    deck = corner.folder / f"{name}.sp"
-    log = corner.folder / f"{name}.log"
-    notes = corner.folder / f"{name}.err"
-    deck.write_text(f"* {name} at {corner.corner}\n{body}\n.end\n")
-
-    # ngspice writes its notes to stderr in the middle of printed lines, so the two stay apart
-    with open(log, "w") as stream, open(notes, "w") as note_stream:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder, stdout=stream, stderr=note_stream)
-    text = log.read_text(errors="replace")
-    lines = text.splitlines() + notes.read_text(errors="replace").splitlines()
-    errors = [line for line in lines if re.match(r"\s*(Error|ERROR|Fatal)\b|.*Timestep too small|.*simulation\(s\) aborted", line)]
-    if done.returncode != 0 or errors:
-        raise BenchError(f"ngspice failed in {name}: {(errors or ['exit code %d' % done.returncode])[0]}; see {log}")
-    return text
-
-
-def levels(prefix, code, width, vdd):
-    return "\n".join(f"v{prefix}{bit} {prefix}{bit} 0 {vdd * ((code >> bit) & 1)}" for bit in reversed(range(width)))
-
-
 # ---------------------------------------------------------------------------
 # Trim code of least DC mismatch at the control voltage
 # ---------------------------------------------------------------------------
 
 def balance_code(corner, vctrl):
-    vdd = corner.vdd
-    steps = []
-    for code in range(64):
-        steps += [f"alter vtrim{bit} dc = {vdd * ((code >> bit) & 1)}" for bit in range(6)]
-        steps += [f"alter vup dc = {vdd}", "alter vupb dc = 0", "alter vdn dc = 0", f"alter vdnb dc = {vdd}", "op", "print i(vout)",
-                  "alter vup dc = 0", f"alter vupb dc = {vdd}", f"alter vdn dc = {vdd}", "alter vdnb dc = 0", "op", "print i(vout)"]
-    text = run_ngspice(corner, "refspur_trim", f"""{corner.common()}
-vdd vdd 0 {vdd}
-vup up 0 0
-vupb upb 0 {vdd}
-vdn dn 0 0
-vdnb dnb 0 {vdd}
-{levels("trim", 0, 6, vdd)}
-vout vcp 0 {vctrl}
-xbias vdd ibias_cp ibias_vco ibias_cmp vref vdd 0 bias
-xpump up upb dn dnb trim5 trim4 trim3 trim2 trim1 trim0 vdd ibias_cp vcp vdd 0 chargepump
-xvcoload ibias_vco ibias_vco 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1
-xcmpload ibias_cmp ibias_cmp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
-.control
-set num_threads=1
-{chr(10).join(steps)}
-.endc""")
-    values = [float(value) for value in re.findall(r"(?m)^i\(vout\)\s*=\s*(\S+)", text)]
-    if len(values) != 128 or not np.all(np.isfinite(values)):
-        raise BenchError(f"the trim run gave {len(values)} of 128 currents")
-    iup, idn = np.array(values[0::2]), -np.array(values[1::2])
-    if np.any(iup <= 0) or np.any(idn <= 0):
-        raise BenchError("the trim run gave a current of the wrong sign")
+    iup, idn = pump_balance(corner, corner.common(levels=()), vctrl, "refspur_trim")
     code = int(np.argmin(np.abs(iup - idn)))
     return code, float(iup[code]), float(idn[code])
 
@@ -223,7 +117,7 @@ def lock_deck(corner, copies, code, vctrl, cycles, probes):
         ics += [f"v(vcp{tag})={vctrl:.5f}", f"v(vctrl{tag})={vctrl:.5f}"]
         ics += [f"v(xfilter{tag}.{net})={vctrl:.5f}" for net in filter_nodes(corner)]
     stop = FIRST_EDGE + cycles / REF_HZ + 1e-9
-    return f"""{corner.common()}
+    return f"""{corner.common(levels=())}
 vdd vdd 0 {corner.vdd}
 {levels("code", code, 6, corner.vdd)}
 {"".join(core(corner, tag, code, delay) for tag, delay in copies.items())}
@@ -257,7 +151,7 @@ def input_skew(corner):
     vdd = corner.vdd
     period = 1 / REF_HZ
     width = period / 2 - EDGE
-    run_ngspice(corner, "refspur_skew", f"""{corner.common()}
+    run_ngspice(corner, "refspur_skew", f"""{corner.common(levels=())}
 vdd vdd 0 {vdd}
 vref refsrc 0 pulse(0 {vdd} {FIRST_EDGE:.6e} {EDGE:.3e} {EDGE:.3e} {width:.6e} {period:.6e})
 vfb  fbsrc  0 pulse(0 {vdd} {FIRST_EDGE:.6e} {EDGE:.3e} {EDGE:.3e} {width:.6e} {period:.6e})

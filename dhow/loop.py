@@ -267,6 +267,33 @@ def balance_code(iup, idn, code, difference, on_time):
     return int(np.argmin(np.abs(idn - wanted))), float(wanted)
 
 
+# ---- Tuning curve ----------------------------------------------------------
+
+def tuning_fit(volts, hertz, target):
+    """Least-squares quadratic of frequency against control voltage through one band's runs, and
+    the voltage where it meets the target, which must lie within the runs and on a rising part.
+    Returns the voltage, the coefficients and the rms residual relative to the target."""
+    volts = as_vector(volts, "volts", least=3)
+    hertz = as_vector(hertz, "hertz", least=3)
+    target = as_number(target, "target")
+    if volts.size != hertz.size:
+        raise MeasureError(f"{volts.size} voltages for {hertz.size} frequencies")
+    if np.unique(np.round(volts, 9)).size < 3:
+        raise MeasureError("fewer than three distinct voltages")
+    if target <= 0 or np.any(hertz <= 0):
+        raise MeasureError("frequencies must be positive")
+
+    coefficients = np.polyfit(volts, hertz, 2)
+    residual = float(np.sqrt(np.mean((hertz - np.polyval(coefficients, volts)) ** 2))) / target
+    low, high = float(np.min(volts)), float(np.max(volts))
+    roots = [float(np.real(root)) for root in np.roots(coefficients - np.array([0, 0, target]))
+             if abs(np.imag(root)) < 1e-12 and low <= np.real(root) <= high]
+    roots = [root for root in roots if np.polyval(np.polyder(coefficients), root) > 0]
+    if not roots:
+        raise MeasureError(f"the fit does not rise through {target:.6g} Hz between {low:.4f} and {high:.4f} V")
+    return roots[0], coefficients, residual
+
+
 # ---- Power -----------------------------------------------------------------
 
 def _window_integral(t, y, t_start, t_end):

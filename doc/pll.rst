@@ -70,25 +70,41 @@ the model bench's flow at the same corner first (section 3.4).
 The oscillator's block runs use a deck of bias, ring, divider at ratio 14 and
 output buffer, and read the frequency over 16 cycles from the eighth rising
 edge. Several points of one deck are swept with alter, and up to three decks
-run side by side. The presets are found in the turns given in the table below.
+run side by side. The band and a first control voltage come from the ring
+table of the model flow that the bench has just run at this corner: the
+model's own band search (the nearer to 720 MHz of the two codes that bracket it
+at 0.85 V) and the table's control voltage for 720 MHz in that band. The
+band's oscillator is then run at that voltage and 0.04 and 0.1 V either side,
+beside pump_balance and bias_point, and a least-squares quadratic through
+those runs gives the preset control voltage (dhow/loop.py, tuning_fit). Where
+the preset lies more than 15 mV from the first voltage, the oscillator and
+pump_balance are run there once more and the quadratic is taken again. Where
+720 MHz lies outside the 0.2 V span, the span is moved along the line through
+its ends, up to three times in all.
 
-=====  ==========================================  ================================
-Turn   Runs                                        Result
-=====  ==========================================  ================================
-1      bands 4, 32 and 60 at 0.85 V                band interpolated, the period
-                                                   being close to linear in the code
-2      the interpolated band and either neighbour  band nearer to 720 MHz of the
-                                                   two that bracket it
-3      0.75 and 0.95 V at that band, bias_point    vctrl interpolated, bias nodes
-4      vctrl and vctrl +-0.1 V, pump_balance       frequency confirmed, fitted
-                                                   oscillator, DC balance code
-=====  ==========================================  ================================
+The frequency read from one run spreads by about 0.15 % from run to run
+(1 MHz, the fit's residual is printed as preset_fit_rms_pct), which is as much
+as 3 mV of control voltage. Earlier versions preset the single run nearest to
+720 MHz and gave the fitted oscillator that run and the two 0.1 V either side,
+so at slow two runs 1.2 mV apart read 719.7 and 722.0 MHz, and at typical the
+slope above the lock point was 329 MHz/V against a local 353 MHz/V, with the
+loop steps run at 7 % less gain than the model's (runs of ``python3
+benches/loop.py --corner slow --vdd 1.71 --temp 125 --no-cal`` and ``signoff
+sim signoff/pll.toml loop --corner typical`` on the tree of commit e25d04a with
+the presets from the model's table). The fitted oscillator now holds the
+quadratic's values at the preset and 0.04 and 0.1 V either side of the first
+voltage, and interpolates linearly between them.
 
-A confirmed frequency more than 0.02 % from 720 MHz is run again at a control
-voltage corrected by the slope across the fitted points, up to twice. The
-fitted oscillator holds the confirmed point and the two points 0.1 V either
-side. pump_balance runs the pump at the control voltage for every trim code,
-and preset_dc_balance_trim is the code of least DC mismatch. The bias block's
+The model's table is fitted to the ring with its first divider cell as the
+only load, and at the fast corner it read 0.9 % below the loop deck at band 50
+and 0.85 V (run ``signoff sim signoff/pll.toml loop --corner fast`` of commit
+50370c6). With ``--no-model`` or ``--model-params`` no table of this corner
+exists, and the band is searched as before: bands 4, 32 and 60 at 0.85 V, the
+band interpolated, the period being close to linear in the code, and the
+bracket run, then 0.75 and 0.95 V at that band for the first voltage.
+
+pump_balance runs the pump at the control voltage for every trim code, and
+preset_dc_balance_trim is the code of least DC mismatch. The bias block's
 operating point is given to every loop deck as .nodeset, and vref in each loop
 run must stay within 2 % of it.
 

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from dhow import MeasureError
-from dhow.loop import (balance_code, lock_time, mash111_offsets, mean_power, modulator_phase,
+from dhow.loop import (balance_code, tuning_fit, lock_time, mash111_offsets, mean_power, modulator_phase,
                        pair_edges, phase_errors, pulse_widths, static_error,
                        step_error_pct, step_figures, worst_deviation)
 
@@ -478,3 +478,48 @@ def test_worst_deviation_bad_input():
         worst_deviation(t, ["a"] * t.size, 0.856, 20e-9)
     with pytest.raises(MeasureError):
         worst_deviation(None, level, 0.856, 20e-9)
+
+
+# ---- Tuning fit --------------------------------------------------------------
+
+def test_tuning_fit_exact_quadratic():
+    volts = np.array([0.72, 0.78, 0.82, 0.86, 0.92])
+    hertz = 720e6 + 350e6 * (volts - 0.8) - 300e6 * (volts - 0.8) ** 2
+    vctrl, coefficients, residual = tuning_fit(volts, hertz, 720e6)
+    assert vctrl == pytest.approx(0.8, abs=1e-9)
+    assert np.polyval(np.polyder(coefficients), 0.8) == pytest.approx(350e6, rel=1e-6)
+    assert residual < 1e-12
+
+
+def test_tuning_fit_averages_noise():
+    volts = np.array([0.70, 0.76, 0.80, 0.80, 0.84, 0.90])
+    hertz = 720e6 + 300e6 * (volts - 0.8) + np.array([1, -1, 1, -1, 1, -1]) * 0.7e6
+    vctrl, coefficients, residual = tuning_fit(volts, hertz, 720e6)
+    assert vctrl == pytest.approx(0.8, abs=4e-3)
+    assert np.polyval(np.polyder(coefficients), 0.8) == pytest.approx(300e6, rel=0.1)
+    assert residual == pytest.approx(0.7e6 / 720e6, rel=0.3)
+
+
+def test_tuning_fit_falling_curve_refused():
+    volts = np.array([0.7, 0.8, 0.9])
+    with pytest.raises(MeasureError):
+        tuning_fit(volts, 720e6 - 300e6 * (volts - 0.8), 720e6)
+
+
+def test_tuning_fit_target_outside_refused():
+    volts = np.array([0.7, 0.8, 0.9])
+    with pytest.raises(MeasureError):
+        tuning_fit(volts, 600e6 + 300e6 * (volts - 0.8), 720e6)
+
+
+@pytest.mark.parametrize("volts, hertz", [
+    ([0.7, 0.8], [700e6, 730e6]),
+    ([0.8, 0.8, 0.9], [700e6, 700e6, 730e6]),
+    ([0.7, 0.8, 0.9], [700e6, 730e6]),
+    ([0.7, 0.8, 0.9], [700e6, float("nan"), 760e6]),
+    (None, [700e6, 730e6, 760e6]),
+    ([0.7, 0.8, 0.9], [-700e6, 730e6, 760e6]),
+])
+def test_tuning_fit_bad_input(volts, hertz):
+    with pytest.raises(MeasureError):
+        tuning_fit(volts, hertz, 720e6)
