@@ -98,3 +98,24 @@ Transimpedance at 0.48 MHz      8.644       7.773          kOhm
 Against the nominal 8.189 kOhm  +5.6        -5.1           %
 Phase at 0.48 MHz               -24.57      -25.58         deg
 =============================== =========== ============== ====
+
+6 Fault
+-------
+
+tests/faults/filter_r1_half.patch draws R1 at 3.72 um in place of 7.47 um,
+as if the 4.2 kOhm unit had been placed. The fault of signoff/pll.toml applies
+it to a copy, rebuilds the netlists and runs the model bench, whose phase
+margin row must then fail. The figures are given in the table below. The
+fault's come from the patch applied to a copy and run with ``signoff sim
+signoff/pll.toml model --corner typical`` (schematic block runs), and the
+clean ones from model/loop_linear.py on the committed typical parameter set,
+tests/cases/model_typical.params.
+
+==================  ==========  ==========  ==========
+Figure              Clean       Fault       Limit
+==================  ==========  ==========  ==========
+Phase margin        63.6 deg    50.7 deg    55 deg min
+Bandwidth           0.777 MHz   0.485 MHz   0.4 to 1.2
+==================  ==========  ==========  ==========
+
+The bandwidth row still passes, so the fault is aimed at the phase margin.
