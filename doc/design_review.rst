@@ -207,13 +207,18 @@ The review of the first closed loop gave the cases listed in the table below.
        The vco bench steps the band codes inside one transient for each
        control voltage. The divider fault is aimed at the short
        divider_step bench. The model bench makes its block runs as
-       sweeps.
+       sweeps. The loop bench starts its presets from the model flow's
+       ring table (6 oscillator runs a corner in place of 12). ngspice's
+       bypass was tried and rejected, because it moved the static error
+       by 10 ps.
      - doc/ci_time.rst, from the clean run named there. At typical,
        outside CI, the loop bench went from 54.1 to 39.1 minutes of wall
        time (88.6 to 101.5 CPU minutes, with six calibration runs in
        place of two), the vco bench from 6.3 to 3.5 CPU minutes a point,
-       and the divider fault from 12.6 to 2.7 CPU minutes a corner. What
-       stays above the aim is listed (ci-time).
+       and the divider fault from 12.6 to 2.7 CPU minutes a corner. The
+       clean CI run of d34ac02, with every corner's calibration runs and
+       the loop filter fault, took 81 minutes and 540 CPU minutes, and is
+       bound by CPU. What stays above the aim is listed (ci-time).
    * - C2
      - The pump's own charge a cycle (+0.28 fC at fast) moves the code that
        the calibration ends on 5 to 7 codes away from the DC balance, so the

@@ -122,12 +122,14 @@ the schematic with estimated wire loads, which wrote the committed parameter
 set of the logic bench. That run used the charge pump with its revised dump
 buffer (build/netlist/chargepump.spice as netlisted at 19:27 UTC on the day
 of the run), and a later change of any block calls for the same command again.
+It was run again after the divider gained its clock gate, and only
+divider_delay_s changed, from 410.7 to 591.3 ps.
 
 =====================  ============  =====================  ============
 Key                    Value         Key                    Value
 =====================  ============  =====================  ============
 pfd_reset_s            186.4 ps      ring_start_s           14.5 ns
-pfd_delay_s            217.4 ps      divider_delay_s        410.7 ps
+pfd_delay_s            217.4 ps      divider_delay_s        591.3 ps
 pump_iup_a at 0.85 V   16.006 uA     bias_start_s           0.352 us
 pump_idn_a[32] 0.85 V  16.004 uA     icp_r1_v               0.1343 V
 pump_charge_c          -0.114 fC     kprime_per_v           0.484 /V
@@ -188,8 +190,9 @@ without the noise runs and the model scenarios.
 
 The main parameters at each corner are given in the table below, from
 ``signoff sim signoff/pll.toml model --corner CORNER`` on the schematic with
-estimated wire loads, all with the revised charge pump. The typical run gave
-the same parameters as the committed set of section 4.
+estimated wire loads, all with the revised charge pump. The typical run of the
+clean CI run of d34ac02 gave the committed set of section 4 to within two
+parts per million.
 
 =====================  =========  =========  =========
 Key                    Typical    Slow       Fast
@@ -198,12 +201,14 @@ pfd_reset_s            186.4 ps   249.9 ps   140.1 ps
 pfd_delay_s            217.4 ps   274.8 ps   169.7 ps
 pump_charge_c          -0.114 fC  +0.033 fC  -0.066 fC
 ring_start_s           14.5 ns    16.5 ns    13.2 ns
-divider_delay_s        410.7 ps   546.9 ps   340.5 ps
+divider_delay_s        591.3 ps   790.6 ps   476.3 ps
 kprime_per_v           0.484      0.422      0.538
 Band nearest 720 MHz   22         6          50
 ring_fit_error_pct     0.25       0.49       0.38
 =====================  =========  =========  =========
 
-The slow corner runs at 125 C and the fast corner at -40 C, so their tables
+The divider delays are those of the clean CI run of d34ac02, after the
+divider gained its clock gate. The slow corner runs at 125 C and the fast
+corner at -40 C, so their tables
 hold two temperatures and their fits have eight check points, against eleven at
 typical.

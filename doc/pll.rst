@@ -211,90 +211,65 @@ balance code of pump_balance and prints neither step comparison.
 4 Results
 ---------
 
-4.1 Typical Corner
-~~~~~~~~~~~~~~~~~~
+4.1 Corners
+~~~~~~~~~~~
 
-The figures of the bench at typical are given in the table below, from run
-final3: ``python3 benches/loop.py --model-params
-tests/cases/model_typical.params`` with the header and netlist of ``signoff
-sim signoff/pll.toml loop --corner typical``. They come from the schematic
-with estimated wire loads, and the model figures from the params file as it
-stood at the start of that run. The model's calibration ended on code 27 with
-those params, and that code was preset.
+The figures of the bench at every corner are given in the table below, from
+the clean CI run of commit d34ac02 (doc/ci_time.rst). They come from the
+schematic with estimated wire loads. The trim was preset to the code that the
+calibration logic ends on in the model at each corner.
 
-=============================  ==========  =======  ===================
-Figure                         Typical     Limit    Run
-=============================  ==========  =======  ===================
-preset_band                    23                   block runs
-preset_vctrl_v                 0.8437               block runs
-preset_trim                    27                   model, scenario cal
-preset_dc_balance_trim         32                   pump_balance
-lock_time_us                   2.60        10       loop_settle
-static_phase_error_ps          4.75        40       loop_settle
-locked_rise_us                 1.24                 loop_settle
-phase_step_overshoot_pct       -16.5                loop_settle
-phase_step_settling_us         1.96                 loop_settle
-frequency_step_peak_ps         1791                 loop_step
-frequency_step_settling_us     2.91                 loop_step
-phase_step_error_pct           3.6         20       model and loop_settle
-frequency_step_error_pct       7.5         20       model and loop_step
-transistor_count_errors        0           0        loop_check
-transistor_correction_ok       1           1        loop_check
-power_mw                       6.02        20       loop_check
-=============================  ==========  =======  ===================
+=============================  =======  =======  =======  =======  ===================
+Figure                         Typical  Slow     Fast     Limit    Run
+=============================  =======  =======  =======  =======  ===================
+preset_band                    22       6        50                model's ring table
+preset_vctrl_v                 0.8168   0.8128   0.8280            quadratic fit
+preset_trim                    29       32       30                model, scenario cal
+preset_dc_balance_trim         32       32       32                pump_balance
+lock_time_us                   2.56     2.94     2.22     10       loop_settle
+static_phase_error_ps          3.05     7.08     0.44     40       loop_settle
+locked_rise_us                 1.24     1.24     1.24              loop_settle
+phase_step_overshoot_pct       -16.4    -14.8    -18.8             loop_settle
+phase_step_settling_us         1.88     2.10     1.74              loop_settle
+frequency_step_peak_ps         1760     2071     1619              loop_step
+frequency_step_settling_us     2.83     3.31     2.37              loop_step
+phase_step_error_pct           0.73     1.81     4.40     20       model and loop_settle
+frequency_step_error_pct       10.5     23.4     3.8      20       model and loop_step
+transistor_count_errors        0        0        0        0        loop_check
+transistor_correction_ok       1        1        1        1        loop_check
+power_mw                       6.02     5.07     7.19     20       loop_check
+=============================  =======  =======  =======  =======  ===================
 
-In the same params the model's phase step overshot by 16.4 % and settled in
-1.89 us, and its frequency step peaked at 1777 ps and settled in 3.13 us.
-locked rises before lock_time_us because the lock detector counts 64 cycles
-within its own window, which is wider than the 100 ps of the lock time.
+frequency_step_error_pct misses at slow, where the model settles in 4.08 us
+and the loop in 3.31 us (doc/notes/loop_frequency_step_tail.rst). locked rises
+before lock_time_us because the lock detector counts 64 cycles within its own
+window, which is wider than the 100 ps of the lock time.
 
 4.2 Calibration Runs
 ~~~~~~~~~~~~~~~~~~~~
 
-In run final3 loop_settle put the on-time balance at code 30 (static error
--4.75 ps at code 27, DN on-time 474 ps), 2 codes above the DC balance code.
-The counts of its calibration runs are given in the table below.
+The on-time balance code and the wrong decisions of 16 in each calibration run
+of the same CI run are given in the table below.
 
-=====  =======  ============  ===========  ===========
-Code   Offset   Ones of 16    Wrong of 16  Run
-=====  =======  ============  ===========  ===========
-26     -4       16            0            cal_minus4
-28     -2       15            1            cal_minus2
-29     -1       10            6            cal_minus1
-31     +1       0             0            cal_plus1
-32     +2       0             0            cal_plus2
-34     +4       0             0            cal_plus4
-=====  =======  ============  ===========  ===========
+========================  =======  =======  =======
+Figure                    Typical  Slow     Fast
+========================  =======  =======  =======
+cal_balance_trim          31       28       30
+cal_wrong_minus4          0        0        0
+cal_wrong_minus2          1        0        0
+cal_wrong_minus1          13       0        0
+cal_wrong_plus1           0        7        3
+cal_wrong_plus2           0        0        0
+cal_wrong_plus4           0        0        0
+cal_sign_ok               1        1        1
+========================  =======  =======  =======
 
-The front end therefore balances between codes 29 and 30, and resolves one
-code on the upper side and two codes on the lower side in 16 decisions.
-cal_sign_ok is 1.
-
-4.3 Earlier Corners
-~~~~~~~~~~~~~~~~~~~
-
-The figures of the bench before this version, which preset the DC balance
-code, cosimulated the modulator alone and ran the calibration pair 4 codes
-either side of the DC balance, are given in the table below. The slow and
-fast corners have not been run with this version.
-
-=============================  =======  =======  =======  =======  =============
-Figure                         Typical  Slow     Fast     Limit    Run
-=============================  =======  =======  =======  =======  =============
-preset_band                    23       7        51                block runs
-preset_vctrl_v                 0.8451   0.8583   0.8458            block runs
-preset_trim                    32       32       32                pump_balance
-lock_time_us                   2.20     2.54     1.50     10       loop_settle
-static_phase_error_ps          6.75     9.05     11.24    40       loop_settle
-transistor_count_errors        0        0        0        0        loop_check
-transistor_correction_ok       1        1        1        1        loop_check
-power_mw                       5.99     5.07     7.15     20       loop_check
-cal_ones_trim_plus             0        0        6                 cal_plus
-cal_ones_trim_minus            16       13       14                cal_minus
-cal_sign_ok                    1        1        1        1        both
-=============================  =======  =======  =======  =======  =============
-
-Those lock times started from 1.44 ns less the modulator's phase, not 2 ns.
+The front end therefore resolves two codes about the on-time balance at every
+corner. One code away it is wrong in up to 13 of 16 decisions, always on one
+side, so the balance it reads lies within one code of the estimate from
+loop_settle's static error. The calibration logic in the model ends at the
+on-time balance at fast, two codes below it at typical and four codes above it
+at slow, which the static errors of section 4.1 include.
 
 4.4 Run Time
 ~~~~~~~~~~~~
@@ -304,8 +279,8 @@ Every run shared the machine's 8 cores with other simulations, with at most
 three ngspice processes of the bench at once. Before is ``signoff sim
 signoff/pll.toml loop --corner typical`` with the previous bench, after1 the
 first run of this version (modulator alone, stopped after its first
-calibration round), and final3 the run of section 4.1 (model on a given
-params file, which takes under a second). The six calibration runs of 12 us
+calibration round), and final3 a later run with the model on a given params
+file, which takes under a second. The six calibration runs of 12 us
 take two rounds of about 12 minutes and are now the longest part.
 
 =========================  =============  ==========  ==========
@@ -318,6 +293,10 @@ Calibration runs           2 of 16 us     6 of 12 us  6 of 12 us
 Whole bench, wall          54.1 min       stopped     39.1 min
 Whole bench, CPU           88.6 min       stopped     101.5 min
 =========================  =============  ==========  ==========
+
+In the clean CI run of d34ac02, with the model flow in front and the presets
+from its ring table, the bench took 54.6, 51.9 and 63.6 minutes of wall time
+and 111.1, 105.7 and 124.4 CPU minutes at typical, slow and fast.
 
 5 Swap Sequence
 ---------------

@@ -118,4 +118,7 @@ Phase margin        63.6 deg    50.7 deg    55 deg min
 Bandwidth           0.777 MHz   0.485 MHz   0.4 to 1.2
 ==================  ==========  ==========  ==========
 
-The bandwidth row still passes, so the fault is aimed at the phase margin.
+The bandwidth row still passes, so the fault is aimed at the phase margin. In
+the clean CI run of d34ac02 the fault gave a phase margin of 50.7, 52.9 and
+47.9 deg at typical, slow and fast, and bandwidths of 0.485, 0.410 and
+0.570 MHz.

@@ -43,7 +43,7 @@ in `doc/design_review.rst`, and the notes on design failures in `doc/notes/`.
 
 The rows of the specification are given in the table below. Every figure
 comes from the schematics with estimated wire loads, from the clean CI run of
-commit a3ecdb7 (`doc/ci_time.rst`) unless the row says otherwise, and is the
+commit d34ac02 (`doc/ci_time.rst`) unless the row says otherwise, and is the
 worst over the corners that the row holds (typical, slow and fast, and for the
 oscillator -40, 27 and 125 °C at each). Model rows come from the real-number
 model fitted to each corner's block runs (`doc/blocks/model.rst`,
@@ -55,19 +55,19 @@ model fitted to each corner's block runs (`doc/blocks/model.rst`,
 | range_high | ≥ 800 MHz | 921.3 MHz | slow, −40 °C | schematic, vco bench |
 | band_overlap | ≥ 3 % | 40.8 % | slow, 125 °C | schematic, vco bench |
 | pump_mismatch | ≤ 2 % | 0.413 % | slow, 16 samples | schematic, pump bench (`doc/blocks/chargepump.rst`) |
-| lock_typical | ≤ 10 µs | 2.60 µs | typical | schematic, loop bench run loop_settle |
-| lock_corners | ≤ 10 µs | 2.98 µs | slow | schematic, loop bench run loop_settle; fast not measured in that run |
-| static_phase_error | ≤ 40 ps | 2.65 ps | slow | schematic, loop bench run loop_settle; fast not measured in that run |
-| power | ≤ 20 mW | 5.98 mW | typical | schematic, loop bench run loop_check |
-| model_phase_step | ≤ 20 % | 2.28 % | typical | model against loop_settle; fast not measured in that run |
-| model_frequency_step | ≤ 20 % | 22.7 % (unmet) | slow | model against loop_step; listed in `signoff/pending` |
+| lock_typical | ≤ 10 µs | 2.56 µs | typical | schematic, loop bench run loop_settle |
+| lock_corners | ≤ 10 µs | 2.94 µs | slow | schematic, loop bench run loop_settle |
+| static_phase_error | ≤ 40 ps | 7.08 ps | slow | schematic, loop bench run loop_settle, trim preset to the model's calibration result |
+| power | ≤ 20 mW | 6.02 mW | typical | schematic, loop bench run loop_check |
+| model_phase_step | ≤ 20 % | 4.40 % | fast | model against loop_settle |
+| model_frequency_step | ≤ 20 % | 23.4 % (unmet) | slow | model against loop_step; listed in `signoff/pending` (`doc/notes/loop_frequency_step_tail.rst`) |
 | reference_spur | ≤ −35 dBc | −117.4 dBc | typical | lock-state transistor run through the fitted Kvco, model bench |
 | fractional_spur | ≤ −35 dBc | −45.9 dBc | fast, 14.75, +2 % | model bench |
 | fractional_spur_stretch | ≤ −40 dBc | −45.9 dBc | fast | model bench, gates nothing |
 | jitter | ≤ 45 ps | 113.8 ps (unmet) | fast | linear budget, estimate; listed in `signoff/pending` |
 | bandwidth | 0.4 to 1.2 MHz | 0.654 to 0.868 MHz | slow, fast | linear loop of the fitted model, model bench |
 | phase_margin | ≥ 55° | 62.8° | fast, 800 MHz | linear loop of the fitted model, model bench |
-| relock | ≤ 5 µs | 3.95 µs | slow | model bench, 100 µs of standby |
+| relock | ≤ 5 µs | 4.19 µs | slow | model bench, 100 µs of standby |
 | ramp_lock | 0 | 0 | every corner | model bench, 640 and 800 MHz, both directions |
 | ramp_headroom | ≥ 0 mV | 356 mV | slow | model bench |
 | logic_failures | 0 | 0 | none | logic bench (Verilator, model with typical parameters) |
@@ -82,13 +82,17 @@ The project's own rows are given in the table below.
 | divider_count | 0 | 0 | schematic, divider bench |
 | divider_step_count | 0 | 0 | schematic, divider_step bench (the divider fault's bench) |
 | divider_release_count | 0 | 0 | schematic, divider_release bench |
-| loop_transistor_count | 0 | 0 at typical and slow | loop bench run loop_check; fast not measured in that run |
-| loop_transistor_correction | 1 | 1 at typical and slow | loop bench run loop_check |
-| calibration_sign | 1 | see the run | loop bench, calibration runs about the on-time balance code |
+| loop_transistor_count | 0 | 0 | loop bench run loop_check, every block on transistors |
+| loop_transistor_correction | 1 | 1 | loop bench run loop_check |
+| calibration_sign | 1 | 1 | loop bench, calibration runs 4 codes either side of the on-time balance code |
 
-The loop bench at fast failed in that run, because two of its runs compiled
-the cosimulated logic into the same file at once. Commit 50370c6 builds it once
-under a lock; its clean CI run was not complete when this table was written.
+The calibration runs of the loop bench found the on-time balance at codes 31,
+28 and 30 at typical, slow and fast. Of 16 decisions, the run one code below
+it gave 13 wrong at typical, and the run one code above it 7 at slow and 3 at
+fast. Every other run gave at most one wrong. The fault runs (a loop filter R1
+of half length, a divider released one period late, a band search keeping the
+farther band) were each caught.
+
 The loop bench is `signoff sim signoff/pll.toml loop --corner CORNER`, and the
 model bench `signoff sim signoff/pll.toml model --corner CORNER`. The block
 budgets not yet met and the parts still to come stand in `signoff/pending`.
@@ -111,10 +115,10 @@ then the list of open items):
 
 `.ci/run` installs what the project uses, builds every netlist, the
 cosimulated logic and the Verilator model from source, and runs `make test`.
-Its latest clean run (commit a3ecdb7, `doc/ci_time.rst`) took 4022 s
-(67 minutes, 434 CPU minutes) on this machine's 8 cores against an aim of 30
-minutes, and failed at the loop bench's fast corner (section 2). The loop bench, which runs the model bench's
-flow first, is the critical path.
+Its latest clean run (commit d34ac02, `doc/ci_time.rst`) took 4858 s
+(81 minutes, 540 CPU minutes) on this machine's 8 cores against an aim of 30
+minutes, and ended SIGNOFF OPEN. The run is bound by CPU, and the loop bench's
+calibration runs take 40 % of it.
 
 Other targets: `make loop-whole` runs the loop as one transient with every
 block on transistors (about 1.2 hours of CPU at typical, estimated from the
