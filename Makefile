@@ -12,7 +12,7 @@ NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 PYTHON   ?= python3
 
 .PHONY: all netlists cosim test unit signoff loop loop-whole loop-behavioural clean
-all: netlists cosim model
+all: netlists cosim model layout
 
 # ---------------------------------------------------------------------------
 # xschem leaf netlists
@@ -100,7 +100,10 @@ unit: cosim model
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
-	signoff run signoff/pll.toml
+	status=0; \
+	signoff run signoff/chargepump.toml || status=1; \
+	signoff run signoff/pll.toml || status=1; \
+	exit $$status
 
 test: unit signoff
 	cat signoff/pending
@@ -149,3 +152,34 @@ vco-wire: all
 
 clean:
 	rm -rf $(BUILD)
+
+# ---------------------------------------------------------------------------
+# Charge pump layout (Magic) and its picture
+# ---------------------------------------------------------------------------
+
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+LAYOUT     := $(BUILD)/layout
+
+.PHONY: layout plot-layout
+layout: $(LAYOUT)/chargepump_units.spice
+
+$(LAYOUT)/chargepump.gds: layout/chargepump.tcl
+	rm -rf $(LAYOUT)
+	mkdir -p $(LAYOUT)
+	cd $(LAYOUT) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/chargepump.tcl \
+	    </dev/null >magic.log 2>&1
+	test -s $(LAYOUT)/chargepump.mag && test -s $@
+
+# Magic's flat extraction through signoff, then parallel units merged for
+# simulation. signoff refuses to extract while the extracted key names a file
+# that is not there yet, so the extraction reads a copy of the configuration
+# without that key.
+$(LAYOUT)/chargepump_units.spice: $(LAYOUT)/chargepump.gds $(BUILD)/netlist/chargepump.spice \
+                                  layout/merge_units.py signoff/chargepump.toml
+	sed '/^extracted/d' signoff/chargepump.toml > $(LAYOUT)/extract.toml
+	signoff extract $(LAYOUT)/extract.toml chargepump
+	$(PYTHON) layout/merge_units.py $(BUILD)/extracted/chargepump.spice $@
+
+plot-layout: $(LAYOUT)/chargepump.gds
+	$(PYTHON_EXE) layout/plot_chargepump.py --gds $< --out doc/plots/chargepump_layout.png

@@ -280,3 +280,87 @@ mid-supply crossing. It is not a figure of the loop's static phase error. Even
 with the inputs aligned at mid-supply, which leaves about 1 fC a cycle, the
 spur stays near -84 dBc. Every corner is far below the -35 dBc row, so C3 of
 the loop filter keeps its value and the phase margin is unchanged.
+
+8 Layout
+--------
+
+The pump is drawn by layout/chargepump.tcl, one Magic script that places the
+kit's devices with the kit's generator and draws every wire. ``make layout``
+writes build/layout/chargepump.mag, its subcells and the GDS that Magic
+writes. The top cell holds five group cells and the four MIM capacitors. Each
+group uses metal up to met2, and the top level routes between them on met3
+(horizontal) and met4 (vertical). The placement is given in the table below,
+with lower-left corners in the top cell's coordinates.
+
+============ =============== ============== ===========================================
+Cell         Position (um)   Size (um)      Content
+============ =============== ============== ===========================================
+cp_sink      0, 0            75.1 x 36.0    sink mirror, trim units, cascodes, trim switches
+cp_switch    61.0, 46.0      15.2 x 9.8     steering gates and the replica hold switch
+cp_src       0, 62.8         64.2 x 52.6    source mirror, cascodes, replica, R1, R2, enable
+cp_buffer    80.5, 46.0      63.7 x 49.5    dump buffer
+cp_amp       80.5, 97.5      51.0 x 22.9    replica error amplifier
+C1           103.4, 3.6      30 x 30        rep to vcp
+C2           77.5, 3.6       22 x 22        dump to vss
+C3           65.5, 66.8      6.1 x 6.1      pout to vss
+C4           51.6, 47.5      6.7 x 6.7      nout to vss
+============ =============== ============== ===========================================
+
+The sink's 71 units of W 5 um and L 2 um (the diode M2, the base sink M6, the
+trim units and the replica sink M64) are one array of four rows of 18 with a
+dummy at each end of every row. Rows 2 and 3 are the point reflection of rows
+1 and 0, and the diode, the replica sink, the base sink and bit 5 each have
+their centroid at the array's centre. Each series stack of bits 3 to 0 is
+split into two mirrored halves. Bit 4 is a single unit and sits next to the
+centre, half a pitch off it. A tap row across the middle of the array keeps
+every device within the 15 um latch-up reach of a substrate tap. The cascodes
+M1, M7 and M63 are placed in one row above the array, each over the branch it
+cascodes, and the trim switches sit in their own guard ring in the corner.
+
+The source row holds M46 (output), M48 (diode side) and M61 (replica) in
+2-finger units in the order B A B R A B A R A B A R B A B, so the output and
+diode centroids coincide and every replica unit lies beside an output unit.
+The cascodes M47, M49 and M62 are placed over their own mirror units in the
+same order. The enable devices are in two guard rings, a p-tap ring for the
+NMOS and an n-tap ring for the PMOS. The steering gates are drawn with the UP
+and DN pairs mirrored about the vcp axis, so both sides see the same wiring to
+vcp and dump, each inside a guard ring. The amplifier's input pairs and the
+buffer's pairs and mirrors are drawn ABBA (ABBAABBA in the buffer's PMOS half)
+with dummies at the ends, each cascode over the device it cascodes. C1 and C2
+lie under the buffer, away from every switch, and C3 and C4 beside the pout
+and nout pads of the switch cell, clear of its gates.
+
+Some devices are drawn with more, narrower fingers than the schematic gives,
+at the same total width: M88 and M89 (4 of 2.5 um), M90 (8 of 6.25 um), M95
+(16 of 12.5 um), M93, M94, M96, M97, M104 and M105 (8 of 2.5 um), and M78 and
+M86 (4 of 5 um). LVS compares the total width, and the extracted netlist
+carries the drawn junction areas.
+
+The checks of signoff/chargepump.toml are given in the table below, from
+``signoff run signoff/chargepump.toml``.
+
+==================================== ================== =====================================
+Check                                Result             Note
+==================================== ================== =====================================
+DRC, Magic full rules and KLayout    no violation       antenna and density rules not run
+LVS, netgen on Magic's extraction    111 devices match  15 ports, shorted dummies dropped
+Area (chargepump.area_um2)           20102 um2          159.0 x 126.4 um
+Wiring capacitance (wiring_fF)       1973 fF            capacitance only, to every net
+pout and nout wiring                 43.7 and 26.7      fF, most of pout's to psrc
+==================================== ================== =====================================
+
+The benches simulate the extracted pump through build/layout/chargepump_units.spice,
+which ``make layout`` writes from Magic's flat extraction (``signoff extract``)
+by layout/merge_units.py. The extraction holds 431 MOS devices, because every
+mirror and pair is drawn as units and fingers with dummies. Units of one model,
+width and length on the same gate, bulk and pair of source and drain nets are
+written as one instance with ngspice's multiplier m and the kit's mismatch
+normalisation mult, with their mean junction areas and perimeters, and the 55
+dummies whose four terminals share one net are left out. The result has the
+schematic's 111 devices and all 1973 fF of Magic's wiring capacitance, and
+signoff matches it against the schematic before it is simulated. At typical
+with no mismatch the pump bench of signoff/chargepump.toml gives the same
+trim code, Icp and mismatch on both netlists (32, 16.008 uA, 0.0206 %), in a
+third of the time. With 80 mismatch seeds, one instance of m=14 mult=14 drew a
+current spread of 5.3e-7 A against 6.0e-7 A for 14 separate units, where
+mult=1 gives 2.3e-6 A, so the merged instance draws the units' mismatch.

@@ -100,16 +100,23 @@ budgets not yet met and the parts still to come stand in `signoff/pending`.
 ## 3 Running
 
 The project needs the sign-off command `signoff`, which is installed on the
-machine and judges every row of `signoff/pll.toml`. Its last line is the
-verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
-failure is on the list of open items, `signoff/pending`.
+machine and judges every row of `signoff/pll.toml` and, for the drawn charge
+pump, of `signoff/chargepump.toml`. Its last line is the verdict, and only
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the
+list of open items, `signoff/pending`. The layout needs Magic, netgen and
+KLayout with the kit's set-up under PDK_ROOT.
 
 The main job, the closed loop at the typical corner:
 
     make loop
 
-The tests (the project's own tests, then `signoff run signoff/pll.toml` whole,
-then the list of open items):
+The charge pump's layout, its extraction and the merged netlist that the
+benches simulate (`build/layout/`):
+
+    make layout
+
+The tests (the project's own tests, then `signoff run signoff/chargepump.toml`
+and `signoff run signoff/pll.toml` whole, then the list of open items):
 
     make test
 
