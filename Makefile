@@ -12,7 +12,7 @@ NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 PYTHON   ?= python3
 
 .PHONY: all netlists cosim test unit signoff loop loop-whole loop-behavioural clean
-all: netlists cosim model layout
+all: netlists $(BUILD)/netlist/chargepump_drawn.spice cosim model layout
 
 # ---------------------------------------------------------------------------
 # xschem leaf netlists
@@ -171,11 +171,16 @@ $(LAYOUT)/chargepump.gds: layout/chargepump.tcl
 	    </dev/null >magic.log 2>&1
 	test -s $(LAYOUT)/chargepump.mag && test -s $@
 
+# The drawn pump's schematic: the sheet without its estimated wire loads
+# (Cw), which the extraction replaces
+$(BUILD)/netlist/chargepump_drawn.spice: $(BUILD)/netlist/chargepump.spice
+	grep -v '^Cw' $< > $@
+
 # Magic's flat extraction through signoff, then parallel units merged for
 # simulation. signoff refuses to extract while the extracted key names a file
 # that is not there yet, so the extraction reads a copy of the configuration
 # without that key.
-$(LAYOUT)/chargepump_units.spice: $(LAYOUT)/chargepump.gds $(BUILD)/netlist/chargepump.spice \
+$(LAYOUT)/chargepump_units.spice: $(LAYOUT)/chargepump.gds $(BUILD)/netlist/chargepump_drawn.spice \
                                   layout/merge_units.py signoff/chargepump.toml
 	sed '/^extracted/d' signoff/chargepump.toml > $(LAYOUT)/extract.toml
 	signoff extract $(LAYOUT)/extract.toml chargepump

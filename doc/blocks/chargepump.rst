@@ -349,8 +349,8 @@ Wiring capacitance (wiring_fF)       1973 fF            capacitance only, to eve
 pout and nout wiring                 43.7 and 26.7      fF, most of pout's to psrc
 ==================================== ================== =====================================
 
-The benches simulate the extracted pump through build/layout/chargepump_units.spice,
-which ``make layout`` writes from Magic's flat extraction (``signoff extract``)
+The pump bench of signoff/chargepump.toml simulates the extracted pump through
+build/layout/chargepump_units.spice, which ``make layout`` writes from Magic's flat extraction (``signoff extract``)
 by layout/merge_units.py. The extraction holds 431 MOS devices, because every
 mirror and pair is drawn as units and fingers with dummies. Units of one model,
 width and length on the same gate, bulk and pair of source and drain nets are
@@ -358,9 +358,25 @@ written as one instance with ngspice's multiplier m and the kit's mismatch
 normalisation mult, with their mean junction areas and perimeters, and the 55
 dummies whose four terminals share one net are left out. The result has the
 schematic's 111 devices and all 1973 fF of Magic's wiring capacitance, and
-signoff matches it against the schematic before it is simulated. At typical
+signoff matches it against the schematic before it is simulated. The
+schematic of that match is build/netlist/chargepump_drawn.spice, the sheet's
+netlist without its estimated wire loads (Cw1 to Cw68), which the extraction
+replaces. signoff/pll.toml still simulates the schematic with its wire loads,
+because with the extracted pump the calibration_sign row failed
+(doc/notes/pump_extracted_calibration.rst). At typical
 with no mismatch the pump bench of signoff/chargepump.toml gives the same
 trim code, Icp and mismatch on both netlists (32, 16.008 uA, 0.0206 %), in a
 third of the time. With 80 mismatch seeds, one instance of m=14 mult=14 drew a
 current spread of 5.3e-7 A against 6.0e-7 A for 14 separate units, where
 mult=1 gives 2.3e-6 A, so the merged instance draws the units' mismatch.
+
+The row of the drawn pump is given in the table below, from the clean CI run
+of dd3e93e (``signoff run signoff/chargepump.toml``, 16 mismatch samples at
+each corner), beside the schematic's figure of the pump_mismatch row.
+
+==================================== ================== ================== ====
+Figure                               Extracted layout   Schematic          Unit
+==================================== ================== ================== ====
+pump_mismatch_drawn, worst of 48     0.623 (fast, 13)   0.413 (slow)       %
+Range over the 48 samples            0.018 to 0.623     0.019 to 0.413     %
+==================================== ================== ================== ====

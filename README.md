@@ -55,6 +55,7 @@ model fitted to each corner's block runs (`doc/blocks/model.rst`,
 | range_high | ≥ 800 MHz | 921.3 MHz | slow, −40 °C | schematic, vco bench |
 | band_overlap | ≥ 3 % | 40.8 % | slow, 125 °C | schematic, vco bench |
 | pump_mismatch | ≤ 2 % | 0.413 % | slow, 16 samples | schematic, pump bench (`doc/blocks/chargepump.rst`) |
+| pump_mismatch_drawn | ≤ 2 % | 0.623 % | fast, 16 samples | extracted layout, `signoff/chargepump.toml`, clean CI run of dd3e93e (`doc/blocks/chargepump.rst` section 8) |
 | lock_typical | ≤ 10 µs | 2.56 µs | typical | schematic, loop bench run loop_settle |
 | lock_corners | ≤ 10 µs | 2.94 µs | slow | schematic, loop bench run loop_settle |
 | static_phase_error | ≤ 40 ps | 7.08 ps | slow | schematic, loop bench run loop_settle, trim preset to the model's calibration result |
