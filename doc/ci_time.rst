@@ -108,3 +108,30 @@ starting loop_settle once its own start run ends, without waiting for the
 model flow's ring table is made, beside its lock-state and noise runs. Both
 shorten the path by about 5 minutes a corner but not the CPU time, so they help
 only while cores are idle.
+
+6 Drawn Charge Pump
+-------------------
+
+The drawn pump adds ``make layout`` to the build and ``signoff run
+signoff/chargepump.toml`` ahead of signoff/pll.toml. Their times in the clean
+CI run of c0540ba, started at 07:35 UTC on 2026-12-23, are given in the table
+below. The CPU time of the configuration comes from the same run alone
+(``signoff run signoff/chargepump.toml``, 1 min 45 s of wall time).
+
+==================================  ==========  ==========================================
+Step                                Wall        CPU
+==================================  ==========  ==========================================
+Magic layout, extraction, merge     about 10 s  one process at a time
+DRC, LVS and wiring extraction      12 s        Magic, KLayout and netgen once each
+pump bench, 48 samples              62 s        8.5 minutes for the whole configuration
+layout fault (LVS on a copy)        8 s
+==================================  ==========  ==========================================
+
+In the clean CI run of dd3e93e signoff/pll.toml simulated the extracted pump
+in every bench. Its loop benches then took 151, 141 and 165 CPU minutes at
+typical, slow and fast (bench_cpu_s), against 111, 106 and 124 on the
+schematic in the run of d34ac02, and its spec check took 5077 s. That run
+failed calibration_sign (doc/notes/pump_extracted_calibration.rst) and was
+stopped during its faults, so signoff/pll.toml simulates the pump's
+schematic again, and the pll part of the run of c0540ba has the same netlists
+and benches as the run of 06ddb73.
