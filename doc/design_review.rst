@@ -263,8 +263,8 @@ The review of the first closed loop gave the cases listed in the table below.
      - The limits of the drawn pump were locked but not copied.
      - Minor
      - signoff/chargepump.limits.toml copied unchanged.
-     - signoff lock, in every run. The configuration of the drawn pump is
-       listed in signoff/pending (chargepump-analog).
+     - signoff lock, in every run. signoff/chargepump.toml includes the
+       locked file and ends SIGNOFF PASS in the clean CI run of c0540ba.
    * - C6
      - The ring starts 12.6 to 16.3 ns after its enable, so releasing ring,
        divider and PFD on one reference edge gives a first phase error of
