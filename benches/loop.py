@@ -58,8 +58,9 @@ STEP_US         = 5.0
 STEP_BAND       = 0.1                   # settling band, relative to the step or its peak
 STEP_FINAL      = 64
 
-CAL_OFFSETS     = (1, 2, 4)             # codes either side of the on-time balance
-CAL_SIGN_OFFSET = 4                     # the pair that calibration_sign judges
+CAL_FIRST       = (-6, 0, 6)            # first calibration runs, codes about the balance that loop_settle predicts
+CAL_SIGN_OFFSET = 4                     # then the pair this far either side of the measured balance, which calibration_sign judges
+CAL_AVERAGE_US  = 1.0                   # the averaging filter's time constant, counted into the decisions' window
 CAL_ZERO_US     = 1.0                   # comparator auto-zero, both averages preset on UP
 CAL_SETTLE_US   = 3.0                   # difference of the averages settles after zero falls
 CAL_STROBES     = 16
@@ -810,11 +811,6 @@ def cal_length():
     return strobe_first + (CAL_STROBES * CAL_SPACING + 1) / REF_HZ
 
 
-def wrong_decisions(ones, offset):
-    """A stronger sink (a higher code) lengthens UP, lowers avg_a and reads low."""
-    return ones if offset > 0 else CAL_STROBES - ones
-
-
 # ---------------------------------------------------------------------------
 # Bench
 # ---------------------------------------------------------------------------
@@ -891,23 +887,27 @@ def split_runs(context, arguments, trim, pump, vctrl, fitted, model):
         check = pool.submit(run_ngspice, context, "loop_check", check_deck)
         step = pool.submit(run_ngspice, context, "loop_step", step_deck)
 
-        # The on-time balance comes from the settling run, so the calibration runs follow it.
+        # loop_settle predicts the on-time balance from its static error and the sink's DC step, and
+        # the first calibration runs bracket that prediction.
         settle.result()
         figures, phase_response, averages = settle_figures(context, "loop_settle", ref_settle)
         iup, idn = pump
-        balance, _ = loop.balance_code(iup[trim], idn, trim, figures["settle_final_error_ps"] * 1e-12,
-                                       figures["settle_dn_on_time_ps"] * 1e-12)
+        predicted, _ = loop.balance_code(iup[trim], idn, trim, figures["settle_final_error_ps"] * 1e-12,
+                                         figures["settle_dn_on_time_ps"] * 1e-12)
+
+        def static_dc(code):
+            return figures["settle_final_error_ps"] * 1e-12 + (idn[code] - idn[trim]) * figures["settle_dn_on_time_ps"] * 1e-12 / iup[trim]
+
+        def cal_submit(code, static):
+            name = f"cal_c{code}"
+            text, ref_cal = deck(context, name, code, vctrl_fit, firsts["settle"], static, cal_length(), top,
+                                 averages=averages["avg_a"], probes_added="v(xpll.up) v(xpll.dn)")
+            return name, ref_cal, pool.submit(run_ngspice, context, name, text)
+
         cal = {}
         if not arguments.no_cal:
-            if not max(CAL_OFFSETS) <= balance <= 63 - max(CAL_OFFSETS):
-                raise BenchError(f"the on-time balance code {balance} is too near the end of the trim range")
-            for offset in sorted({sign * size for size in CAL_OFFSETS for sign in (1, -1)}, key=lambda value: (abs(value), value)):
-                code = balance + offset
-                static = figures["settle_final_error_ps"] * 1e-12 + (idn[code] - idn[trim]) * figures["settle_dn_on_time_ps"] * 1e-12 / iup[trim]
-                name = f"cal_{'plus' if offset > 0 else 'minus'}{abs(offset)}"
-                cal_text, ref_cal = deck(context, name, code, vctrl_fit, firsts["settle"], static, cal_length(), top,
-                                         averages=averages["avg_a"])
-                cal[offset] = (name, ref_cal, pool.submit(run_ngspice, context, name, cal_text))
+            for code in sorted({min(63, max(0, predicted + offset)) for offset in CAL_FIRST}):
+                cal[code] = cal_submit(code, static_dc(code))
 
         print("# lock_time_us, static_phase_error_ps, settle_*: loop_settle, oscillator and divider fitted to this corner's block runs")
         if context.logic:
@@ -917,8 +917,8 @@ def split_runs(context, arguments, trim, pump, vctrl, fitted, model):
         print("# phase_step_*: loop_settle from the first comparison, phase error less its final mean")
         print_figures({"phase_step_size_ps": figures["size_s"] * 1e12, "phase_step_overshoot_pct": figures["peak"] * 100,
                        "phase_step_settling_us": figures["settling_s"] * 1e6})
-        print("# cal_balance_trim: on-time balance from loop_settle's signed static error and DN on-time, pump_balance currents")
-        print_figures({"cal_balance_trim": balance, "cal_avg_up_v": averages["avg_a"], "cal_avg_dn_v": averages["avg_b"]})
+        print("# cal_predicted_trim: on-time balance from loop_settle's signed static error and DN on-time, pump_balance currents")
+        print_figures({"cal_predicted_trim": predicted, "cal_avg_up_v": averages["avg_a"], "cal_avg_dn_v": averages["avg_b"]})
 
         check.result()
         print(f"# transistor_* and power_mw: loop_check, {CHECK_CYCLES} reference cycles with every block on transistors")
@@ -940,16 +940,67 @@ def split_runs(context, arguments, trim, pump, vctrl, fitted, model):
                            "frequency_step_error_pct": loop.step_error_pct(model_frequency, frequency)})
 
         if cal:
-            for _, _, future in cal.values():
-                future.result()
-            ones = {offset: decisions(context, name, cal_timing(ref_cal)[1]) for offset, (name, ref_cal, _) in cal.items()}
-            print(f"# cal_*: runs cal_plusN and cal_minusN, fitted oscillator, trim N codes either side of cal_balance_trim "
-                  f"({CAL_STROBES} decisions each)")
-            print_figures({f"cal_wrong_{'plus' if offset > 0 else 'minus'}{abs(offset)}": wrong_decisions(count, offset)
-                           for offset, count in sorted(ones.items())})
-            plus, minus = ones[CAL_SIGN_OFFSET], ones[-CAL_SIGN_OFFSET]
-            print_figures({"cal_ones_trim_plus": plus, "cal_ones_trim_minus": minus,
-                           "cal_sign_ok": int(minus > CAL_STROBES // 2 > plus)})
+            calibration_figures(context, cal, cal_submit)
+
+
+def cal_measure(context, name, ref_cal):
+    """UP less DN on-time at the detector's outputs and the mean phase error, both over the
+    comparator's decisions and the averaging time before them, and the decisions."""
+    waves, ref_edges, fb_edges, applied = loop_edges(context, name, ref_cal)
+    strobe_first = cal_timing(ref_cal)[1]
+    start = strobe_first - CAL_AVERAGE_US * 1e-6
+    widths = {}
+    for net in ("up", "dn"):
+        width, starts = loop.pulse_widths(waves["time"], waves[f"v(xpll.{net})"], context.vdd / 2)
+        widths[net] = float(np.mean(width[starts >= start]))
+    ref_k, _ = loop.pair_edges(ref_edges, fb_edges)
+    window = int(np.sum(ref_edges[ref_k] >= start))
+    errors = loop.phase_errors(ref_edges, fb_edges, applied, N_MEAN, last=window)
+    return {"difference": widths["up"] - widths["dn"], "error": float(np.mean(errors[-window:])),
+            "ones": decisions(context, name, strobe_first)}
+
+
+def calibration_figures(context, cal, cal_submit):
+    """The balance measured from the first runs, then the pair either side of it that
+    calibration_sign judges, each run's decisions against the sign of its own on-time difference."""
+    first = sorted(cal)
+    measured = {}
+    for code, (name, ref_cal, future) in cal.items():
+        future.result()
+        measured[code] = cal_measure(context, name, ref_cal)
+    codes = sorted(measured)
+    balance, slope = loop.balance_from_runs(codes, [measured[code]["difference"] for code in codes])
+    centre = int(round(balance))
+    if not CAL_SIGN_OFFSET <= centre <= 63 - CAL_SIGN_OFFSET:
+        raise BenchError(f"the measured on-time balance code {balance:.1f} is too near the end of the trim range")
+    error_line = np.polyfit(codes, [measured[code]["error"] for code in codes], 1)
+    pair = (centre - CAL_SIGN_OFFSET, centre + CAL_SIGN_OFFSET)
+    for code in pair:
+        if code not in cal:
+            cal[code] = cal_submit(code, float(np.polyval(error_line, code)))
+    for code in pair:
+        name, ref_cal, future = cal[code]
+        future.result()
+        if code not in measured:
+            measured[code] = cal_measure(context, name, ref_cal)
+
+    codes = sorted(measured)
+    print(f"# cal_*: runs cal_cN at trim N, fitted oscillator, {CAL_STROBES} decisions each; cal_balance_trim where the "
+          f"UP less DN on-time crosses zero in the runs at {', '.join(str(code) for code in first)}; calibration_sign "
+          f"on the runs {CAL_SIGN_OFFSET} codes either side of it")
+    print_figures({"cal_balance_trim": centre, "cal_balance_code": round(balance, 2), "cal_code_step_ps": slope * 1e12})
+    for code in codes:
+        run = measured[code]
+        wrong = run["ones"] if run["difference"] > 0 else CAL_STROBES - run["ones"]
+        print_figures({f"cal_c{code}_on_time_difference_ps": run["difference"] * 1e12, f"cal_c{code}_phase_error_ps": run["error"] * 1e12,
+                       f"cal_c{code}_wrong": wrong})
+    low, high = measured[pair[0]], measured[pair[1]]
+    if not low["difference"] < 0 < high["difference"]:
+        raise BenchError(f"the runs at codes {pair[0]} and {pair[1]} do not lie either side of the on-time balance "
+                         f"({low['difference'] * 1e12:.2f} and {high['difference'] * 1e12:.2f} ps)")
+    print_figures({"cal_wrong_minus4": CAL_STROBES - low["ones"], "cal_wrong_plus4": high["ones"],
+                   "cal_ones_trim_plus": high["ones"], "cal_ones_trim_minus": low["ones"],
+                   "cal_sign_ok": int(low["ones"] > CAL_STROBES // 2 > high["ones"])})
 
 
 def main():

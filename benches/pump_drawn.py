@@ -54,6 +54,12 @@ def bias_feed(corner, process, vdd, temp, res):
 # Deck
 # ---------------------------------------------------------------------------
 
+# The drivers' inputs with the UP switch alone on, then the DN switch alone
+UP_ALONE = "alter vupin dc = $high\nalter vupbin dc = 0\nalter vdnin dc = 0\nalter vdnbin dc = $high"
+DN_ALONE = "alter vupin dc = 0\nalter vupbin dc = $high\nalter vdnin dc = $high\nalter vdnbin dc = 0"
+UP_ALONE_INDENTED = "\n".join("  " + line for line in UP_ALONE.split("\n"))
+DN_ALONE_INDENTED = "\n".join("  " + line for line in DN_ALONE.split("\n"))
+
 def deck(common, amps, ohms):
     return f"""{common}
 
@@ -107,18 +113,12 @@ set code = 0
 foreach bit 5 4 3 2 1 0
   alter vt$bit dc = $high
 
-  alter vupin dc = $high
-  alter vupbin dc = 0
-  alter vdnin dc = 0
-  alter vdnbin dc = $high
+{UP_ALONE_INDENTED}
   op
   let source = abs(i(vcp))
   set upplot = $curplot
 
-  alter vupin dc = 0
-  alter vupbin dc = $high
-  alter vdnin dc = $high
-  alter vdnbin dc = 0
+{DN_ALONE_INDENTED}
   op
   let excess = abs(i(vcp)) - {{$upplot}}.source
 
@@ -131,18 +131,12 @@ foreach bit 5 4 3 2 1 0
 end
 
 * Trimmed currents at {VCP_MID} V
-alter vupin dc = $high
-alter vupbin dc = 0
-alter vdnin dc = 0
-alter vdnbin dc = $high
+{UP_ALONE}
 op
 let source = abs(i(vcp))
 set upplot = $curplot
 
-alter vupin dc = 0
-alter vupbin dc = $high
-alter vdnin dc = $high
-alter vdnbin dc = 0
+{DN_ALONE}
 op
 let sink = abs(i(vcp))
 let source = {{$upplot}}.source
@@ -154,18 +148,12 @@ print trim_code icp_ua mismatch_mid_pct
 * Sweeps from {VCP_EDGE} V to vdd - {VCP_EDGE} V in 50 mV steps, UP alone then DN alone
 let top = v(vdd) - {VCP_EDGE}
 set top = $&top
-alter vupin dc = $high
-alter vupbin dc = 0
-alter vdnin dc = 0
-alter vdnbin dc = $high
+{UP_ALONE}
 dc vcp {VCP_EDGE} $top 0.05
 let iup = abs(i(vcp))
 set upplot = $curplot
 
-alter vupin dc = 0
-alter vupbin dc = $high
-alter vdnin dc = $high
-alter vdnbin dc = 0
+{DN_ALONE}
 dc vcp {VCP_EDGE} $top 0.05
 let idn = abs(i(vcp))
 let iup = {{$upplot}}.iup

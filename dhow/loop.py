@@ -267,6 +267,27 @@ def balance_code(iup, idn, code, difference, on_time):
     return int(np.argmin(np.abs(idn - wanted))), float(wanted)
 
 
+def balance_from_runs(codes, differences):
+    """Trim code at which the UP less DN on-time crosses zero, from locked runs at several codes.
+
+    A stronger sink (a higher code) lengthens UP, so the difference rises
+    with the code. A straight line through the runs gives the crossing and
+    the on-time that one code moves, which the loop sets by its whole charge
+    balance and not by the sink's DC step alone. Returns the crossing as a
+    fractional code and the slope in seconds a code.
+    """
+    codes = as_vector(codes, "codes", least=2)
+    differences = as_vector(differences, "differences", least=2)
+    if codes.size != differences.size:
+        raise MeasureError(f"{codes.size} codes for {differences.size} differences")
+    if np.unique(codes).size < 2:
+        raise MeasureError("fewer than two distinct codes")
+    slope, intercept = np.polyfit(codes, differences, 1)
+    if slope <= 0:
+        raise MeasureError(f"the on-time difference falls with the code ({slope * 1e12:.3g} ps a code)")
+    return float(-intercept / slope), float(slope)
+
+
 # ---- Tuning curve ----------------------------------------------------------
 
 def tuning_fit(volts, hertz, target):

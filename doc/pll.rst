@@ -147,25 +147,36 @@ bench computes ahead from the modulator's sequence
 the first comparison of loop_settle to the rise of locked. ``--modulator-only``
 cosimulates the modulator alone, as earlier versions of the bench did.
 
-loop_settle, loop_check and loop_step run side by side. The on-time balance
-code comes from loop_settle, so the six calibration runs follow it, three at a
-time. In lock the loop balances charge, Iup (t + e) = Idn t - Q, where t is
-the DN on-time, e the signed static error (fb late is positive) and Q the
-pump's own charge in a cycle. loop_settle gives e and t over its last 128
-cycles and pump_balance gives the currents, so the on-time balance code
-(cal_balance_trim) is the one whose sink current is nearest to Iup + Q/t.
-This takes the PFD to delay UP and DN alike. The calibration runs around it
-show where the front end itself balances (section 4).
+loop_settle, loop_check and loop_step run side by side, and the calibration
+runs follow loop_settle, three at a time. In lock the loop balances charge,
+Iup (t + e) = Idn t - Q, where t is the DN on-time, e the signed static error
+(fb late is positive) and Q the pump's own charge in a cycle. From loop_settle's
+last 128 cycles and pump_balance's currents the bench predicts the code whose
+sink current is nearest to Iup + Q/t (cal_predicted_trim). That prediction
+takes the sink's DC step for the step that a code makes in the loop, and in the
+calibration runs one code moves the on-time difference about 2.8 times as far
+(doc/notes/pump_extracted_calibration.rst). It therefore only places the first
+three calibration runs, at the predicted code and 6 codes either side of it.
+Each run's UP less DN on-time is measured at the detector's outputs over its
+decisions and the microsecond of averaging before them, and a straight line
+through the three runs gives the code where the difference crosses zero
+(cal_balance_code, rounded to cal_balance_trim) and the on-time that one code
+moves (cal_code_step_ps). The runs at 4 codes either side of cal_balance_trim
+follow, unless the first three already hold them.
 
 Each calibration run starts in lock. The reference is placed for the static
-error predicted at its code, the filter nets are set to the control voltage,
-and both averages are set to loop_settle's UP average by .ic. The comparator
-is auto-zeroed with both averages on UP for 1 us, zero falls on a falling
-reference edge, the difference of the averages settles for 3 us, and 16
-decisions follow 25 reference cycles apart. A decision against the sign of the
-mismatch is counted as wrong. A stronger sink (a higher code) lengthens UP, so
-a decision is wrong when it reads high above the balance code or low below it.
-cal_sign_ok is 1 when both runs at 4 codes show the sign by a majority.
+error expected at its code (from the prediction for the first three, from the
+line through their phase errors for the last two), the filter nets are set to
+the control voltage, and both averages are set to loop_settle's UP average by
+.ic. The comparator is auto-zeroed with both averages on UP for 1 us, zero
+falls on a falling reference edge, the difference of the averages settles for
+3 us, and 16 decisions follow 25 reference cycles apart. A stronger sink (a
+higher code) lengthens UP, so a decision is counted as wrong when it reads
+high in a run whose UP on-time is the longer, or low in one whose DN on-time
+is the longer (cal_cN_wrong). cal_sign_ok is 1 when the runs at 4 codes below
+and above cal_balance_trim measure on-time differences of opposite sign and
+both show the sign by a majority of their decisions. The bench fails when
+those two runs do not lie either side of the balance.
 
 The phase error of a cycle is the fb edge less the reference edge, less the
 modulator's own phase, which is the running sum of the ratio's departure from

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from dhow import MeasureError
-from dhow.loop import (balance_code, tuning_fit, lock_time, mash111_offsets, mean_power, modulator_phase,
+from dhow.loop import (balance_code, balance_from_runs, tuning_fit, lock_time, mash111_offsets, mean_power, modulator_phase,
                        pair_edges, phase_errors, pulse_widths, static_error,
                        step_error_pct, step_figures, worst_deviation)
 
@@ -523,3 +523,39 @@ def test_tuning_fit_target_outside_refused():
 def test_tuning_fit_bad_input(volts, hertz):
     with pytest.raises(MeasureError):
         tuning_fit(volts, hertz, 720e6)
+
+
+# ---- Balance from locked runs ------------------------------------------------
+
+@pytest.mark.parametrize("slope", [1.8e-12, 5.0e-12])
+def test_balance_from_runs(slope):
+    codes = [27, 31, 35, 41]
+    differences = [slope * (code - 33.4) for code in codes]
+    balance, measured = balance_from_runs(codes, differences)
+    assert balance == pytest.approx(33.4, abs=1e-6)
+    assert measured == pytest.approx(slope, rel=1e-6)
+
+
+def test_balance_from_runs_order_and_noise():
+    codes = [41, 27, 35, 31]
+    differences = [5e-12 * (code - 30.0) + noise for code, noise in zip(codes, [0.5e-12, -0.5e-12, 0.5e-12, -0.5e-12])]
+    balance, _ = balance_from_runs(codes, differences)
+    assert balance == pytest.approx(30.0, abs=0.2)
+
+
+def test_balance_from_runs_falling():
+    with pytest.raises(MeasureError):
+        balance_from_runs([30, 34], [5e-12, -5e-12])
+
+
+def test_balance_from_runs_bad_input():
+    with pytest.raises(MeasureError):
+        balance_from_runs([30], [1e-12])
+    with pytest.raises(MeasureError):
+        balance_from_runs([30, 30], [1e-12, 2e-12])
+    with pytest.raises(MeasureError):
+        balance_from_runs([30, 34], [1e-12])
+    with pytest.raises(MeasureError):
+        balance_from_runs([30, 34], [1e-12, float("nan")])
+    with pytest.raises(MeasureError):
+        balance_from_runs([30, 34], ["a", 1e-12])

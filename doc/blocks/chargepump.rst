@@ -361,9 +361,8 @@ schematic's 111 devices and all 1973 fF of Magic's wiring capacitance, and
 signoff matches it against the schematic before it is simulated. The
 schematic of that match is build/netlist/chargepump_drawn.spice, the sheet's
 netlist without its estimated wire loads (Cw1 to Cw68), which the extraction
-replaces. signoff/pll.toml still simulates the schematic with its wire loads,
-because with the extracted pump the calibration_sign row failed
-(doc/notes/pump_extracted_calibration.rst). At typical
+replaces. signoff/pll.toml names the same extracted netlist, so every bench
+of the synthesizer simulates the drawn pump (section 9). At typical
 with no mismatch the pump bench of signoff/chargepump.toml gives the same
 trim code, Icp and mismatch on both netlists (32, 16.008 uA, 0.0206 %), in a
 third of the time. With 80 mismatch seeds, one instance of m=14 mult=14 drew a
@@ -380,3 +379,34 @@ Figure                               Extracted layout   Schematic          Unit
 pump_mismatch_drawn, worst of 48     0.623 (fast, 13)   0.413 (slow)       %
 Range over the 48 samples            0.018 to 0.623     0.019 to 0.413     %
 ==================================== ================== ================== ====
+
+9 In the Loop
+-------------
+
+signoff/pll.toml simulates the extracted pump in every bench of the
+synthesizer. The loop bench's figures on it are given in the table below,
+from ``signoff sim signoff/pll.toml loop --corner CORNER`` at each corner,
+beside the schematic's figures with its estimated wire loads from the clean CI
+run of 06ddb73.
+
+==================================== ============= ============= ============= ====
+Figure                               Typical       Slow          Fast          Unit
+==================================== ============= ============= ============= ====
+lock_time                            2.42 (2.56)   2.76 (2.94)   2.14 (2.22)   us
+static_phase_error                   9.96 (3.05)   10.17 (7.08)  19.02 (0.44)  ps
+power                                6.05 (6.02)   5.08 (5.07)   7.21 (7.19)   mW
+phase_step_error                     6.24 (0.73)   4.54 (1.81)   4.16 (4.40)   %
+frequency_step_error                 12.9 (10.5)   24.3 (23.4)   1.4 (3.8)     %
+Measured on-time balance code        32.8 (31)     31.9 (28)     34.2 (30)
+On-time a trim code moves            5.00          5.15          4.40          ps
+calibration_sign                     1 (1)         1 (1)         1 (1)
+==================================== ============= ============= ============= ====
+
+The schematic's figure is in brackets. Its balance codes are the loop bench's
+earlier estimate from loop_settle's static error, which lay within a code or
+two of the front end's own balance there. At typical and fast the static error
+grows because the trim preset comes from the model's calibration (code 31 at typical), which
+takes each code's DC sink current, while the loop balances near code 33 at
+typical and 34 at fast. The calibration front end's runs on the extracted pump
+are described in doc/notes/pump_extracted_calibration.rst.
+
