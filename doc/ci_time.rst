@@ -8,13 +8,15 @@ CI Time
 1 Run
 -----
 
-The figures below come from one clean run of ``.ci/run`` at commit d34ac02,
+The figures below come from one clean run of ``.ci/run`` at commit 85c4eed,
 on a fresh clone with an empty HOME, on this machine's 8 cores, started at
-01:06 UTC on 2026-12-23 with nothing else running. signoff runs its benches on
-a pool of workers, and a command bench holds one worker while it starts up to
-three ngspice processes of its own, so the machine ran at a load of 9 to 14
-for most of the run. The verdict was SIGNOFF OPEN: every failure is on the
-list of open items.
+12:29 UTC on 2026-12-23. No other simulation ran during it. signoff runs its
+benches on a pool of workers, and a command bench holds one worker while it
+starts up to three ngspice processes of its own, so the machine ran at a load
+of 9 to 11 for most of the run. The verdict was SIGNOFF PASS for
+signoff/chargepump.toml and SIGNOFF OPEN for signoff/pll.toml: every failure
+is on the list of open items. Every bench of signoff/pll.toml simulated the
+extracted pump.
 
 2 Benches
 ---------
@@ -28,59 +30,58 @@ typical, as the block datasheets record it.
 ==================  ===========  ==========  ==========  ====================================
 Bench               Corner       Started     Wall min    CPU min
 ==================  ===========  ==========  ==========  ====================================
-vco                 9 points     01:06       3.2 to 4.0  3.5 a point, run alone
-pump                48 samples   01:09       0.4 to 1.4  0.6 a sample, run alone
-logic               none         01:14       1.2         not printed
-model               typical      01:13       8.0         8.7
-model               slow         01:13       7.5         8.1
-model               fast         01:13       7.6         8.4
-divider             each         01:14       20 to 28    16.0 at typical, run beside others
-divider_step        each         01:21       4.7 to 5.3  3.2, run beside others
-divider_release     each         01:26       4.6 to 8.8  3.4, run beside others
-loop                typical      01:13       54.6        111.1
-loop                slow         01:13       51.9        105.7
-loop                fast         01:13       63.6        124.4
+vco                 9 points     12:30       3.0 to 3.8  3.5 a point, run alone
+pump                48 samples   12:34       0.3 to 1.4  0.6 a sample, run alone
+logic               none         12:37       1.1         not printed
+model               typical      12:37       9.1         10.0
+model               slow         12:37       9.4         9.9
+model               fast         12:37       9.5         10.0
+divider             each         12:38       21 to 28    16.0 at typical, run beside others
+divider_step        each         12:47       4.9 to 5.8  3.2, run beside others
+divider_release     each         12:52       3.4 to 6.6  3.4, run beside others
+loop                typical      12:37       64.1        111.1
+loop                slow         12:37       60.7        117.5
+loop                fast         12:37       72.1        141.8
 ==================  ===========  ==========  ==========  ====================================
 
-The loop bench is the critical path. It is listed first in signoff/pll.toml,
-but signoff started it at 01:13 with the model bench, after the vco points and
-the first pump samples. At typical its model flow ended at 01:20, its presets
-at 01:25, its start runs at 01:30, loop_settle at 01:41, and its six
-calibration runs of 12 us in two rounds of three at 01:55 and 02:08. The fast
-corner ended at 02:17. The three loop benches took 341 of the run's 540 CPU
-minutes, and their calibration runs about 215 of those.
+The loop bench is the critical path, and the fast corner ended at 13:49. The
+three loop benches took 370 of the run's 582 CPU minutes. Each now runs five
+calibration runs in two rounds, three at the codes that loop_settle predicts
+and two at 4 codes either side of the balance they measure, where the clean
+run of d34ac02 ran six. The pump's extraction adds about a third to every
+transistor run of the loop, so the loop benches still took 29 CPU minutes more
+than in that run.
 
 3 Faults
 --------
 
-The faults run after the rows, and all three were caught in 585 s. The loop
-filter fault reruns the model bench at every corner (phase margin 50.7, 52.9
-and 47.8 deg at typical, slow and fast against 55), the divider fault the
-divider_step bench, and the logic fault the logic bench.
+The faults run after the rows, and all three were caught in 682 s: the loop
+filter fault by the model bench's phase margin, the divider
+fault by the divider_step bench and the logic fault by the logic bench.
 
 4 Verdict of the Run
 --------------------
 
-The whole run took 81 minutes of wall time (4858 s) and 540 CPU minutes (536
-user and 4 system, from bash's time), of which signoff's spec check took 4246 s
-and its faults 585 s. The verdict was SIGNOFF OPEN. The spec check failed only
-on rows listed in signoff/pending: model_frequency_step (23.4 % at slow),
-jitter (113.8 ps at fast), relock_transistors and the five rows of the logic
-flow, which are not built yet.
+The whole run took 92 minutes of wall time (5518 s) and 582 CPU minutes (579
+user and 3 system, from bash's time), of which signoff's spec check of
+signoff/pll.toml took 4734 s and its faults 682 s, and
+signoff/chargepump.toml about 80 s. The verdict was SIGNOFF OPEN. The spec
+check failed only on rows listed in signoff/pending: model_frequency_step
+(24.3 % at slow), jitter (113.8 ps at fast), relock_transistors and the five
+rows of the logic flow, which are not built yet.
 
 5 Against the Aim
 -----------------
 
-The run took 81 minutes against the 30-minute aim and the 40-minute target,
-and stays listed in signoff/pending (ci-time). It is longer than the clean run
-of a3ecdb7 (67 minutes, 434 CPU minutes), because that run's loop bench at
-fast failed after 29 minutes and its calibration runs never ran, and because
-this run adds the loop filter fault (about 25 CPU minutes) and the divider's
-clock gate (divider bench 12.6 to 16.0 CPU minutes at typical).
+The run took 92 minutes against the 30-minute aim and the 40-minute target,
+and stays listed in signoff/pending (ci-time). The clean run of d34ac02, with
+the pump's schematic, took 81 minutes and 540 CPU minutes. The drawn pump
+adds its layout build and signoff/chargepump.toml (about 80 s of wall time)
+and the extracted pump in every bench of signoff/pll.toml.
 
-The run is bound by CPU. 540 CPU minutes on 8 cores need 68 minutes even if
-every core were busy from the start, and after 01:50 only the three loop
-benches ran, nine ngspice processes on eight cores. The cuts made in this
+The run is bound by CPU. 582 CPU minutes on 8 cores need 73 minutes even if
+every core were busy from the start, and for its last half hour only the
+loop benches ran. The cuts made in this
 version and those tried are given in the table below.
 
 =======================================  ===============  ==========================================
@@ -127,11 +128,9 @@ pump bench, 48 samples              62 s        8.5 minutes for the whole config
 layout fault (LVS on a copy)        8 s
 ==================================  ==========  ==========================================
 
-In the clean CI run of dd3e93e signoff/pll.toml simulated the extracted pump
-in every bench. Its loop benches then took 151, 141 and 165 CPU minutes at
-typical, slow and fast (bench_cpu_s), against 111, 106 and 124 on the
-schematic in the run of d34ac02, and its spec check took 5077 s. That run
-failed calibration_sign (doc/notes/pump_extracted_calibration.rst) and was
-stopped during its faults, so signoff/pll.toml simulates the pump's
-schematic again, and the pll part of the run of c0540ba has the same netlists
-and benches as the run of 06ddb73.
+In the clean CI run of dd3e93e signoff/pll.toml first simulated the extracted
+pump in every bench. Its loop benches then took 151, 141 and 165 CPU minutes
+at typical, slow and fast with six calibration runs each, and it failed
+calibration_sign (doc/notes/pump_extracted_calibration.rst). In the clean run
+of 85c4eed, with the balance measured from the calibration runs, they took
+111, 118 and 142 CPU minutes.

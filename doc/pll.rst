@@ -259,28 +259,34 @@ window, which is wider than the 100 ps of the lock time.
 4.2 Calibration Runs
 ~~~~~~~~~~~~~~~~~~~~
 
-The on-time balance code and the wrong decisions of 16 in each calibration run
-of the same CI run are given in the table below.
+The calibration runs of the clean CI run of 85c4eed, on the extracted pump, are
+given in the table below. Each run is listed by its trim code, with its UP less
+DN on-time in picoseconds and its wrong decisions of 16 in brackets. The runs
+at 4 codes either side of the measured balance are marked with an asterisk.
 
-========================  =======  =======  =======
-Figure                    Typical  Slow     Fast
-========================  =======  =======  =======
-cal_balance_trim          31       28       30
-cal_wrong_minus4          0        0        0
-cal_wrong_minus2          1        0        0
-cal_wrong_minus1          13       0        0
-cal_wrong_plus1           0        7        3
-cal_wrong_plus2           0        0        0
-cal_wrong_plus4           0        0        0
-cal_sign_ok               1        1        1
-========================  =======  =======  =======
+=========================  ===================  ===================  ===================
+Figure                     Typical              Slow                 Fast
+=========================  ===================  ===================  ===================
+cal_predicted_trim         37                   32                   42
+First three runs           31: -9.2 (0)         26: -30.2 (0)        36: +8.0 (2)
+                           37: +21.3 (0) *      32: -0.2 (6)         42: +34.5 (0)
+                           43: +50.8 (0)        38: +31.6 (0)        48: +60.9 (0)
+cal_balance_code           32.8                 31.9                 34.2
+cal_code_step_ps           5.00                 5.15                 4.40
+Runs at the balance +-4    29: -19.7 (0) *      28: -19.4 (0) *      30: -19.8 (0) *
+                                                36: +20.9 (0) *      38: +17.0 (0) *
+cal_sign_ok                1                    1                    1
+=========================  ===================  ===================  ===================
 
-The front end therefore resolves two codes about the on-time balance at every
-corner. One code away it is wrong in up to 13 of 16 decisions, always on one
-side, so the balance it reads lies within one code of the estimate from
-loop_settle's static error. The calibration logic in the model ends at the
-on-time balance at fast, two codes below it at typical and four codes above it
-at slow, which the static errors of section 4.1 include.
+The front end therefore reads the sign at 4 codes from the balance without a
+wrong decision at every corner. It errs only near the balance, in 6 of 16 at
+slow with 0.2 ps of difference and in 2 of 16 at fast with 8 ps. The
+prediction from loop_settle lay 4 and 8 codes above the measured balance at
+typical and fast, because one code moves the on-time about 2.8 times as far as
+the sink's DC step predicts and loop_settle's last cycles still carry the lock
+transient's tail (doc/notes/pump_extracted_calibration.rst). The calibration
+logic in the model ends at code 31 at typical, which takes each code's DC sink
+current (signoff/pending, model-trim-step).
 
 4.4 Run Time
 ~~~~~~~~~~~~

@@ -42,8 +42,10 @@ in `doc/design_review.rst`, and the notes on design failures in `doc/notes/`.
 ## 2 Results
 
 The rows of the specification are given in the table below. Every figure
-comes from the schematics with estimated wire loads, from the clean CI run of
-commit d34ac02 (`doc/ci_time.rst`) unless the row says otherwise, and is the
+comes from the clean CI run of commit 85c4eed (`doc/ci_time.rst`) unless the
+row says otherwise, on the schematics with estimated wire loads and the charge
+pump's extracted layout, which every bench simulates (`doc/blocks/chargepump.rst`
+section 9), and is the
 worst over the corners that the row holds (typical, slow and fast, and for the
 oscillator -40, 27 and 125 °C at each). Model rows come from the real-number
 model fitted to each corner's block runs (`doc/blocks/model.rst`,
@@ -54,21 +56,21 @@ model fitted to each corner's block runs (`doc/blocks/model.rst`,
 | range_low | ≤ 640 MHz | 514.0 MHz | fast, 125 °C | schematic, vco bench |
 | range_high | ≥ 800 MHz | 921.3 MHz | slow, −40 °C | schematic, vco bench |
 | band_overlap | ≥ 3 % | 40.8 % | slow, 125 °C | schematic, vco bench |
-| pump_mismatch | ≤ 2 % | 0.413 % | slow, 16 samples | schematic, pump bench (`doc/blocks/chargepump.rst`) |
+| pump_mismatch | ≤ 2 % | 0.421 % | slow, 16 samples | extracted pump, pump bench; 0.413 % on the schematic in the run of d34ac02 (`doc/blocks/chargepump.rst`) |
 | pump_mismatch_drawn | ≤ 2 % | 0.623 % | fast, 16 samples | extracted layout, `signoff/chargepump.toml`, clean CI run of dd3e93e (`doc/blocks/chargepump.rst` section 8) |
-| lock_typical | ≤ 10 µs | 2.56 µs | typical | schematic, loop bench run loop_settle |
-| lock_corners | ≤ 10 µs | 2.94 µs | slow | schematic, loop bench run loop_settle |
-| static_phase_error | ≤ 40 ps | 7.08 ps | slow | schematic, loop bench run loop_settle, trim preset to the model's calibration result |
-| power | ≤ 20 mW | 6.02 mW | typical | schematic, loop bench run loop_check |
-| model_phase_step | ≤ 20 % | 4.40 % | fast | model against loop_settle |
-| model_frequency_step | ≤ 20 % | 23.4 % (unmet) | slow | model against loop_step; listed in `signoff/pending` (`doc/notes/loop_frequency_step_tail.rst`) |
-| reference_spur | ≤ −35 dBc | −117.4 dBc | typical | lock-state transistor run through the fitted Kvco, model bench |
-| fractional_spur | ≤ −35 dBc | −45.9 dBc | fast, 14.75, +2 % | model bench |
+| lock_typical | ≤ 10 µs | 2.42 µs | typical | extracted pump, loop bench run loop_settle; 2.56 µs on the schematic |
+| lock_corners | ≤ 10 µs | 2.76 µs | slow | extracted pump, loop bench run loop_settle; 2.94 µs on the schematic |
+| static_phase_error | ≤ 40 ps | 19.0 ps | fast | extracted pump, loop bench run loop_settle, trim preset to the model's calibration result; 7.08 ps on the schematic |
+| power | ≤ 20 mW | 6.05 mW | typical | extracted pump, loop bench run loop_check; 6.02 mW on the schematic |
+| model_phase_step | ≤ 20 % | 6.24 % | typical | model against loop_settle, extracted pump; 4.40 % on the schematic |
+| model_frequency_step | ≤ 20 % | 24.3 % (unmet) | slow | model against loop_step, extracted pump; 23.4 % on the schematic; listed in `signoff/pending` (`doc/notes/loop_frequency_step_tail.rst`) |
+| reference_spur | ≤ −35 dBc | −93.3 dBc | fast | lock-state transistor run through the fitted Kvco, model bench, extracted pump |
+| fractional_spur | ≤ −35 dBc | −45.9 dBc | fast | model bench, pump fitted to the extracted pump |
 | fractional_spur_stretch | ≤ −40 dBc | −45.9 dBc | fast | model bench, gates nothing |
 | jitter | ≤ 45 ps | 113.8 ps (unmet) | fast | linear budget, estimate; listed in `signoff/pending` |
-| bandwidth | 0.4 to 1.2 MHz | 0.654 to 0.868 MHz | slow, fast | linear loop of the fitted model, model bench |
+| bandwidth | 0.4 to 1.2 MHz | 0.664 to 0.869 MHz | slow, fast | linear loop of the fitted model, model bench |
 | phase_margin | ≥ 55° | 62.8° | fast, 800 MHz | linear loop of the fitted model, model bench |
-| relock | ≤ 5 µs | 4.19 µs | slow | model bench, 100 µs of standby |
+| relock | ≤ 5 µs | 4.09 µs | slow | model bench, 100 µs of standby |
 | ramp_lock | 0 | 0 | every corner | model bench, 640 and 800 MHz, both directions |
 | ramp_headroom | ≥ 0 mV | 356 mV | slow | model bench |
 | logic_failures | 0 | 0 | none | logic bench (Verilator, model with typical parameters) |
@@ -85,12 +87,12 @@ The project's own rows are given in the table below.
 | divider_release_count | 0 | 0 | schematic, divider_release bench |
 | loop_transistor_count | 0 | 0 | loop bench run loop_check, every block on transistors |
 | loop_transistor_correction | 1 | 1 | loop bench run loop_check |
-| calibration_sign | 1 | 1 | loop bench, calibration runs 4 codes either side of the on-time balance code |
+| calibration_sign | 1 | 1 | loop bench on the extracted pump, calibration runs 4 codes either side of the on-time balance measured in the first three runs |
 
-The calibration runs of the loop bench found the on-time balance at codes 31,
-28 and 30 at typical, slow and fast. Of 16 decisions, the run one code below
-it gave 13 wrong at typical, and the run one code above it 7 at slow and 3 at
-fast. Every other run gave at most one wrong. The fault runs (a loop filter R1
+The calibration runs of the loop bench measured the on-time balance at codes
+32.8, 31.9 and 34.2 at typical, slow and fast, where one code moves the UP
+less DN on-time by 5.0, 5.1 and 4.4 ps. The runs 4 codes either side of it
+gave no wrong decision of 16 at any corner. The fault runs (a loop filter R1
 of half length, a divider released one period late, a band search keeping the
 farther band) were each caught.
 
@@ -123,10 +125,11 @@ and `signoff run signoff/pll.toml` whole, then the list of open items):
 
 `.ci/run` installs what the project uses, builds every netlist, the
 cosimulated logic and the Verilator model from source, and runs `make test`.
-Its latest clean run (commit d34ac02, `doc/ci_time.rst`) took 4858 s
-(81 minutes, 540 CPU minutes) on this machine's 8 cores against an aim of 30
-minutes, and ended SIGNOFF OPEN. The run is bound by CPU, and the loop bench's
-calibration runs take 40 % of it.
+Its latest clean run (commit 85c4eed, `doc/ci_time.rst`) took 5518 s
+(92 minutes, 582 CPU minutes) on this machine's 8 cores against an aim of 30
+minutes, and ended SIGNOFF PASS for `signoff/chargepump.toml` and SIGNOFF OPEN
+for `signoff/pll.toml`. The run is bound by CPU, and the three loop benches
+take 370 CPU minutes of it.
 
 Other targets: `make loop-whole` runs the loop as one transient with every
 block on transistors (about 1.2 hours of CPU at typical, estimated from the
