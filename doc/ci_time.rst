@@ -45,10 +45,11 @@ loop                fast         12:37       72.1        141.8
 ==================  ===========  ==========  ==========  ====================================
 
 The loop bench is the critical path, and the fast corner ended at 13:49. The
-three loop benches took 370 of the run's 582 CPU minutes. Each now runs five
+three loop benches took 370 of the run's 582 CPU minutes. Each now runs its
 calibration runs in two rounds, three at the codes that loop_settle predicts
-and two at 4 codes either side of the balance they measure, where the clean
-run of d34ac02 ran six. The pump's extraction adds about a third to every
+and then those at 4 codes either side of the balance they measure that the
+first round did not hold, five at slow and fast and four at typical, where the
+clean run of d34ac02 ran six. The pump's extraction adds about a third to every
 transistor run of the loop, so the loop benches still took 29 CPU minutes more
 than in that run.
 
