@@ -55,8 +55,12 @@ def modulator_phase(ratios, n_mean, t_vco):
     return np.concatenate(([0.0], np.cumsum((ratios - n_mean) * t_vco)))
 
 
+MASH_LATENCY = 2                        # pipeline clocks of rtl/mash111.sv
+
+
 def mash111_offsets(fraction, count):
-    """Ratio offsets of rtl/mash111.sv from reset, one for each clock."""
+    """Ratio offsets of rtl/mash111.sv from reset, one for each clock: those of the chained
+    accumulators, two clocks later."""
     fraction = as_count(fraction, "fraction", least=0)
     count = as_count(count, "count")
     if fraction >= 1 << 16:
@@ -64,7 +68,7 @@ def mash111_offsets(fraction, count):
     first, second, third = 1, 0, 0
     carry2, carry3, carry33, offset = 0, 0, 0, 0
     offsets = np.zeros(count, dtype=int)
-    for index in range(count):
+    for index in range(MASH_LATENCY, count):
         offsets[index] = offset
         sum1 = first + fraction
         sum2 = second + (sum1 & 0xFFFF)

@@ -56,8 +56,8 @@ def test_mash_sequence():
 
 def test_mash111_offsets():
     offsets = mash111_offsets(FRACTION, 2000)
-    assert np.array_equal(offsets[:12], [0, 0, 1, 1, -1, 1, 0, 1, 0, 1, 0, 1])
-    assert np.array_equal(offsets[1:], mash_111(FRACTION, 1999))
+    assert np.array_equal(offsets[:14], [0, 0, 0, 0, 1, 1, -1, 1, 0, 1, 0, 1, 0, 1])
+    assert np.array_equal(offsets[3:], mash_111(FRACTION, 1997))
     assert np.mean(offsets) == pytest.approx(FRACTION / 2**16, abs=2e-3)
     with pytest.raises(MeasureError):
         mash111_offsets(2**16, 10)

@@ -31,8 +31,12 @@ def run(simulator, integer, fraction, cycles):
     return reset[0], np.array(ratios)
 
 
+LATENCY = 2                             # clocks of the pipeline past the chained accumulators
+
+
 def reference(integer, fraction, cycles):
-    """Three 16-bit accumulators, the first starting at one LSB, and the usual combiner."""
+    """Three 16-bit accumulators, the first starting at one LSB, and the usual combiner, seen
+    through the pipeline's two clocks."""
     first, second, third = 1, 0, 0
     carry2_last = carry3_last = carry3_before = 0
     out = []
@@ -45,7 +49,7 @@ def reference(integer, fraction, cycles):
         carry3, third = third >> 16, third & 0xFFFF
         out.append(integer + carry1 + carry2 - carry2_last + carry3 - 2 * carry3_last + carry3_before)
         carry2_last, carry3_before, carry3_last = carry2, carry3_last, carry3
-    return np.array(out)
+    return np.array([integer] * LATENCY + out[:cycles - LATENCY])
 
 
 def period(sequence):
@@ -64,8 +68,9 @@ def test_sequence_matches_equations(simulator, integer, fraction):
 
 
 def test_mean_ratio_is_exact(simulator):
-    _, ratios = run(simulator, 14, 26214, 65536)
-    assert ratios.sum() == 14 * 65536 + 26214
+    _, ratios = run(simulator, 14, 26214, 65536 + LATENCY)
+    assert np.all(ratios[:LATENCY] == 14)
+    assert ratios[LATENCY:].sum() == 14 * 65536 + 26214
 
 
 @pytest.mark.parametrize("fraction", [16384, 32768, 49152])

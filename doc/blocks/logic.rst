@@ -127,6 +127,12 @@ sequencer holds the modulator in reset, and only then loads int_ratio and frac.
 The modulator is released on fdiv edges through two flops, so both are steady
 for two fdiv edges before the first one that uses them.
 
+The modulator has one adder between registers. Its second accumulator adds the
+first one's registered sum a clock later, and its third the second one's, with
+the carries delayed to match, so its sequence is that of the chained
+accumulators two fdiv cycles later. The longest path in the fdiv domain is
+then one 16-bit adder and the combiner (section 8).
+
 The modulator is held in IDLE, BIAS, PRESET and COMMIT. Everywhere else it
 runs whenever fdiv runs, during the band search as well, so the count sees the
 mean ratio. In standby and in CLOSE, fdiv stops with the divider and the
@@ -304,7 +310,8 @@ over before the release.
 The modulator keeps its state across the release, so the ratio present at t0
 is the one it last presented, and the sequence continues from there. After a
 commit the modulator starts from its reset state and presents INT for the first
-three periods, because its reset is released on two fdiv edges.
+five periods, because its reset is released on two fdiv edges and its pipeline
+is two clocks long.
 
 6 Verification
 --------------
