@@ -457,10 +457,12 @@ def reference_wave(vdd, edges_at):
 
 
 def loop_deck(context, name, trim, vctrl, ref_first, stop, top=None, cal=None, ref_edges=None, averages=None, probes_added="",
-              logic=None):
+              logic=None, controls=None, initial=None, largest_step=None, final_state=None):
+    """controls takes the place of the bench's enables, releases and digital block, initial (node to
+    volts) that of the preset's .ic, and final_state names a file for the node voltages at the end."""
     vdd = context.vdd
     half = 0.5 / REF_HZ
-    step = SETTLE_STEP if top else 1 / TARGET_HZ / STEPS
+    step = largest_step or (SETTLE_STEP if top else 1 / TARGET_HZ / STEPS)
     integer = " ".join("one" if (INT_RATIO >> bit) & 1 else "zero" for bit in reversed(range(5)))
     fraction = " ".join("one" if (FRAC >> bit) & 1 else "zero" for bit in reversed(range(16)))
     ics = " ".join(f"v(xpll.xfilter.{net})={vctrl:.5f}" for net in filter_nodes(context))
@@ -498,16 +500,26 @@ vclk  cal_clk  0 pulse(0 {vdd} {strobe_first:.6e} 60p 60p {2 * half - 60e-12:.6e
         releases = f"""vprst pfd_rst 0 pwl(0 {vdd} {pfd_release:.4e} {vdd} {pfd_release + 50e-12:.4e} 0)
 vdrst div_rst 0 pwl(0 {vdd} {RELEASE:.4e} {vdd} {RELEASE + 50e-12:.4e} 0)"""
         digital = mash_block(vdd, integer, fraction)
-    return f"""{context.common(top)}
-vdd vdd 0 {vdd}
-{reference}
-rrefsrc refsrc ref_clk 100
-vbias bias_en 0 {vdd}
+    enables = f"""vbias bias_en 0 {vdd}
 vpump pump_en 0 {vdd}
 vvco vco_en 0 pwl(0 0 1n 0 1.05n {vdd})
 vpre preset_en 0 0
 {releases}
-vout out_en 0 {vdd}
+vout out_en 0 {vdd}"""
+    preset = f".ic v(xpll.vctrl)={vctrl:.5f} v(xpll.vcp)={vctrl:.5f} {ics}"
+    run = f"tran {step:.4g} {stop:.6e} 0 {step:.4g}"
+    if controls is not None:
+        enables, digital = "", controls
+    if initial is not None:
+        preset = "\n".join(f".ic v({node})={value:.6g}" for node, value in initial.items())
+    if final_state is not None:
+        # wrnodev writes the node voltages only while a run is stopped, so the run stops short of its end
+        run = f"stop when time > {stop - 2 * step:.6e}\n{run}\nwrnodev {final_state}"
+    return f"""{context.common(top)}
+vdd vdd 0 {vdd}
+{reference}
+rrefsrc refsrc ref_clk 100
+{enables}
 {levels("band", context.band, 6, vdd)}
 {levels("trim", trim, 6, vdd)}
 {calibration}
@@ -520,14 +532,14 @@ cw_mon2 dn_mon 0 5f
 cw_cal cal_out 0 5f
 
 {digital}
-.ic v(xpll.vctrl)={vctrl:.5f} v(xpll.vcp)={vctrl:.5f} {ics}
+{preset}
 .nodeset {nodesets}
 .option method=trap klu
 .save {probes}
 .control
 set num_threads=1
 set filetype=binary
-tran {step:.4g} {stop:.6e} 0 {step:.4g}
+{run}
 write {name}.raw
 .endc"""
 

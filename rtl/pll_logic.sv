@@ -16,6 +16,7 @@ module pll_logic
   parameter int          CAL_DECISIONS = 16,
   parameter int          RING_LEAD     = 3,
   parameter logic        START_CLOSED  = 1'b0,
+  parameter logic        START_SLEEP   = 1'b0,
   parameter logic [15:0] CTRL_RESET    = 16'h000c,
   parameter logic [15:0] INT_RESET     = 16'd14,
   parameter logic [15:0] FRAC_RESET    = 16'd26214,
@@ -133,7 +134,8 @@ module pll_logic
     .BIAS_WAIT    (BIAS_WAIT),
     .PRESET_WAIT  (PRESET_WAIT),
     .RING_LEAD    (RING_LEAD),
-    .START_CLOSED (START_CLOSED)
+    .START_CLOSED (START_CLOSED),
+    .START_SLEEP  (START_SLEEP)
   ) sequencer (
     .clk            (ref_clk),
     .rst_n          (ref_rst_n),

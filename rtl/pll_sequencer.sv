@@ -8,7 +8,8 @@ module pll_sequencer
   parameter int   BIAS_WAIT    = 50,
   parameter int   PRESET_WAIT  = 500,
   parameter int   RING_LEAD    = 3,
-  parameter logic START_CLOSED = 1'b0
+  parameter logic START_CLOSED = 1'b0,
+  parameter logic START_SLEEP  = 1'b0
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -165,12 +166,13 @@ module pll_sequencer
 
   // The band is ready once a search has finished or a forced band has been
   // closed on. A standby exit without it goes back through the preset. A start in
-  // the closed loop leaves reset as a standby exit does, with the ring running.
+  // the closed loop leaves reset as a standby exit does, with the ring running,
+  // and a start in standby leaves it in SLEEP with the band kept.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      state      <= START_CLOSED ? S_WAKE_RING : S_IDLE;
-      timer      <= START_CLOSED ? TIMER_WIDTH'(RING_LEAD - 1) : '0;
-      band_ready <= START_CLOSED;
+      state      <= START_SLEEP ? S_SLEEP : START_CLOSED ? S_WAKE_RING : S_IDLE;
+      timer      <= START_CLOSED && !START_SLEEP ? TIMER_WIDTH'(RING_LEAD - 1) : '0;
+      band_ready <= START_CLOSED || START_SLEEP;
       searched   <= 1'b0;
     end else begin
       state <= next_state;

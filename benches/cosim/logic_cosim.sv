@@ -13,6 +13,7 @@
 // (doc/notes/logic_cosim_width.rst).
 module logic_cosim #(
   parameter logic        START_CLOSED = 1'b0,
+  parameter logic        START_SLEEP  = 1'b0,
   parameter logic [15:0] CTRL_RESET   = 16'h000c,
   parameter logic [15:0] INT_RESET    = 16'd14,
   parameter logic [15:0] FRAC_RESET   = 16'd26214,
@@ -25,6 +26,7 @@ module logic_cosim #(
 
   pll_logic #(
     .START_CLOSED (START_CLOSED),
+    .START_SLEEP  (START_SLEEP),
     .CTRL_RESET   (CTRL_RESET),
     .INT_RESET    (INT_RESET),
     .FRAC_RESET   (FRAC_RESET),

@@ -150,8 +150,8 @@ modulator state are kept. On exit the bias is enabled for BIAS_WAIT cycles, the
 ring and the pump for RING_LEAD cycles (60 ns, longer than the ring's start-up
 of 12.6 to 16.3 ns), and the divider and PFD are then released as in section 5.
 
-1.7 Start in the closed loop
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+1.7 Start in the closed loop or in standby
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With START_CLOSED set, reset leaves the sequencer in WAKE_RING with the band
 ready, so the logic starts as it does on a standby exit. For the loop deck the
@@ -166,6 +166,15 @@ example ``iverilog -g2012 -s logic_cosim -P logic_cosim.START_CLOSED=1 -P
 logic_cosim.CTRL_RESET=16'h0035 -P logic_cosim.BAND_RESET=6'd25 -P
 logic_cosim.TRIM_RESET=6'd36``, with the files of the cosim rule in the
 Makefile.
+
+With START_SLEEP set, reset leaves the sequencer in SLEEP with the band ready,
+so a run can start inside standby. The reset values of the analog control
+flops are those of SLEEP, so nothing moves as the logic leaves reset. The
+standby pin's synchronizer is cleared by reset, so CTRL_RESET must hold
+CTRL.standby too, or the sequencer leaves SLEEP on the first cycle. The
+standby bench (doc/pll.rst, section 6) starts its standby run so, and writes
+CTRL without standby once the pin is seen. Neither parameter changes the
+synthesised logic at its default.
 
 2 Ports
 -------
@@ -222,6 +231,7 @@ CAL_SPACING    25         Cycles between decisions
 CAL_DECISIONS  16         Decisions in one comparison
 RING_LEAD      3          Ring running before the release, 60 ns
 START_CLOSED   0          Reset leaves the sequencer in WAKE_RING
+START_SLEEP    0          Reset leaves the sequencer in SLEEP (over START_CLOSED)
 CTRL_RESET     16'h000c   Reset value of CTRL
 INT_RESET      14         Reset value of INT and of the ratio in use
 FRAC_RESET     26214      Reset value of FRAC, and of the fraction in use
