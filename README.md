@@ -35,13 +35,17 @@ The leaf cells are xschem schematics in `schematic/`. The oscillator
 cells wherever logic meets an analog block. The modulator is synthesisable
 SystemVerilog in `rtl/` (`rtl/pll_logic.sv`, which holds the modulator
 `rtl/mash111.sv`) and runs inside the transistor loop through ngspice's
-d_cosim with Icarus Verilog. The cells' datasheets are in
-`doc/blocks/`, the loop and its bench in `doc/pll.rst`, the review of the plan
-in `doc/design_review.rst`, and the notes on design failures in `doc/notes/`.
+d_cosim with Icarus Verilog. The datasheet of the IP, with its pins,
+registers, sequences and the full table of rows, is `doc/datasheet.rst`. The
+cells' datasheets are in `doc/blocks/`, the loop and its bench in
+`doc/pll.rst`, the review of the plan in `doc/design_review.rst`, and the notes
+on design failures in `doc/notes/`.
 
 ## 2 Results
 
-The rows of the specification are given in the table below. Every figure
+The rows of the specification are given in the table below. The full table,
+with the margin, place, source and run of every row, is in `doc/datasheet.rst`
+section 7, where `doc/datasheet_rows.py` makes it from a run's values. Every figure
 comes from the clean CI run of commit 85c4eed (`doc/ci_time.rst`) unless the
 row says otherwise, on the schematics with estimated wire loads and the charge
 pump's extracted layout, which every bench simulates (`doc/blocks/chargepump.rst`
@@ -130,6 +134,13 @@ Its latest clean run (commit 85c4eed, `doc/ci_time.rst`) took 5518 s
 minutes, and ended SIGNOFF PASS for `signoff/chargepump.toml` and SIGNOFF OPEN
 for `signoff/pll.toml`. The run is bound by CPU, and the three loop benches
 take 370 CPU minutes of it.
+
+The datasheet's row tables (`doc/datasheet_rows.rst`) and its lock transient
+plot are made from a finished run, the plot with the packages of
+`doc/plots/requirements.txt`:
+
+    python3 doc/datasheet_rows.py build/signoff/pll/spec/values.csv build/signoff/chargepump/spec/values.csv --run "clean CI run of COMMIT"
+    python3 doc/plots/lock_transient.py build/signoff/pll doc/plots/lock_transient.png --run "clean CI run of COMMIT"
 
 Other targets: `make loop-whole` runs the loop as one transient with every
 block on transistors (about 1.2 hours of CPU at typical, estimated from the
