@@ -35,8 +35,7 @@ The IP is an analog core and its control logic. The analog core
 cell wherever a logic signal meets an analog block. The control logic pll_logic
 (rtl/) is SystemVerilog, clocked by ref_clk and, for the modulator, by the
 divider output fdiv. The charge pump is drawn in Magic and extracted, and the
-other analog blocks are still schematics with estimated wire loads
-(section 8).
+other analog blocks are still schematics with estimated wire loads (section 8).
 
 2 Block Diagram
 ---------------
@@ -182,9 +181,9 @@ Address  Name    Bits   Access  Reset  Function
 5        STATUS  11:8   R       0      Sequencer state
 =======  ======  =====  ======  =====  ===========================================
 
-After reset the ratio in use is 14.4 (720 MHz). The sequencer states, as
-STATUS bits 11:8 read them, are listed in the table below with the state of
-clk_out in each.
+After reset the ratio in use is 14.4 (720 MHz). The sequencer states, as STATUS
+bits 11:8 read them, are listed in the table below with the state of clk_out in
+each.
 
 ====  ==========  =======  ========================================================
 Code  State       clk_out  Next
@@ -235,14 +234,12 @@ Step  State       Time                   Action
 ====  ==========  =====================  ===========================================
 
 The divider is released just after a rising edge of ref_clk, and the PFD on the
-falling edge that follows. The first comparison pairs the next rising
-reference edge with the divider's second output edge. The first phase error is
-then the divider's delay plus the modulator's excursion, not the ring's
-start-up.
-locked (the pin and STATUS bit 0) rises after 64 reference cycles in a row in
-which neither UP nor DN is still high at the falling edge of ref_clk. clk_out
-runs from LOCK_WAIT on, and a client must wait for locked before it uses the
-clock.
+falling edge that follows. The first comparison pairs the next rising reference
+edge with the divider's second output edge. The first phase error is then the
+divider's delay plus the modulator's excursion, not the ring's start-up. locked
+(the pin and STATUS bit 0) rises after 64 reference cycles in a row in which
+neither UP nor DN is still high at the falling edge of ref_clk. clk_out runs
+from LOCK_WAIT on, and a client must wait for locked before it uses the clock.
 
 6.2 Band Search
 ~~~~~~~~~~~~~~~
@@ -256,28 +253,28 @@ its bit. After six trials the last band that counted fast (b) and b + 1 are
 counted again, and the one whose count is nearer 512 is kept, b on a tie. A
 count takes about 528 reference cycles, and the eight counts take about 85 us.
 A ring that gives no fdiv edge reads a count of zero after a time-out, which
-keeps the search from stalling. With band_force set the search is skipped and BAND is
-used.
+keeps the search from stalling. With band_force set the search is skipped and
+BAND is used.
 
 6.3 Calibration
 ~~~~~~~~~~~~~~~
 
 Calibration starts once locked has risen, with cal_en set and trim_force clear.
 A comparison first sets the chop state and feeds both averages from UP (zero),
-and auto-zeroes the comparator over the last 50 cycles of a 400-cycle wait
-(8 us, about 8 time constants of the averages). zero then falls, and after
-another 400 cycles the comparator takes 16 decisions 25 cycles apart. The
-spacing keeps the decisions apart from the wander of the averages with the
-loop's phase. A comparison takes 1200 reference cycles (24 us).
+and auto-zeroes the comparator over the last 50 cycles of a 400-cycle wait (8
+us, about 8 time constants of the averages). zero then falls, and after another
+400 cycles the comparator takes 16 decisions 25 cycles apart. The spacing is
+needed because the difference of the averages wanders with the loop's phase
+over microseconds. A comparison takes 1200 reference cycles (24 us).
 
 The trim is found by a successive approximation from code 32, once with chop
 low and once with chop high, and the mean of the two codes, rounded up, is
 kept. The mean cancels the offset of the two averaging paths. cal_done is then
 set, and tracking follows. It runs comparisons in pairs of opposite chop state
 and moves the trim by one code when both ask for the same direction by a
-majority of their decisions (8 of 16 asks for neither). One code moves the
-sink by 1/16 of a 1 uA unit, 0.39 % of Icp by design, and the trim spans about
--12.5 to +12.1 % of the nominal sink.
+majority of their decisions (8 of 16 asks for neither). One code moves the sink
+by 1/16 of a 1 uA unit, 0.39 % of Icp by design, and the trim spans about -12.5
+to +12.1 % of the nominal sink.
 
 6.4 New Ratio
 ~~~~~~~~~~~~~
@@ -290,32 +287,32 @@ any time and take effect only through a commit, which is a CTRL write with bit
 6 set. That write sets the other CTRL bits too, and must carry enable and the
 other bits in use.
 
-An accepted commit clears bad_ratio. In SEARCH, CLOSE, LOCK_WAIT, LOCKED or
-CAL it moves the sequencer to COMMIT, which clears locked and search_done and
-holds the divider, the PFD and the modulator while the new ratio is loaded. The
-sequence then runs again from PRESET with a new band search, and clk_out is held low from the commit until LOCK_WAIT. Band and
-trim are kept, and so are cal_done and the tracking. After a commit the
-modulator starts from its reset state and presents INT for the first five
-divider periods.
+An accepted commit clears bad_ratio. In SEARCH, CLOSE, LOCK_WAIT, LOCKED or CAL
+it moves the sequencer to COMMIT, which clears locked and search_done and holds
+the divider, the PFD and the modulator while the new ratio is loaded. The
+sequence then runs again from PRESET with a new band search, and clk_out is
+held low from the commit until LOCK_WAIT. Band and trim are kept, and so are
+cal_done and the tracking. After a commit the modulator starts from its reset
+state and presents INT for the first five divider periods.
 
 6.5 Standby
 ~~~~~~~~~~~
 
 Standby is requested by the standby pin or by CTRL.standby, and is taken in
 every state from BIAS to CAL (codes 1 to 7). A request during a commit waits
-until the sequencer reaches PRESET. On entry clk_out is held low, and
-the PFD and the divider are held in reset on the next falling edge of ref_clk,
-between the pulses that follow the rising edges. The pump, the ring and the
-bias are switched off on the rising edge after that. The preset switch stays
-open, so the loop filter holds vctrl while the pump's output floats. Band,
-trim, the calibration state and the modulator state are kept.
+until the sequencer reaches PRESET. On entry clk_out is held low, and the PFD
+and the divider are held in reset on the next falling edge of ref_clk, between
+the pulses that follow the rising edges. The pump, the ring and the bias are
+switched off on the rising edge after that. The preset switch stays open, so
+the loop filter holds vctrl while the pump's output floats. Band, trim, the
+calibration state and the modulator state are kept.
 
 When standby is released, the bias runs for 1 us, and the ring and the pump
-then run for 60 ns before the divider and the PFD are released as in
-section 6.1. The 60 ns is longer than the ring's start-up, and the first phase
-error after standby is again about the divider's delay. The lock detector then
-runs and locked rises as after a start. If no band had been found before
-standby, the sequence goes through PRESET and a band search instead.
+then run for 60 ns before the divider and the PFD are released as in section
+6.1. The 60 ns is longer than the ring's start-up, and the first phase error
+after standby is again about the divider's delay. The lock detector then runs
+and locked rises as after a start. If no band had been found before standby,
+the sequence goes through PRESET and a band search instead.
 
 6.6 Loss of Lock and Calibration Failure
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -420,8 +417,7 @@ that signoff writes for a run (spec/values.csv), and they name that run.
 7.3 Lock Transient
 ~~~~~~~~~~~~~~~~~~
 
-The lock transient of loop_settle at each corner is shown in the figure
-below.
+The lock transient of loop_settle at each corner is shown in the figure below.
 
 .. figure:: plots/lock_transient.png
 
@@ -438,15 +434,15 @@ The output phase noise by source is shown in doc/jitter.rst section 4.
 
 Only the charge pump is drawn. Every other block is a schematic with estimated
 wire loads, and an extracted ring is expected to run at 0.45 to 0.8 of its
-schematic frequency. The oscillator's range and gain must therefore be
-measured again once it is drawn. The settling and step rows come from the
-fitted oscillator, and the loop with every block on transistors runs for ten
-reference cycles only. The band search, the trim search, the cold start and
-the temperature ramps are shown on the model, and the calibration front end's
+schematic frequency. The oscillator's range and gain must therefore be measured
+again once it is drawn. The settling and step rows come from the fitted
+oscillator, and the loop with every block on transistors runs for ten reference
+cycles only. The band search, the trim search, the cold start and the
+temperature ramps are shown on the model, and the calibration front end's
 decisions on transistors. The standby and relock path is not yet simulated on
-transistors, and the logic has not yet been through the OpenROAD flow, and
-their rows are not measured. The jitter is an estimate, and it misses its
-limit (section 7.2).
+transistors, and the logic has not yet been through the OpenROAD flow. Their
+rows are not measured. The jitter is an estimate, and it misses its limit
+(section 7.2).
 
 The block design targets that are not met yet (the band step, tuning and drift
 of the oscillator, the ring's margin for its layout and the pump's own charge
