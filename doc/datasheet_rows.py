@@ -47,7 +47,7 @@ class Row:
     def margin(self, value):
         """Distance to the nearer limit, negative outside, as signoff takes it."""
         bars = [(1, self.minimum), (-1, self.maximum)]
-        return min(sign * (value - bar) for sign, bar in bars if bar is not None) + 0.0
+        return min(sign * (value - bar) for sign, bar in bars if bar is not None)
 
     @property
     def worst(self):
@@ -268,7 +268,8 @@ def cells(row, partial):
     if worst is None:
         return [row.name, limit(row), "none", "", "", row.source, row.run, status]
     value, where, _ = worst
-    margin = row.margin(value)
+    # Adding 0.0 prints a margin of -0.0 as 0.
+    margin = row.margin(value) + 0.0
     return [row.name, limit(row), with_unit(number(value), row.unit), with_unit(f"{number(margin, 3)}", row.unit),
             place(row, where), row.source, row.run, status]
 
