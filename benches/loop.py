@@ -670,6 +670,8 @@ def settle_figures(context, name, ref_first):
         "settle_on_time_difference_ps": (on_times["up"] - on_times["dn"]) * 1e12,
     }
     figures.update(loop.step_figures(times, errors, ref_first, "phase", band=STEP_BAND, final=STEP_FINAL))
+    write_transient(context.folder / "lock_transient.csv", times - ref_first, errors,
+                    np.interp(times, waves["time"], waves["v(xpll.vctrl)"]))
     averages = {key: float(np.mean(waves[f"v(xpll.{key})"][inside])) for key in ("avg_a", "avg_b")}
     if "v(locked)" in waves:
         rises = edges.crossings(waves["time"], waves["v(locked)"], context.vdd / 2, "rise")
@@ -678,6 +680,13 @@ def settle_figures(context, name, ref_first):
             figures["locked_rise_us"] = (float(rises[0]) - ref_first) * 1e6
             figures["locked_falls"] = int(np.sum(falls > rises[0]))
     return figures, (times, errors), averages
+
+
+def write_transient(path, times, errors, vctrl):
+    """Phase error and control voltage at each paired reference edge, for the lock-transient plot."""
+    lines = ["time_us,phase_error_ps,vctrl_v"]
+    lines += [f"{time * 1e6:.5f},{error * 1e12:.3f},{volts:.5f}" for time, error, volts in zip(times, errors, vctrl)]
+    path.write_text("\n".join(lines) + "\n")
 
 
 def transistor_figures(context, name, ref_first):
@@ -872,19 +881,23 @@ def deck(context, name, code, vctrl, first, error, length, top=None, step=False,
 def split_runs(context, arguments, trim, pump, vctrl, fitted, model):
     top, vctrl_fit = settle_top(context, fitted)
     print_figures({"settle_vctrl_v": round(vctrl_fit, 5)})
-    firsts = parallel({"settle": (start_run, context, "settle_start", trim, vctrl_fit, top),
-                       "check": (start_run, context, "check_start", trim, vctrl)})
 
-    settle_deck, ref_settle = deck(context, "loop_settle", trim, vctrl_fit, firsts["settle"], PHASE_ERROR, arguments.loop_us * 1e-6, top,
-                                   probes_added="v(xpll.up) v(xpll.dn) v(xpll.avg_a) v(xpll.avg_b)")
-    check_deck, ref_check = deck(context, "loop_check", trim, vctrl, firsts["check"], CHECK_ERROR, (CHECK_CYCLES + 0.5) / REF_HZ,
-                                 locked=False)
-    step_deck, ref_step = deck(context, "loop_step", trim, vctrl_fit, firsts["settle"], 0, STEP_EDGE / REF_HZ + STEP_US * 1e-6, top,
-                               step=True)
+    def check_run():
+        first = start_run(context, "check_start", trim, vctrl)
+        text, ref_first = deck(context, "loop_check", trim, vctrl, first, CHECK_ERROR, (CHECK_CYCLES + 0.5) / REF_HZ, locked=False)
+        run_ngspice(context, "loop_check", text)
+        return ref_first
 
     with ThreadPoolExecutor(NGSPICE_AT_ONCE) as pool:
+        # loop_check's start run, on transistors, is the longer one, so loop_settle and loop_step
+        # start as soon as their own start run ends.
+        check = pool.submit(check_run)
+        first_settle = pool.submit(start_run, context, "settle_start", trim, vctrl_fit, top).result()
+        settle_deck, ref_settle = deck(context, "loop_settle", trim, vctrl_fit, first_settle, PHASE_ERROR, arguments.loop_us * 1e-6,
+                                       top, probes_added="v(xpll.up) v(xpll.dn) v(xpll.avg_a) v(xpll.avg_b)")
+        step_deck, ref_step = deck(context, "loop_step", trim, vctrl_fit, first_settle, 0, STEP_EDGE / REF_HZ + STEP_US * 1e-6, top,
+                                   step=True)
         settle = pool.submit(run_ngspice, context, "loop_settle", settle_deck)
-        check = pool.submit(run_ngspice, context, "loop_check", check_deck)
         step = pool.submit(run_ngspice, context, "loop_step", step_deck)
 
         # loop_settle predicts the on-time balance from its static error and the sink's DC step, and
@@ -900,7 +913,7 @@ def split_runs(context, arguments, trim, pump, vctrl, fitted, model):
 
         def cal_submit(code, static):
             name = f"cal_c{code}"
-            text, ref_cal = deck(context, name, code, vctrl_fit, firsts["settle"], static, cal_length(), top,
+            text, ref_cal = deck(context, name, code, vctrl_fit, first_settle, static, cal_length(), top,
                                  averages=averages["avg_a"], probes_added="v(xpll.up) v(xpll.dn)")
             return name, ref_cal, pool.submit(run_ngspice, context, name, text)
 
@@ -920,7 +933,7 @@ def split_runs(context, arguments, trim, pump, vctrl, fitted, model):
         print("# cal_predicted_trim: on-time balance from loop_settle's signed static error and DN on-time, pump_balance currents")
         print_figures({"cal_predicted_trim": predicted, "cal_avg_up_v": averages["avg_a"], "cal_avg_dn_v": averages["avg_b"]})
 
-        check.result()
+        ref_check = check.result()
         print(f"# transistor_* and power_mw: loop_check, {CHECK_CYCLES} reference cycles with every block on transistors")
         print_figures(transistor_figures(context, "loop_check", ref_check))
 
