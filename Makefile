@@ -63,6 +63,14 @@ $(BUILD)/logic/logic_tb: $(RTL) $(MODEL_SV) benches/logic_tb.sv
 	cp $(BUILD)/logic/obj/logic_tb $@
 
 # ---------------------------------------------------------------------------
+# Control logic through the OpenROAD flow, timed at slow and fast
+# ---------------------------------------------------------------------------
+
+.PHONY: flow
+flow:
+	$(PYTHON) benches/flow.py --folder $(BUILD)/flow
+
+# ---------------------------------------------------------------------------
 # Loop model around the logic (Verilator), run by model/run.py
 # ---------------------------------------------------------------------------
 

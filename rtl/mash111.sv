@@ -15,7 +15,7 @@ module mash111 (
   logic        carry2_q, carry2_d;
   logic        carry3_q, carry3_d;
   logic        run2;
-  logic signed [3:0] offset;
+  logic [4:0]  ratio_q;
 
   // One adder between registers. Stage 2 adds stage 1's registered sum a clock
   // later, and stage 3 adds stage 2's, so the sequence is that of the chained
@@ -26,11 +26,16 @@ module mash111 (
   assign sum3 = {1'b0, acc3} + {1'b0, acc2};
 
   // noise-shaping combiner, -3 to +4, on carries aligned to stage 3's
-  logic signed [3:0] shaped;
-  assign shaped = $signed({3'b000, carry1_d})
-                + $signed({3'b000, carry2_q}) - $signed({3'b000, carry2_d})
-                + $signed({3'b000, sum3[16]}) - $signed({2'b00, carry3_q, 1'b0})
-                + $signed({3'b000, carry3_d});
+  logic signed [3:0] shaped_early;
+  logic [4:0]        ratio_low, ratio_high;
+  assign shaped_early = $signed({3'b000, carry1_d})
+                      + $signed({3'b000, carry2_q}) - $signed({3'b000, carry2_d})
+                      - $signed({2'b00, carry3_q, 1'b0}) + $signed({3'b000, carry3_d});
+
+  // Every term but stage 3's own carry comes from a register, so both ratios are
+  // ready early and that carry, the end of the longest adder, only selects one.
+  assign ratio_low  = 5'(signed'({1'b0, int_ratio}) + shaped_early);
+  assign ratio_high = 5'(signed'({1'b0, int_ratio}) + shaped_early + 4'sd1);
 
   // The first accumulator restarts at one LSB, so that fractions such as 1/2 give a long sequence
   // and not a short cycle with a strong tone. Stage 2 waits one clock, so that the reset value of
@@ -47,7 +52,7 @@ module mash111 (
       carry2_d <= 1'b0;
       carry3_q <= 1'b0;
       carry3_d <= 1'b0;
-      offset   <= 4'sd0;
+      ratio_q  <= 5'd0;
     end else begin
       run2     <= 1'b1;
       acc1     <= sum1[15:0];
@@ -61,11 +66,14 @@ module mash111 (
       acc3     <= sum3[15:0];
       carry3_q <= sum3[16];
       carry3_d <= carry3_q;
-      offset   <= shaped;
+      ratio_q  <= sum3[16] ? ratio_high : ratio_low;
     end
   end
 
-  // The sum settles just after the fdiv edge, a whole period before the divider loads it.
-  assign ratio = 5'(signed'({1'b0, int_ratio}) + offset);
+  // The ratio leaves a register, so it settles just after the fdiv edge. Until the first
+  // edge after reset it is int_ratio itself, as a zero offset would give. ratio_q is zero
+  // exactly while run2 is low, so an OR stands for the select and keeps run2's fanout out of
+  // the path.
+  assign ratio = ratio_q | (int_ratio & {5{!run2}});
 
 endmodule
