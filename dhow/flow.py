@@ -13,7 +13,7 @@ SLACK_MATCH_NS = 1e-3
 
 CHECK_KINDS = {"max_delay/setup": "setup", "min_delay/hold": "hold"}
 
-_GROUP = re.compile(r"^(max_delay/setup|min_delay/hold) group (\S+)\s*$")
+_GROUP = re.compile(r"^(max_delay/setup|min_delay/hold) group (\S.*?)\s*$")
 _ROW = re.compile(r"^(\S+)(?: \((\S+)\))?\s+(\S+)\s+(\S+)\s+(\S+) \((MET|VIOLATED)\)\s*$")
 _WORST = re.compile(r"^worst slack (max|min) (\S+)\s*$")
 _DRT_COUNT = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.")
@@ -51,6 +51,8 @@ def endpoint_slacks(text):
         if header:
             kind, group = CHECK_KINDS[header.group(1)], header.group(2)
             continue
+        if line.startswith(("max_delay/", "min_delay/")):
+            raise MeasureError(f"line {number}: not a table header: '{line[:60]}'")
         if kind is None:
             continue
         if not line.strip():

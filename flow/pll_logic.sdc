@@ -94,7 +94,7 @@ set_output_delay -clock fdiv -min 0.0 [get_ports {ratio[*]}]
 # counter, which it releases directly while the gate is low. No hold check
 # applies.
 set_input_delay -clock ref_clk 0.0 $async_inputs
-set_max_delay 2.0 -from $async_inputs
+set_max_delay 2.0 -ignore_clock_latency -from $async_inputs
 set_false_path -hold -from $async_inputs
 
 # ---------------------------------------------------------------------------

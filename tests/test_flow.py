@@ -37,45 +37,45 @@ def written(tmp_path, name, text):
 # ---- Slack -----------------------------------------------------------------
 
 def test_known_slacks():
-    assert worst_slacks(STA) == {"setup": pytest.approx(0.23, abs=1e-9), "hold": pytest.approx(0.0814, abs=1e-9)}
-    assert worst_endpoint(STA, "setup") == ("fdiv", "ratio[4]")
+    assert worst_slacks(STA) == {"setup": pytest.approx(0.15, abs=1e-9), "hold": pytest.approx(0.0814, abs=1e-9)}
+    assert worst_endpoint(STA, "setup") == ("path delay", "counter.gate_meta$_DFF_PN0_/D")
     assert worst_endpoint(STA, "hold") == ("ref_clk", "lock.up_sync$_DFF_NN0_/D")
 
 
 def test_rows_of_every_group():
     rows = endpoint_slacks(STA)
-    assert [group for group, _, _ in rows["setup"]] == ["fdiv", "fdiv", "ref_clk", "ref_clk"]
+    assert [group for group, _, _ in rows["setup"]] == ["path delay"] * 2 + ["fdiv"] * 2 + ["ref_clk"] * 2
     assert [group for group, _, _ in rows["hold"]] == ["fdiv", "ref_clk", "ref_clk"]
 
 
 def test_worst_in_either_order():
-    setup_first = swapped_rows(STA, "modulator.ratio_q", "ratio[4]")
+    setup_first = swapped_rows(STA, "counter.gate_meta", "gate_ack_sync.meta")
     hold_first = swapped_rows(STA, "lock.up_sync", "standby_sync.q")
     for text in (setup_first, hold_first):
-        assert worst_slacks(text) == {"setup": pytest.approx(0.23), "hold": pytest.approx(0.0814)}
+        assert worst_slacks(text) == {"setup": pytest.approx(0.15), "hold": pytest.approx(0.0814)}
 
 
 def test_worst_across_groups_in_either_order():
     blocks = table_blocks(STA)
-    fdiv = next(index for index, block in enumerate(blocks) if block.startswith("max_delay/setup group fdiv"))
+    delay = next(index for index, block in enumerate(blocks) if block.startswith("max_delay/setup group path delay"))
     ref = next(index for index, block in enumerate(blocks) if block.startswith("max_delay/setup group ref_clk"))
     # each header is followed by its table as the next block
-    blocks[fdiv:fdiv + 2], blocks[ref:ref + 2] = blocks[ref:ref + 2], blocks[fdiv:fdiv + 2]
+    blocks[delay:delay + 2], blocks[ref:ref + 2] = blocks[ref:ref + 2], blocks[delay:delay + 2]
     reordered = "\n\n".join(blocks)
     assert endpoint_slacks(reordered)["setup"][0][0] == "ref_clk"
-    assert worst_slacks(reordered)["setup"] == pytest.approx(0.23)
+    assert worst_slacks(reordered)["setup"] == pytest.approx(0.15)
 
 
 def test_negative_slack():
     text = STA.replace("2.9310    2.7010    0.2300 (MET)", "2.9310    3.9310   -1.0000 (VIOLATED)")
-    text = text.replace("worst slack max 0.2300", "worst slack max -1.0000")
+    text = text.replace("worst slack max 0.1500", "worst slack max -1.0000")
     assert worst_slacks(text)["setup"] == pytest.approx(-1.0)
 
 
 # ---- Slack reports that must fail ------------------------------------------
 
 def test_missing_hold_tables():
-    text = STA[:STA.index("min_delay/hold group fdiv")] + "worst slack max 0.2300\nworst slack min 0.0814\n"
+    text = STA[:STA.index("min_delay/hold group fdiv")] + "worst slack max 0.1500\nworst slack min 0.0814\n"
     with pytest.raises(MeasureError, match="hold"):
         worst_slacks(text)
 
@@ -87,7 +87,12 @@ def test_missing_worst_line():
 
 def test_worst_line_disagrees():
     with pytest.raises(MeasureError, match="differs"):
-        worst_slacks(STA.replace("worst slack max 0.2300", "worst slack max 0.3850"))
+        worst_slacks(STA.replace("worst slack max 0.1500", "worst slack max 0.2300"))
+
+
+def test_unread_table_header():
+    with pytest.raises(MeasureError, match="header"):
+        worst_slacks(STA.replace("max_delay/setup group path delay", "max_delay/setup in path delay"))
 
 
 def test_garbled_row():
@@ -97,7 +102,7 @@ def test_garbled_row():
 
 def test_sign_against_verdict():
     with pytest.raises(MeasureError, match="marked"):
-        worst_slacks(STA.replace("0.2300 (MET)", "0.2300 (VIOLATED)"))
+        worst_slacks(STA.replace("0.1500 (MET)", "0.1500 (VIOLATED)"))
 
 
 def test_swapped_columns():
