@@ -11,21 +11,21 @@ release and the band search's edge counter, which are clocked by fdiv. Every
 output that reaches an analog block comes from a flip-flop, so no decode glitch
 reaches a buffer. The modules are listed in the table below.
 
-=================  ====================  ============================================
-Module             File                  Function
-=================  ====================  ============================================
-pll_logic          rtl/pll_logic.sv      Top, synchronizers and analog control flops
-pll_sequencer      rtl/pll_sequencer.sv  States from reset to lock, commit and standby
-band_search        rtl/band_search.sv    Binary search of the band, nearer of a pair
-fdiv_counter       rtl/fdiv_counter.sv   fdiv edges counted in the fdiv domain
-trim_cal           rtl/trim_cal.sv       Successive approximation and tracking
-lock_detect        rtl/lock_detect.sv    locked and lost_lock
-pll_regs           rtl/pll_regs.sv       Registers, ratio check and commit
-pll_sync           rtl/pll_sync.sv       Two-flop synchronizer
-pll_reset_sync     rtl/pll_reset_sync.sv Asynchronous assert, synchronous release
-mash111            rtl/mash111.sv        MASH 1-1-1 modulator
-pll_regs_pkg       rtl/pll_regs_pkg.sv   Addresses, fields, ratio limits, state codes
-=================  ====================  ============================================
+=================  =====================  ============================================
+Module             File                   Function
+=================  =====================  ============================================
+pll_logic          rtl/pll_logic.sv       Top, synchronizers and analog control flops
+pll_sequencer      rtl/pll_sequencer.sv   States from reset to lock, commit and standby
+band_search        rtl/band_search.sv     Binary search of the band, nearer of a pair
+fdiv_counter       rtl/fdiv_counter.sv    fdiv edges counted in the fdiv domain
+trim_cal           rtl/trim_cal.sv        Successive approximation and tracking
+lock_detect        rtl/lock_detect.sv     locked and lost_lock
+pll_regs           rtl/pll_regs.sv        Registers, ratio check and commit
+pll_sync           rtl/pll_sync.sv        Two-flop synchronizer
+pll_reset_sync     rtl/pll_reset_sync.sv  Asynchronous assert, synchronous release
+mash111            rtl/mash111.sv         MASH 1-1-1 modulator
+pll_regs_pkg       rtl/pll_regs_pkg.sv    Addresses, fields, ratio limits, state codes
+=================  =====================  ============================================
 
 1.1 Sequencer
 ~~~~~~~~~~~~~
@@ -130,8 +130,11 @@ for two fdiv edges before the first one that uses them.
 The modulator has one adder between registers. Its second accumulator adds the
 first one's registered sum a clock later, and its third the second one's, with
 the carries delayed to match, so its sequence is that of the chained
-accumulators two fdiv cycles later. The longest path in the fdiv domain is
-then one 16-bit adder and the combiner (section 8).
+accumulators two fdiv cycles later. The ratio leaves a register. The
+combiner's registered carries and int_ratio give two candidate ratios, and the
+third accumulator's carry selects one of them. Until the first fdiv edge after
+reset the port shows int_ratio. The longest path in the fdiv domain is then
+one 16-bit adder (section 8).
 
 The modulator is held in IDLE, BIAS, PRESET and COMMIT. Everywhere else it
 runs whenever fdiv runs, during the band search as well, so the count sees the
@@ -404,3 +407,133 @@ search. At 720 MHz the final counts were 515 for band 20 and 508 for band 21,
 and the patched search kept band 21. Its frequency is 0.37 % farther from the
 target, inside the two counts that the frequency check allows, so that case is
 caught by the count check alone.
+
+8 Flow and Timing
+-----------------
+
+The logic is taken from RTL to a routed layout by the kit's stock OpenROAD
+flow (OpenROAD-flow-scripts, platform sky130hd). flow/run.sh runs the flow's
+finish target with flow/config.mk in a run folder. Synthesis reads the RTL
+with the slang front end, since read_verilog can't read it, and runs with
+-noabc and without the stock adder map, which would map the modulator's small
+sums to slow full-adder cells. Timing is repaired at the slow and the fast
+corner at once. The clock tree step skips its own repair, and flow/post_cts.tcl
+reads the SDC again once the tree is built, so that the port budgets follow
+the tree, and then repairs timing. The settings are listed in the table below.
+
+==================  ==========================================================
+Setting             Value
+==================  ==========================================================
+Platform            sky130hd
+Front end           slang (SYNTH_HDL_FRONTEND)
+Synthesis           -noabc, no adder map (ADDER_MAP_FILE), ABC period 6131 ps
+Corners             slow ss_100C_1v60, fast ff_n40C_1v95
+Utilization         40 %, die 217.2 x 217.2 um
+Hold margin         0.1 ns
+Repair after tree   flow/post_cts.tcl (SKIP_CTS_REPAIR_TIMING = 1)
+Threads and seed    NUM_CORES = 2, OR_SEED = 1
+==================  ==========================================================
+
+8.1 Clocks and port budgets
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+flow/pll_logic.sdc defines the two clocks of the table below, with 0.2 ns of
+setup and 0.05 ns of hold uncertainty and a 5 % derate, early and late, on
+cells and nets. fdiv is fastest with the ring at its top of 1468.0 MHz at the
+fast corner and -40 C (doc/blocks/vco.rst, section 3.2), divided by the least
+ratio that the modulator presents, 9. The same period is used at both
+corners.
+
+=======  ========  ============================================================
+Clock    Period    Source
+=======  ========  ============================================================
+ref_clk  20 ns     Reference, 50 MHz
+fdiv     6.131 ns  1468.0 MHz / 9 = 163.1 MHz
+=======  ========  ============================================================
+
+Inputs are driven by a sky130_fd_sc_hd__buf_2 and outputs carry 20 fF. The
+budgets are listed in the table below. The register port and the analog
+controls count from the mean clock arrival at the registers (at_mean_arrival
+of /opt/signoff/sdc.tcl). Every analog control must settle 2 ns before the
+edge of ref_clk opposite to the one that launches it, which is checked against
+both edges. The release of div_rst gets 3 ns, because the divider's first
+edge, four ring periods later (6.95 ns at 640 MHz with the divider's delay),
+must come before pfd_rst falls on the next falling edge. ratio counts from
+the fdiv pin, because the divider loads it four ring periods before its next
+output edge (2.72 ns at 1468.0 MHz) and its load flops need 0.28 ns more.
+
+========================================  =========  =====================  =====  =====
+Ports                                     Direction  Reference              Max    Min
+========================================  =========  =====================  =====  =====
+reg_sel, reg_write, reg_addr, reg_wdata   input      ref_clk, mean arrival  6.0    0.5
+reg_rdata, locked                         output     ref_clk, mean arrival  6.0    0.0
+Analog controls                           output     ref_clk, both edges    2.0    0.0
+div_rst after a rising edge               output     ref_clk, falling edge  7.0    0.0
+ratio                                     output     fdiv at the pin        3.0    0.0
+========================================  =========  =====================  =====  =====
+
+Delays are in ns. reg_rdata is decoded from reg_sel and reg_addr in the same
+cycle, so the read path has 8 ns.
+
+8.2 Crossings
+~~~~~~~~~~~~~
+
+Each crossing of section 4 is constrained as the table below lists. The paths
+get a bound with set_max_delay -ignore_clock_latency and no hold check, and no
+path between the clocks is left to a clock group, so a crossing added without
+an exception would be timed as a synchronous path between unrelated clocks.
+
+=======================================  ============================================  ========
+Crossing                                 From and to                                   Bound
+=======================================  ============================================  ========
+rst_n, standby, cal_out, up_mon, dn_mon  pin to the first flop, and rst_n to the       2 ns
+                                         reset synchronizers and the fdiv counter
+gate                                     search.gate to counter.gate_meta              6.131 ns
+gate_seen                                counter.gate_seen to gate_ack_sync.meta       6.131 ns
+Modulator hold                           mod_hold_q to the reset pins of mod_reset     6.131 ns
+count (12 bits)                          counter.count to search.sample                20 ns
+int_ratio, frac                          regs.int_ratio and regs.frac to the fdiv      20 ns
+                                         domain and to ratio
+=======================================  ============================================  ========
+
+The first stages get one fdiv period, so the handshake and the reset release
+keep their latency. The count is read two ref_clk cycles or more after it
+stops, and int_ratio and frac change only while the modulator is held, two
+ref_clk cycles or more before it is released, so one ref_clk period bounds
+them. The recovery and removal checks of the registers that the two reset
+synchronizers release are timed in their own clock.
+
+8.3 Results
+~~~~~~~~~~~
+
+The flow bench (benches/flow.py, run as ``signoff sim signoff/pll.toml flow
+--corner typical``) runs flow/run.sh in its run folder and times the routed
+design in OpenSTA within OpenROAD (flow/sta.tcl), one Liberty corner at a
+time, with the SDC, a 5 % derate on cells and nets and the parasitics that the
+flow extracted from the routed layout. It counts the detailed router's DRC
+markers and the antenna violations of a check_antennas on the routed design
+(flow/checks.tcl). The figures of the run at f923c51 are listed in the table
+below. They come from the routed layout, with parasitics from OpenRCX and the
+kit's Liberty.
+
+==========================  ==============  =========================================
+Figure                      Value           Worst endpoint
+==========================  ==============  =========================================
+setup_slack_slow_ns         0.1156          modulator.acc2[15], fdiv
+hold_slack_slow_ns          0.3259          search.lower_distance[7], reset removal
+setup_slack_fast_ns         1.5883          ref_reset.rst_n reset pin, rst_n bound
+hold_slack_fast_ns          0.1092          lock.up_sync, ref_clk falling edge
+route_violations            0               no DRC marker, no antenna violation
+Cells                       2062            350 flip-flops
+Area                        21573 um^2      cells, on a 45479 um^2 core
+==========================  ==============  =========================================
+
+The cell count leaves out fill and tap cells. The longest path at the slow
+corner is the second accumulator's 16-bit sum, which arrives 6.34 ns after the
+fdiv edge at the pin, with 0.84 ns of tree, against 6.46 ns. The bench took
+426 s of wall time and 679 s of CPU time while other jobs ran on the machine,
+and the flow took 392 s of it, 268 s in detailed routing. The same bench at
+b249484, before the bound on the asynchronous inputs left out the capture
+clock's latency, took 336 s of wall time and 554 s of CPU time on a quieter
+machine. The first routed runs missed setup at the slow corner in the
+modulator (doc/notes/logic_flow_modulator_setup.rst).
