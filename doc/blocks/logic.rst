@@ -528,7 +528,11 @@ Cells                       2062            350 flip-flops
 Area                        21573 um^2      cells, on a 45479 um^2 core
 ==========================  ==============  =========================================
 
-The cell count leaves out fill and tap cells. The longest path at the slow
+The cell count leaves out fill and tap cells. The flow of b249484, run once by
+flow/run.sh alone and once by the bench, gave the same routed database (the
+flow's own hash of 5_2_route.odb) and the same four slacks, so the layout
+follows from the tree and the seed. The longest path at
+the slow
 corner is the second accumulator's 16-bit sum, which arrives 6.34 ns after the
 fdiv edge at the pin, with 0.84 ns of tree, against 6.46 ns. The bench took
 426 s of wall time and 679 s of CPU time while other jobs ran on the machine,
