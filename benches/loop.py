@@ -58,7 +58,7 @@ STEP_US         = 5.0
 STEP_BAND       = 0.1                   # settling band, relative to the step or its peak
 STEP_FINAL      = 64
 
-CAL_FIRST       = (-6, 0, 6)            # first calibration runs, codes about the balance that loop_settle predicts
+CAL_FIRST       = (-6, 6)               # first calibration runs, codes about the balance that loop_settle predicts
 CAL_SIGN_OFFSET = 4                     # then the pair this far either side of the measured balance, which calibration_sign judges
 CAL_AVERAGE_US  = 1.0                   # the averaging filter's time constant, counted into the decisions' window
 CAL_ZERO_US     = 1.0                   # comparator auto-zero, both averages preset on UP

@@ -147,8 +147,9 @@ bench computes ahead from the modulator's sequence
 the first comparison of loop_settle to the rise of locked. ``--modulator-only``
 cosimulates the modulator alone, as earlier versions of the bench did.
 
-loop_settle, loop_check and loop_step run side by side, and the calibration
-runs follow loop_settle, three at a time. In lock the loop balances charge,
+loop_check's start run is on transistors and takes longest, so loop_settle and
+loop_step start as soon as their own start run ends, beside it. The
+calibration runs follow loop_settle, three at a time. In lock the loop balances charge,
 Iup (t + e) = Idn t - Q, where t is the DN on-time, e the signed static error
 (fb late is positive) and Q the pump's own charge in a cycle. From loop_settle's
 last 128 cycles and pump_balance's currents the bench predicts the code whose
@@ -156,16 +157,22 @@ sink current is nearest to Iup + Q/t (cal_predicted_trim). That prediction
 takes the sink's DC step for the step that a code makes in the loop, and in the
 calibration runs one code moves the on-time difference about 2.8 times as far
 (doc/notes/pump_extracted_calibration.rst). It therefore only places the first
-three calibration runs, at the predicted code and 6 codes either side of it.
+two calibration runs, 6 codes either side of the predicted code.
 Each run's UP less DN on-time is measured at the detector's outputs over its
-decisions and the microsecond of averaging before them, and a straight line
-through the three runs gives the code where the difference crosses zero
+decisions and the microsecond of averaging before them, and the straight line
+through the two runs gives the code where the difference crosses zero
 (cal_balance_code, rounded to cal_balance_trim) and the on-time that one code
 moves (cal_code_step_ps). The runs at 4 codes either side of cal_balance_trim
-follow, unless the first three already hold them.
+follow, unless the first two already hold them. The on-time difference is
+close to linear in the code (at typical, 2.51, 32.34 and 61.93 ps at codes 34,
+40 and 46 in ``signoff sim signoff/pll.toml loop --corner typical`` at commit
+4011a0e, schematic with the extracted pump). The line through the two outer
+runs puts the balance at 33.49 against 33.48 through all three, so the third
+run of the first round, which earlier versions made, is left out. Each
+calibration run took 16 to 23 minutes at one thread in that run.
 
 Each calibration run starts in lock. The reference is placed for the static
-error expected at its code (from the prediction for the first three, from the
+error expected at its code (from the prediction for the first two, from the
 line through their phase errors for the last two), the filter nets are set to
 the control voltage, and both averages are set to loop_settle's UP average by
 .ic. The comparator is auto-zeroed with both averages on UP for 1 us, zero
