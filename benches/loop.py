@@ -447,19 +447,22 @@ ahold [dpfd_rst ddiv_rst] [pfd_rst div_rst] logic_hold
 """
 
 
-def reference_wave(vdd, edges_at):
-    """A reference of given rising edges, each period high for its first half."""
+def reference_wave(vdd, edges_at, digits=6):
+    """A reference of given rising edges, each period high for its first half. Its times keep
+    digits after the point, 6 resolving 1 ps up to 10 us."""
     points = ["0 0"]
     for start, end in zip(edges_at[:-1], edges_at[1:]):
         middle = 0.5 * (start + end)
-        points += [f"{start:.6e} 0", f"{start + 60e-12:.6e} {vdd}", f"{middle:.6e} {vdd}", f"{middle + 60e-12:.6e} 0"]
+        points += [f"{start:.{digits}e} 0", f"{start + 60e-12:.{digits}e} {vdd}", f"{middle:.{digits}e} {vdd}",
+                   f"{middle + 60e-12:.{digits}e} 0"]
     return "vrefsrc refsrc 0 pwl(" + "\n+ ".join(points) + ")"
 
 
 def loop_deck(context, name, trim, vctrl, ref_first, stop, top=None, cal=None, ref_edges=None, averages=None, probes_added="",
-              logic=None, controls=None, initial=None, largest_step=None, final_state=None):
+              logic=None, controls=None, initial=None, largest_step=None, final_state=None, digits=6):
     """controls takes the place of the bench's enables, releases and digital block, initial (node to
-    volts) that of the preset's .ic, and final_state names a file for the node voltages at the end."""
+    volts) that of the preset's .ic, and final_state names a file for the node voltages at the end.
+    digits are those of the reference's times (reference_wave)."""
     vdd = context.vdd
     half = 0.5 / REF_HZ
     step = largest_step or (SETTLE_STEP if top else 1 / TARGET_HZ / STEPS)
@@ -474,7 +477,7 @@ def loop_deck(context, name, trim, vctrl, ref_first, stop, top=None, cal=None, r
         reference = f"vrefsrc refsrc 0 pwl(0 0 {REF_STEP:.4e} 0 {REF_STEP + 60e-12:.4e} {vdd})"
         pfd_release = REF_STEP + 5e-9
     elif ref_edges is not None:
-        reference = reference_wave(vdd, ref_edges)
+        reference = reference_wave(vdd, ref_edges, digits)
         pfd_release = 5e-9
     else:
         reference = f"vrefsrc refsrc 0 pulse(0 {vdd} {ref_first:.6e} 60p 60p {half - 60e-12:.6e} {2 * half:.6e})"
@@ -514,7 +517,7 @@ vout out_en 0 {vdd}"""
         preset = "\n".join(f".ic v({node})={value:.6g}" for node, value in initial.items())
     if final_state is not None:
         # wrnodev writes the node voltages only while a run is stopped, so the run stops short of its end
-        run = f"stop when time > {stop - 2 * step:.6e}\n{run}\nwrnodev {final_state}"
+        run = f"stop when time > {stop - 2 * step:.{digits}e}\n{run}\nwrnodev {final_state}"
     return f"""{context.common(top)}
 vdd vdd 0 {vdd}
 {reference}

@@ -34,7 +34,7 @@ RING_LEAD       = 3                     # sequencer cycles, ring before the rele
 LOCKED_CYCLES   = 5                     # comparisons of the entry run, the first placed in lock
 CHECK_CYCLES    = 10
 RELOCK_RUN      = 7.0e-6                # relock_settle, relock and 128 cycles after it
-HOLD_STEP       = 5e-9                  # largest step of the standby run
+HOLD_STEP       = 20e-9                # largest step of the standby run
 REF_BURSTS      = (25, 25)              # reference cycles of the standby run after its start and before the exit
 RELOCK_STEP     = 1e-9                  # largest step of the fitted relock (doc/notes/loop_settle_step.rst)
 LONG_CYCLES     = 640                   # the modulator's phase mean, over cycles 512 to 640 from reset
@@ -153,8 +153,8 @@ def pulse_wave(vdd, rises, width=1e-9, high_first=False):
     level = vdd if high_first else 0
     points = [f"0 {level}"]
     for start in rises:
-        points += [f"{start:.6e} {level}", f"{start + 50e-12:.6e} {vdd - level}",
-                   f"{start + width:.6e} {vdd - level}", f"{start + width + 50e-12:.6e} {level}"]
+        points += [f"{start:.10e} {level}", f"{start + 50e-12:.10e} {vdd - level}",
+                   f"{start + width:.10e} {vdd - level}", f"{start + width + 50e-12:.10e} {level}"]
     return "pwl(" + "\n+ ".join(points) + ")"
 
 
@@ -163,7 +163,7 @@ def step_wave(vdd, start_high, change):
     first = vdd if start_high else 0
     if change is None:
         return f"dc {first}"
-    return f"pwl(0 {first} {change:.6e} {first} {change + 50e-12:.6e} {vdd - first})"
+    return f"pwl(0 {first} {change:.10e} {first} {change + 50e-12:.10e} {vdd - first})"
 
 
 def controls(vdd, logic, standby, write, replay, holds):
@@ -213,7 +213,7 @@ ahold [dpfd_rst ddiv_rst] [pfd_rst div_rst] logic_hold
 """
 
 
-CONTROL_PROBES = ("v(ref_clk) v(fdiv) v(standby) v(bias_en) v(pump_en) v(vco_en) v(out_en) v(pfd_rst) v(div_rst) v(locked) "
+CONTROL_PROBES = ("v(ref_clk) v(fdiv) v(standby) v(bias_en) v(pump_en) v(vco_en) v(preset_en) v(out_en) v(pfd_rst) v(div_rst) v(locked) "
                   "v(xpll.vco_on) v(xpll.div_clr)")
 
 
@@ -404,7 +404,8 @@ def hold_run(context, trim, vctrl, entry_state, entry_taken, standby_at):
     text = loop.loop_deck(context, name, trim, vctrl, ref_first, stop + 2 * HOLD_STEP, ref_edges=ref_edges,
                           controls=controls(vdd, logic, step_wave(vdd, True, exit_at), pulse_wave(vdd, [write_at], 4e-9), "dc 0", {}),
                           initial=entry_state["nodes"], largest_step=HOLD_STEP,
-                          probes_added=CONTROL_PROBES + " v(xpll.xvco.vbn) v(xpll.ibias_vco)", final_state=f"{name}.ic")
+                          probes_added=CONTROL_PROBES + " v(xpll.xvco.vbn) v(xpll.ibias_vco)", final_state=f"{name}.ic",
+                          digits=10)
     run_ngspice(context, name, text)
     return {"exit": exit_at, "ring_edge": ring_edge, "ref_first": ref_first, "quiet": quiet}
 
@@ -420,8 +421,11 @@ def hold_figures(context, hold, entry_vctrl):
     for net in ("pump_en", "vco_en", "out_en", "preset_en"):
         if np.any(waves[f"v({net})"][after] > half):
             raise BenchError(f"{name}: {net} went high in standby or in the bias's microsecond")
-    if np.any(crossing(waves, "v(xpll.fvco)", half, "rise", after=20e-9, count=None)):
-        raise BenchError(f"{name}: the ring ran in standby")
+    # With its tails off the ring's nodes drift on leakage, and the buffer after it may turn over
+    # a few times in 100 us. A ring that runs gives edges nanoseconds apart.
+    stopped = crossing(waves, "v(xpll.fvco)", half, "rise", after=20e-9, count=None)
+    if np.any(np.diff(stopped) < 100e-9):
+        raise BenchError(f"{name}: the ring ran in standby, rising edges {np.min(np.diff(stopped)) * 1e9:.1f} ns apart")
     for net in ("pfd_rst", "div_rst"):
         if np.any(waves[f"v({net})"] < half):
             raise BenchError(f"{name}: {net} left its reset")
@@ -433,7 +437,8 @@ def hold_figures(context, hold, entry_vctrl):
     return {"bias_rise": bias, "vctrl_exit": vctrl,
             "figures": {"standby_vctrl_entry_v": entry_vctrl, "standby_vctrl_shared_v": shared, "standby_vctrl_exit_v": vctrl,
                         "standby_vctrl_droop_mv": (shared - vctrl) * 1e3, "standby_supply_ua": current * 1e6,
-                        "standby_bias_after_exit_ns": (bias - exit_at) * 1e9}}
+                        "standby_bias_after_exit_ns": (bias - exit_at) * 1e9,
+                        "standby_fvco_rises": len(stopped)}}
 
 
 # ---------------------------------------------------------------------------
@@ -659,6 +664,7 @@ def main():
     hold = hold_run(context, trim, vctrl, {"nodes": entry_nodes, "ref_first": ref_first}, entry_taken, standby_at)
     hold_nodes, hold_taken = read_state(context.folder / "standby_hold.ic")
     held = hold_figures(context, hold, entry_nodes["xpll.vctrl"])
+    hold["bias_rise"] = held["bias_rise"]
     print(f"# standby_*: standby_hold, every block on transistors at a {HOLD_STEP * 1e9:g} ns step, pll_logic from SLEEP")
     print_figures({"standby_us": (hold["exit"] + entry_taken - standby_at) * 1e6, **held["figures"]})
 

@@ -354,7 +354,66 @@ the behavioural steps the check run with the behavioural ring missed its
 count, because that model runs 3 to 4 % away from its block run, so only the
 settling figures of those steps are given.
 
-6 Limits of These Results
+6 Standby and Relock
+--------------------
+
+The standby bench (benches/standby.py, ``signoff sim signoff/pll.toml
+standby --corner typical``) shows the standby path on transistors at typical,
+with pll_logic cosimulated in every run, in five transient runs that hand
+their node voltages on by ngspice's wrnodev:
+
+======================  ==============================================  ============
+Run                     What it holds                                   Step
+======================  ==============================================  ============
+entry_start             the closed-loop start up to the first           28 ps
+                        comparison; ring start, divider delay
+standby_entry           from the same start, five comparisons in lock,  28 ps
+                        then the standby pin; the sequencer holds the
+                        PFD and divider and stops bias, ring and pump
+standby_hold            100 us of standby from standby_entry's final    20 ns largest
+                        voltages, the logic started in SLEEP
+                        (START_SLEEP), then the exit and the bias's
+                        microsecond up to the cycle that enables the ring
+relock_settle           from standby_hold's final voltages: the ring's  1 ns largest
+                        enable, the release and 7 us of relock, the ring
+                        as the fitted oscillator gated by its enable and
+                        started with its measured start-up delay
+relock_check            the same start with every block on transistors  28 ps
+                        up to ten reference cycles after the release
+======================  ==============================================  ============
+
+The presets come from oscillator block runs at bands 4 and 28, three control
+voltages in the band found, and one run of the loop deck at 0.85 V that moves
+the quadratic onto the ring as the loop deck loads it; the pump's trim is the
+code of least DC mismatch at 0.85 V. relock_us follows the lock_time
+criterion of the loop bench, counted from the fall of the standby pin, and the
+first phase error after the release is given by both relock runs. The bench
+checks the entry's order (out_en, then the PFD and divider holds, then bias,
+ring and pump), that nothing but the bias comes on in standby, that the ring
+does not run, and the exit's order against doc/blocks/logic.rst section 1.6:
+the bias 50 cycles ahead, the ring enabled 3 reference cycles (60 ns) before
+the release, div_rst falling on a rising reference edge and retimed to the
+ring by the divider, and pfd_rst on the next falling edge.
+
+The figures of the clean CI run are given in doc/datasheet_rows.rst. In a
+development run of these decks at typical (schematic with the extracted pump;
+the first three runs by ``signoff sim signoff/pll.toml standby --corner
+typical``, the relock runs by hand from the same folder), with the standby run
+at a 5 ns largest step and its reference times rounded to 0.1 ns near the exit
+(since mended), the relock took 4.83 us
+against 5 us, the first phase error after the release was 6.45 ns in
+relock_settle and 6.66 ns in relock_check, the ring counted no wrong ratio in
+the ten cycles, and vctrl moved from 0.8668 V in lock to 0.8636 V as C2 and C3
+shared their charge with C1, and by under 0.02 mV over the 100 us after that.
+The same standby run at a 20 ns largest step gave the same vctrl to 0.01 mV and
+the same supply current, and takes about a third of the CPU time. The first
+phase error is a third of a reference period and takes most of the relock
+time; its cause is not yet traced (signoff/pending, relock-first-error). In
+standby the supply draws 83 uA 2 to 5 us in and 289 uA from 60 us on, while
+the ring's tail bias, left floating, droops from 0.39 to 0.19 V
+(signoff/pending, standby-current).
+
+7 Limits of These Results
 -------------------------
 
 The loop runs on schematics with estimated wire loads, and an extracted ring

@@ -215,3 +215,18 @@ def test_entry_order_fails():
         entry_order(REF_RISE, REF_FALL, stops={"bias": "late"}, period=T_REF, **times)
     with pytest.raises(MeasureError):
         entry_order(REF_RISE, REF_FALL[::-1], stops=stops, period=T_REF, **times)
+
+
+# ---- Reference times after 100 us of standby --------------------------------
+
+def test_reference_wave_digits():
+    # at 200 us six digits resolve 100 ps, so an edge 60 ps past the grid and its top 60 ps
+    # later both round to 200.0001 us
+    from benches.loop import reference_wave
+    edges_at = 200e-6 + 60e-12 + T_REF * np.arange(4)
+
+    def times(text):
+        return [float(point.split()[0]) for point in text.split("pwl(")[1].rstrip(")").split("\n+ ")]
+
+    assert np.all(np.diff(times(reference_wave(1.8, edges_at, 10))) > 0)
+    assert not np.all(np.diff(times(reference_wave(1.8, edges_at))) > 0)
