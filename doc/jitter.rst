@@ -186,9 +186,12 @@ The output phase noise by source is shown in the figure below.
 
 .. figure:: plots/phase_noise.png
 
-   Output phase noise by source at 720 MHz, typical, from the spectra table of
-   the run above (``--table``), drawn by doc/plots/phase_noise.py. The dotted
-   line is the ring without the loop. Estimate from the schematic.
+   Output phase noise by source at 720 MHz, typical, from the spectra table
+   that ``model/jitter_budget.py PARAMS --table`` made from the model.params of
+   ``signoff sim signoff/pll.toml model --corner typical`` at cce8096
+   (jitter_rms_ps 111.5, output -66.7 dBc/Hz at 100 kHz and -76.2 dBc/Hz at
+   1 MHz), drawn by doc/plots/phase_noise.py. The dotted line is the ring
+   without the loop. Estimate from the schematic with the extracted pump.
 
 5 Limits of These Results
 -------------------------

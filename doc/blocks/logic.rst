@@ -63,7 +63,7 @@ Code  State        Outputs high    Leaves when
 ====  ===========  ==============  ==============================================
 
 A cleared enable returns every state to IDLE. Standby (the standby pin or
-CTRL.standby) is taken from any state from BIAS to CAL except COMMIT. A commit
+CTRL.standby) is taken from any state from BIAS to CAL. A commit
 waiting in SEARCH, CLOSE, LOCK_WAIT, LOCKED or CAL moves the sequencer to
 COMMIT, which clears locked and search_done, holds the divider, the PFD and the
 modulator, loads the ratio and goes back to PRESET, so the band search is run
@@ -380,30 +380,33 @@ of the pair, and the bench must then fail.
 ---------
 
 The figures in this section come from ``signoff sim signoff/pll.toml logic
---corner typical``, on the loop model with tests/cases/model_typical.params,
-which the model bench made from the schematic block runs of the typical
-corner. They are figures of the model, not of transistors. The bench printed
-failures = 0, cases = 10, latches = 0 and reset_unknowns = 0, and took 16 s of
-wall time and 17 s of CPU time with the build up to date. Building the bench
-in Verilator takes about 25 s of wall time and 35 s of CPU time more. The main results of the cases are given in the
-table below. Balance is the difference of the mean UP and DN on-times over
-1000 cycles, relative to their mean.
+--corner typical`` at commit cce8096, on the loop model with
+tests/cases/model_typical.params, which the model bench made from the
+schematic block runs of the typical corner. They are figures of the model, not
+of transistors. The bench printed failures = 0, cases = 10, latches = 0 and
+reset_unknowns = 0, and took 78 s of wall time and 118 s of CPU time with the
+build up to date, beside one other bench. Building the bench in Verilator takes
+about 25 s of wall time and 35 s of CPU time more. The main results of the
+cases are given in the table below. Balance is the difference of the mean UP
+and DN on-times over 1000 cycles, relative to their mean.
 
 ===========  =====  ===========  =====  =========  ===========================
 Case         Band   Frequency    Trim   Balance    Other
 ===========  =====  ===========  =====  =========  ===========================
-cold_640     30     640.045 MHz  27     -0.044 %   band 29 at 646.28 MHz
-cold_720     20     720.048 MHz  28     0.485 %    band 21 at 713.73 MHz
-cold_800     13     799.983 MHz  28     0.555 %    band 14 at 790.48 MHz
-path_offset  20     720.048 MHz  28     0.485 %    30 ps path offset
-ramp         19     720.018 MHz  25     -0.819 %   at 125 C, trim 26 at -40 C
-cal_fail     20     locked       0      none       cal_fail set, lock kept
-standby      20     720.085 MHz  28     none       relock 1.59 us, first phase
-                                                   error 1.58 ns
+cold_640     32     639.938 MHz  28     -0.390 %   band 31 at 646.00 MHz
+cold_720     22     720.015 MHz  29     0.003 %    band 23 at 714.80 MHz
+cold_800     15     799.995 MHz  30     0.520 %    band 14 at 806.57 MHz
+path_offset  22     720.015 MHz  29     0.003 %    30 ps path offset
+ramp         21     719.860 MHz  28     -0.555 %   at 125 C, trim 27 at -40 C
+cal_fail     -      locked       0      none       cal_fail set, lock kept;
+                                                   band not printed
+standby      22     720.075 MHz  29     none       relock 1.59 us, first phase
+                                                   errors -1.01, 1.22 and
+                                                   -2.11 ns
 ===========  =====  ===========  =====  =========  ===========================
 
-The retune case returned to band 30 at 640 MHz after band 13 at 800 MHz. In
-the loss case the loop relocked at 758.39 MHz after the 5 % reference step,
+The retune case returned to band 32 at 640 MHz after band 15 at 800 MHz. In
+the loss case the loop relocked at 758.41 MHz after the 5 % reference step,
 with lost_lock set and held until it was written. In the model the path offset
 enters path a alone, so the comparator's auto-zero stores it with the
 comparator's own offset and removes it before the chop mean is taken. The
@@ -412,8 +415,9 @@ at 720 MHz, with or without the offset. The chop mean itself acts only on the
 front end's error ahead of the swap (cal_offset_s, 0.0056 ps in this file).
 
 With tests/faults/band_search_farther.patch applied to a copy of the
-repository, the same bench gave failures = 9, every case that runs a band
-search. At 720 MHz the final counts were 515 for band 20 and 508 for band 21,
+repository, the bench gave failures = 9, every case that runs a band
+search, in a run of an earlier version that found band 20 at 720 MHz.
+At 720 MHz the final counts were 515 for band 20 and 508 for band 21,
 and the patched search kept band 21. Its frequency is 0.37 % farther from the
 target, inside the two counts that the frequency check allows, so that case is
 caught by the count check alone.
