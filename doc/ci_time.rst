@@ -5,6 +5,10 @@
 CI Time
 =======
 
+Sections 1 to 5 give the latest clean run that finished, at commit 85c4eed.
+Section 7 gives what was measured at the version that added the flow and
+standby benches, where no whole run has finished yet.
+
 1 Run
 -----
 
@@ -135,3 +139,49 @@ at typical, slow and fast with six calibration runs each, and it failed
 calibration_sign (doc/notes/pump_extracted_calibration.rst). In the clean run
 of 85c4eed, with the balance measured from the calibration runs, they took
 111, 118 and 142 CPU minutes.
+
+7 Version with the Flow and Standby Benches
+-------------------------------------------
+
+A clean run of ``.ci/run`` at commit cce8096, on a fresh clone with an empty
+HOME and nothing else running, was started at 02:56 UTC on 2026-12-24 and
+stopped at 03:17. By then it had built everything, passed the unit tests,
+ended SIGNOFF PASS for signoff/chargepump.toml (its spec check in 165 s) and
+run the vco bench's first eight points, which took 13 to 15 minutes of wall
+time each against 3.0 to 3.8 minutes in the run of 85c4eed, with the same
+decks and cells. It was stopped because at that rate the whole run would have
+taken three to four hours.
+
+The machine of that run gives one process the speed of the earlier one but
+not eight. One pump sample of that run (typical_sample_1), run again alone,
+took 19.9 s of wall time and 36.9 s of CPU time, the 0.6 CPU minutes that
+section 2 gives for a sample run alone. Eight samples started together took 64
+to 83 s of wall time and 63 to 91 s of CPU time each: each process needed
+twice the CPU time for the same work, and the eight ended 83 s after their
+start, where eight run one after another would take 160 s. The run's time on this machine therefore says little of its
+time on the machine of section 1, and it is not given.
+
+What this version adds was measured bench by bench:
+
+==================  ==========================  ===========================================
+Bench               CPU                         Run
+==================  ==========================  ===========================================
+flow                554 to 679 s                ``signoff sim signoff/pll.toml flow`` at
+                                                f923c51, 336 to 426 s of wall time
+standby             5542 s (92 minutes)         ``signoff sim signoff/pll.toml standby
+                                                --corner typical`` at cce8096, 4012 s of
+                                                wall time, beside the model and logic
+                                                benches for its first 18 minutes and
+                                                three loop benches for its last 40
+loop, each corner   one calibration run less    the first calibration round runs 2 codes
+                                                where it ran 3 (7e0a306); each such run
+                                                took 16 to 23 minutes of wall time in the
+                                                loop bench at typical at 4011a0e
+==================  ==========================  ===========================================
+
+On the machine of section 1 the standby bench's chain of runs (presets,
+entry_start, standby_entry, standby_hold, then the two relock runs side by
+side) runs beside the loop benches, whose fast corner took 72 minutes in the
+run of 85c4eed, and the run stays bound by CPU. The CI time
+stays listed in signoff/pending (ci-time).
+

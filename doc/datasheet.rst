@@ -309,9 +309,14 @@ calibration state and the modulator state are kept.
 
 When standby is released, the bias runs for 1 us, and the ring and the pump
 then run for 60 ns before the divider and the PFD are released as in section
-6.1. The 60 ns is longer than the ring's start-up, and the first phase error
-after standby is again about the divider's delay. The lock detector then runs
-and locked rises as after a start. If no band had been found before standby,
+6.1. The 60 ns is longer than the ring's start-up. On transistors at typical
+the first phase error after the release is 6.4 ns, a third of a reference
+period, and the relock takes 4.79 us from the fall of the standby pin
+(section 7.2); the cause of that first error is not yet traced
+(signoff/pending, relock-first-error). In standby the supply draws about
+80 to 290 uA, rising over the 100 us as the ring's floating tail bias droops
+(signoff/pending, standby-current). The lock detector then runs and locked
+rises as after a start. If no band had been found before standby,
 the sequence goes through PRESET and a band search instead.
 
 6.6 Loss of Lock and Calibration Failure
@@ -402,8 +407,16 @@ model bench        Block runs at the corner, the model fitted to them, its
                    transistors.
 logic bench        Ten self-checking cases of the logic around the model, and a
                    reset test in Icarus
-standby bench      Relock on transistors after standby, not built
-logic flow         The logic through the OpenROAD flow, not built
+standby bench      At typical: five comparisons in lock on transistors, the
+                   standby pin, 100 us of standby as its own coarse transient,
+                   then the relock from its final node voltages, once on the
+                   fitted oscillator gated by the ring's enable (relock_settle,
+                   7 us, gives relock_us) and once with every block on
+                   transistors for ten reference cycles (relock_check), with
+                   the logic cosimulated (doc/pll.rst section 6)
+logic flow         pll_logic through the kit's stock OpenROAD flow on
+                   sky130hd, setup and hold at the slow and fast corners with a
+                   5 % derate (doc/blocks/logic.rst section 8)
 =================  =============================================================
 
 The tables of section 7.2 are made by doc/datasheet_rows.py from the values
@@ -412,14 +425,24 @@ that signoff writes for a run (spec/values.csv), and they name that run.
 7.2 Results
 ~~~~~~~~~~~
 
-.. include:: datasheet_rows.rst
+The table of every row, with its limit, figure, margin, place, source and
+run, is made by doc/datasheet_rows.py into doc/datasheet_rows.rst from the
+spec/values.csv of a whole run of both configurations, and is included here
+once made. No whole run has finished at this version yet (doc/ci_time.rst
+section 7), so the file is not yet made; README section 2 gives every row
+from the clean CI run of 85c4eed, and doc/pll.rst section 6 the standby
+bench's figures.
 
 7.3 Lock Transient
 ~~~~~~~~~~~~~~~~~~
 
-The lock transient of loop_settle at each corner is shown in the figure below.
+The lock transient of loop_settle at each corner is drawn by
+doc/plots/lock_transient.py from the lock_transient.csv that the loop bench
+writes in each corner's run folder. No whole run has finished at this version
+yet, so doc/plots/lock_transient.png is not yet made; once made, it is the
+figure below, with this caption.
 
-.. figure:: plots/lock_transient.png
+.. .. figure:: plots/lock_transient.png
 
    Phase error and vctrl of loop_settle from its first comparison, after a 2 ns
    phase error at ratio 14.4, at typical, slow and fast. vctrl is shown less
@@ -428,6 +451,25 @@ The lock transient of loop_settle at each corner is shown in the figure below.
    doc/plots/lock_transient.py from the run named in the title.
 
 The output phase noise by source is shown in doc/jitter.rst section 4.
+
+7.4 Sign-off Verdicts
+~~~~~~~~~~~~~~~~~~~~~
+
+In the clean CI run of 85c4eed (doc/ci_time.rst) ``signoff run
+signoff/chargepump.toml`` ended SIGNOFF PASS and ``signoff run
+signoff/pll.toml`` ended SIGNOFF OPEN: every row that failed was listed in
+signoff/pending. At cce8096, the version that added the flow and standby
+benches, a clean CI run was started and stopped after 21 minutes, once
+signoff/chargepump.toml had ended SIGNOFF PASS, because the machine of that
+run would have needed three to four hours for the whole (doc/ci_time.rst
+section 7). ``signoff run signoff/chargepump.toml --release``, run alone
+outside CI on a tree with the same pump, layout and configuration as cce8096
+(none of them changed after commit fa0bb80), ended SIGNOFF PASS in 2 minutes
+17 s. ``signoff run signoff/pll.toml --release`` has not yet been run to its
+end: a run at 7e0a306, beside the development runs of the standby bench, was
+stopped after about 1 hour 45 minutes, with its loop benches not yet at
+their calibration runs. Its release bars allow no open item, so it cannot pass while
+signoff/pending holds a row of pll:spec.
 
 8 Limitations
 -------------
@@ -439,10 +481,9 @@ again once it is drawn. The settling and step rows come from the fitted
 oscillator, and the loop with every block on transistors runs for ten reference
 cycles only. The band search, the trim search, the cold start and the
 temperature ramps are shown on the model, and the calibration front end's
-decisions on transistors. The standby and relock path is not yet simulated on
-transistors, and the logic has not yet been through the OpenROAD flow. Their
-rows are not measured. The jitter is an estimate, and it misses its limit
-(section 7.2).
+decisions on transistors. The standby path is simulated on transistors at
+typical only, and its relock on the fitted oscillator, with ten cycles on
+transistors. The jitter is an estimate, and it misses its limit (section 7.2).
 
 The block design targets that are not met yet (the band step, tuning and drift
 of the oscillator, the ring's margin for its layout and the pump's own charge

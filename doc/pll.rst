@@ -395,23 +395,66 @@ the bias 50 cycles ahead, the ring enabled 3 reference cycles (60 ns) before
 the release, div_rst falling on a rising reference edge and retimed to the
 ring by the divider, and pfd_rst on the next falling edge.
 
-The figures of the clean CI run are given in doc/datasheet_rows.rst. In a
-development run of these decks at typical (schematic with the extracted pump;
-the first three runs by ``signoff sim signoff/pll.toml standby --corner
-typical``, the relock runs by hand from the same folder), with the standby run
-at a 5 ns largest step and its reference times rounded to 0.1 ns near the exit
-(since mended), the relock took 4.83 us
-against 5 us, the first phase error after the release was 6.45 ns in
-relock_settle and 6.66 ns in relock_check, the ring counted no wrong ratio in
-the ten cycles, and vctrl moved from 0.8668 V in lock to 0.8636 V as C2 and C3
-shared their charge with C1, and by under 0.02 mV over the 100 us after that.
-The same standby run at a 20 ns largest step gave the same vctrl to 0.01 mV and
-the same supply current, and takes about a third of the CPU time. The first
-phase error is a third of a reference period and takes most of the relock
-time; its cause is not yet traced (signoff/pending, relock-first-error). In
-standby the supply draws 83 uA 2 to 5 us in and 289 uA from 60 us on, while
-the ring's tail bias, left floating, droops from 0.39 to 0.19 V
-(signoff/pending, standby-current).
+The figures below come from ``signoff sim signoff/pll.toml standby --corner
+typical`` at commit cce8096, on the schematics with the extracted pump. They
+are given in the table below.
+
+==============================  ==========  ===================================
+Figure                          Value       Run
+==============================  ==========  ===================================
+preset band, vctrl, trim        23, 0.8628  oscillator runs, ring in the loop
+                                V, 32       deck 0.84 % slower than alone
+ring start after its enable     14.24 ns    entry_start
+divider delay, ring to fb       561 ps      entry_start
+first phase error in lock       -2.30 ps    standby_entry, placed by the
+                                            reference plan
+mean phase error, 5 cycles      -92 ps      standby_entry, 0.22 % fast
+entry order                     ok          out_en, then PFD and divider holds
+                                            10.0 ns later, then bias, ring
+                                            and pump 10.0 ns after that
+vctrl in lock, after charge     0.8668,     standby_hold
+sharing, at the exit            0.8636,
+                                0.8636 V
+supply in standby               248 uA      standby_hold, mean over the quiet
+                                            part of the 100 us
+ring edges in standby           1           standby_hold, a slow drift of the
+                                            stopped ring past the buffer's
+                                            threshold, not a running ring
+exit order                      ok          bias 1000 ns, ring 60.0 ns ahead of
+                                            the release; div_rst 1.04 ns after
+                                            a rising edge, pfd_rst 1.04 ns
+                                            after the next falling edge
+first phase error after         6.40 ns     relock_settle
+release                         6.62 ns     relock_check
+relock_us                       4.79 us     relock_settle, from the fall of the
+                                            standby pin (3.66 us after the
+                                            release); row relock_transistors,
+                                            at most 5 us
+static error after relock       -19.7 ps    relock_settle, last 128 cycles
+ring start, fb delay            13.70 ns,   relock_check
+                                564 ps
+ratio count errors              0           relock_check, ten cycles
+ring frequency, first and       +0.23 %,    relock_check, against 720 MHz
+tenth fb period                 -3.14 %
+CPU, wall                       5542 s,     the bench, on the machine of
+                                4012 s      doc/ci_time.rst section 7, partly
+                                            beside other runs
+==============================  ==========  ===================================
+
+The two relock runs agree on the first phase error within 0.22 ns, and the
+ring's start and the divider's delay after the standby run match those of the
+start from the preset within 0.6 ns and 3 ps. vctrl falls by 3.2 mV as C2 and
+C3 share their charge with C1 in the first microsecond, and moves by under
+0.02 mV over the rest of the 100 us. A development run with the standby run
+at a 5 ns largest step, and its reference times rounded to 0.1 ns near the
+exit, gave the same vctrl to 0.01 mV and the same supply current, and
+relock_us of 4.83 us.
+
+The first phase error is a third of a reference period and takes most of the
+relock time; its cause is not yet traced (signoff/pending,
+relock-first-error). The supply in standby is 83 uA 2 to 5 us in and 289 uA
+from 60 us on, while the ring's tail bias ibias_vco, left floating, droops
+from 0.39 to 0.19 V (signoff/pending, standby-current).
 
 7 Limits of These Results
 -------------------------

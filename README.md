@@ -80,7 +80,12 @@ model fitted to each corner's block runs (`doc/blocks/model.rst`,
 | logic_failures | 0 | 0 | none | logic bench (Verilator, model with typical parameters) |
 | logic_cases | ≥ 6 | 10 | none | logic bench |
 | logic_reset | 0 | 0 | none | Icarus reset test |
-| relock_transistors, flow rows | | not built | | listed in `signoff/pending` |
+| relock_transistors | ≤ 5 µs | 4.79 µs | typical | schematic with the extracted pump, standby bench: relock_settle on the fitted oscillator from the standby run's node voltages, `signoff sim signoff/pll.toml standby --corner typical` at cce8096 (`doc/pll.rst` section 6) |
+| setup_slow | ≥ 0 ns | +0.116 ns | slow, 5 % derate | routed layout of the logic, flow bench, `signoff sim signoff/pll.toml flow` at f923c51 (`doc/blocks/logic.rst` section 8) |
+| hold_slow | ≥ 0 ns | +0.326 ns | slow, 5 % derate | routed layout, flow bench at f923c51 |
+| setup_fast | ≥ 0 ns | +1.588 ns | fast, 5 % derate | routed layout, flow bench at f923c51 |
+| hold_fast | ≥ 0 ns | +0.109 ns | fast, 5 % derate | routed layout, flow bench at f923c51 |
+| route_violations | 0 | 0 | none | routed layout, flow bench at f923c51 |
 
 The project's own rows are given in the table below.
 
@@ -130,10 +135,13 @@ and `signoff run signoff/pll.toml` whole, then the list of open items):
 `.ci/run` installs what the project uses, builds every netlist, the
 cosimulated logic and the Verilator model from source, and runs `make test`.
 Its latest clean run (commit 85c4eed, `doc/ci_time.rst`) took 5518 s
-(92 minutes, 582 CPU minutes) on this machine's 8 cores against an aim of 30
-minutes, and ended SIGNOFF PASS for `signoff/chargepump.toml` and SIGNOFF OPEN
-for `signoff/pll.toml`. The run is bound by CPU, and the three loop benches
-take 370 CPU minutes of it.
+(92 minutes, 582 CPU minutes) on 8 cores against an aim of 30 minutes, and
+ended SIGNOFF PASS for `signoff/chargepump.toml` and SIGNOFF OPEN for
+`signoff/pll.toml`. The run is bound by CPU, and the three loop benches take
+370 CPU minutes of it. The flow and standby benches came after it: the flow bench took 9 to 11 CPU
+minutes at f923c51, and the standby bench 92 CPU minutes and 67 minutes of
+wall time at cce8096, on a slower machine and partly beside other runs. No
+whole run has finished at this version yet (`doc/ci_time.rst` section 7).
 
 The datasheet's row tables (`doc/datasheet_rows.rst`) and its lock transient
 plot are made from a finished run, the plot with the packages of
