@@ -107,10 +107,14 @@ loop-behavioural: all
 unit: cosim model
 	$(PYTHON) -m pytest -q tests
 
+# The drawn pump's run is short and shares no file with the synthesizer's, so it
+# runs beside it and its log follows.
 signoff: all
 	status=0; \
-	signoff run signoff/chargepump.toml || status=1; \
+	signoff run signoff/chargepump.toml >$(BUILD)/signoff_chargepump.log 2>&1 & pump=$$!; \
 	signoff run signoff/pll.toml || status=1; \
+	wait $$pump || status=1; \
+	cat $(BUILD)/signoff_chargepump.log; \
 	exit $$status
 
 test: unit signoff

@@ -763,8 +763,8 @@ def decisions(context, name, strobe_first):
 # ---------------------------------------------------------------------------
 
 def model_flow(context, arguments):
-    """The model bench's flow at this corner, run first, and the model's own step responses.
-    A missing or failing model fails the bench."""
+    """The model bench's block runs and calibration at this corner, run first, and the model's own
+    step responses. A missing or failing model fails the bench."""
     script, runner = ROOT / "benches" / "model.py", ROOT / "model" / "run.py"
     for path in (script, runner):
         if not path.exists():
@@ -777,7 +777,7 @@ def model_flow(context, arguments):
             spec = importlib.util.spec_from_file_location(name, path)
             modules[name] = importlib.util.module_from_spec(spec)
             spec.loader.exec_module(modules[name])
-        flow, scenario = modules["model_bench"].flow, modules["model_run"].run_scenario
+        flow, scenario = modules["model_bench"].step_flow, modules["model_run"].run_scenario
 
         if arguments.model_params:
             params, figures = arguments.model_params, {}
@@ -790,7 +790,8 @@ def model_flow(context, arguments):
         return {"figures": figures, "trim": code, "table": None if arguments.model_params else params,
                 "phase_step": scenario(params, "phase_step", folder, trim=code),
                 "ref_step": scenario(params, "ref_step", folder, trim=code)}, \
-            f"model/run.py on {arguments.model_params}" if arguments.model_params else "benches/model.py flow and model/run.py at this corner"
+            f"model/run.py on {arguments.model_params}" if arguments.model_params else \
+            "benches/model.py step_flow (block runs, no lock-state ripple) and model/run.py at this corner"
     except Exception as error:
         raise BenchError(f"the model flow failed: {type(error).__name__}: {str(error).splitlines()[0] if str(error) else ''}") from error
 

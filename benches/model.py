@@ -123,6 +123,33 @@ def flow(folder=None, corner="typical", vdd=1.8, temp=27.0, report=print):
     return {"params": path, "figures": figures, "jitter": jitter, "notes": jitter_budget.notes()}
 
 
+def step_flow(folder=None, corner="typical", vdd=1.8, temp=27.0, report=print):
+    """Block runs and the model's calibration at one corner, for a bench that runs the model's step
+    responses against its own. The lock-state ripple and the noise runs bear on no step response,
+    so they are left out and the ring's ripple is taken as zero. Returns the params file and the
+    calibration's figures."""
+    from model.run import run_scenario
+    from benches.refspur import WAVE_POINTS
+
+    started = time.time()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    place = blockruns.Corner(folder, corner, vdd, temp)
+    params, details = blockruns.measure(place)
+    params["spur_wave_v"] = np.zeros(WAVE_POINTS)
+    for key, value in details.items():
+        report(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
+    path = place.folder / "model.params"
+    write_params(path, params, [f"block runs of corner {place.corner} at {place.temp:g} C, {place.vdd} V, by benches/model.py,",
+                                "without the lock-state ripple"])
+
+    cal = run_scenario(path, "cal", place.folder / "scenarios")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures = {"cal_code": cal["cal_code"], "cal_residual_ps": cal["cal_residual_ps"],
+               "bench_cpu_s": round(usage.ru_utime + usage.ru_stime - before.ru_utime - before.ru_stime, 1),
+               "bench_wall_s": round(time.time() - started, 1)}
+    return {"params": path, "figures": figures}
+
+
 def print_figures(figures):
     for key, value in figures.items():
         print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")

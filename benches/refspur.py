@@ -8,6 +8,7 @@ import re
 import resource
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -110,7 +111,7 @@ def filter_nodes(corner):
     return sorted(nets - {"0", *body.group(1, 2, 3)})
 
 
-def lock_deck(corner, copies, code, vctrl, cycles, probes):
+def lock_deck(corner, copies, code, vctrl, cycles, probes, name="refspur"):
     """Copies of the core with their fb delays; the filter starts at the control voltage."""
     ics = []
     for tag in copies:
@@ -128,7 +129,7 @@ vdd vdd 0 {corner.vdd}
 set num_threads=1
 set filetype=binary
 tran {STEP:.3g} {stop:.6e} 0 {STEP:.3g}
-write refspur.raw
+write {name}.raw
 .endc"""
 
 
@@ -194,13 +195,23 @@ def reference_spur(corner, kvco_hz_per_v, vctrl=VCTRL, code=None):
 
     delays = {"a": -skew - PROBE_SPAN, "b": -skew}
     probes = [f"{kind}({name}{tag})" for tag in delays for kind, name in (("i", "vq"), ("v", "vctrl"), ("v", "vcp"))]
-    run_ngspice(corner, "refspur_lock", lock_deck(corner, delays, code, vctrl, SETTLE + CYCLES + 1, probes))
-    waves = raw.read_raw(corner.folder / "refspur.raw")
+    # The copies share no node, so each runs in its own deck, side by side.
+    names = {tag: f"refspur_lock_{tag}" for tag in delays}
+    with ThreadPoolExecutor(len(delays)) as pool:
+        runs = [pool.submit(run_ngspice, corner, names[tag],
+                            lock_deck(corner, {tag: delay}, code, vctrl, SETTLE + CYCLES + 1,
+                                      [probe for probe in probes if probe.endswith(f"{tag})")], names[tag]))
+                for tag, delay in delays.items()]
+        for run in runs:
+            run.result()
+    waves = {tag: raw.read_raw(corner.folder / f"{names[tag]}.raw") for tag in delays}
     period = 1 / REF_HZ
     start = FIRST_EDGE - 1e-9 + SETTLE * period
-    charge = {tag: charge_per_cycle(waves, tag, SETTLE, CYCLES) for tag in delays}
-    ripple = {tag: spur.period_wave(waves["time"], waves[f"v(vctrl{tag})"], period, start, CYCLES, WAVE_POINTS) for tag in delays}
-    swing = {tag: spur.period_wave(waves["time"], waves[f"v(vcp{tag})"], period, start, CYCLES, WAVE_POINTS) for tag in delays}
+    charge = {tag: charge_per_cycle(waves[tag], tag, SETTLE, CYCLES) for tag in delays}
+    ripple = {tag: spur.period_wave(waves[tag]["time"], waves[tag][f"v(vctrl{tag})"], period, start, CYCLES, WAVE_POINTS)
+              for tag in delays}
+    swing = {tag: spur.period_wave(waves[tag]["time"], waves[tag][f"v(vcp{tag})"], period, start, CYCLES, WAVE_POINTS)
+             for tag in delays}
 
     # Zero net charge between the copies
     icp = (charge["b"] - charge["a"]) / PROBE_SPAN

@@ -62,7 +62,8 @@ vdd, vss              supply     1.8 V and ground
 benches/loop.py is the loop bench. It runs every block from the schematic and
 the control logic (rtl/pll_logic.sv, which holds the modulator) through
 d_cosim, and presets the loop from its own block runs at the corner. It runs
-the model bench's flow at the same corner first (section 3.4).
+the model bench's block runs and the model's calibration at the same corner
+first (section 3.4).
 
 3.1 Presets
 ~~~~~~~~~~~
@@ -225,6 +226,13 @@ output. A model flow that fails fails the bench. While working,
 ``--model-params FILE`` runs the model on a given params file in place of the
 model bench's flow, and ``--no-model`` leaves the model out, presets the DC
 balance code of pump_balance and prints neither step comparison.
+
+The bench runs the model bench's block runs itself (benches/model.py,
+step_flow), but not its lock-state ripple run or its noise runs, which bear on
+no step response, and the model's ring then takes its ripple as zero. On the
+parameters of the loop bench at typical in the clean CI run of 583ac24, the
+zero ripple moved the model's phase and frequency step responses by at most
+0.035 ps against a 2 ns step, and the calibration still ended on code 32.
 
 4 Results
 ---------

@@ -246,8 +246,8 @@ the control voltage (within one step of the code the calibration ends on,
 since Q/t_on is below one step). A short run of the two drivers gives the fb
 delay that aligns the edges at the detector's inputs. Two copies then run
 three reference cycles to settle and ten to measure, one with aligned edges
-and one with fb 60 ps earlier, and the ripple of vctrl is interpolated to the
-phase of zero net charge. A residual of 0.5 fC a cycle already doubles the
+and one with fb 60 ps earlier, each in its own deck side by side, and the
+ripple of vctrl is interpolated to the phase of zero net charge. A residual of 0.5 fC a cycle already doubles the
 ripple, so the phase matters more than the pump's own transient. The spur is
 the first FM sideband, 20 log10(Kvco A / (2 f_ref)), with A the 50 MHz
 amplitude of vctrl. The run also exports one period of the ripple on 200
