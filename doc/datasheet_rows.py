@@ -208,7 +208,9 @@ def collect(values_paths, config_paths, sources_path, pending_path, partial=Fals
                 raise RowsError(f"row {name} is in both {owner[name]} and {path}")
             if unit != row.unit:
                 raise RowsError(f"{path}: row {name} is in '{unit}', its configuration in '{row.unit}'")
-            if netlist == "schematic" and "extracted" in row.source:
+            # A configuration with one extracted cell among schematics writes "schematic", so only a
+            # wholly extracted source can be told from its run.
+            if netlist == "schematic" and row.source == "extracted layout":
                 raise RowsError(f"{path}: row {name} ran on the schematic, its source is {row.source}")
             row.values.append((value, where, netlist))
 

@@ -172,6 +172,12 @@ def test_schematic_under_an_extracted_source(tmp_path):
         collect([CASES / "values.csv", path])
 
 
+def test_extracted_pump_among_schematics(tmp_path):
+    lines = case_lines(lambda lines: [line.replace("0.623,%,configured", "0.623,%,schematic") for line in lines])
+    rows = collect([written(tmp_path, lines)], partial=True)
+    assert ("0.623", "schematic") in {(f"{value:g}", netlist) for value, _, netlist in rows["mismatch"].values}
+
+
 def test_sources_must_cover_every_row(tmp_path):
     text = (CASES / "sources.toml").read_text().replace("band ", "band_old ")
     with pytest.raises(RowsError, match="band_old"):
