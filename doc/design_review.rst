@@ -243,9 +243,10 @@ The review of the first closed loop gave the cases listed in the table below.
      - The loop bench preset the trim code of least DC mismatch, while
        static_phase_error is specified with the calibration's result.
      - Moderate
-     - The loop bench runs the model bench's flow first at the same
-       corner, presets the code that the calibration logic ends on in the
-       model, prints it (preset_trim) and names its source.
+     - The loop bench runs the model bench's block runs and the model's
+       calibration first at the same corner (benches/model.py,
+       step_flow), presets the code that the calibration logic ends on in
+       the model, prints it (preset_trim) and names its source.
      - Loop bench at every corner, figures preset_trim and
        model_cal_code.
    * - C4
@@ -306,3 +307,128 @@ The review of the first closed loop gave the cases listed in the table below.
        loop_step). The logic keeps the commit.
      - Loop bench, frequency_step_error_pct at every corner. Logic bench
        case retune (640 to 800 MHz and back).
+
+The review of the logic, the model and the drawn pump, made before the ring's
+noise is fixed, gave the cases listed in the table below. A case marked open
+has its test still to be made, and its figure or part stands in
+signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - E1
+     - The ring's tail current carries the flicker noise of vco_vi's
+       diodes, mirrored 1:42 into the tails. The jitter budget gives 111.8,
+       106.0 and 113.8 ps at typical, slow and fast against 45, 111.4 ps of
+       it from the tail current (0.86 ppm/rtHz at 100 kHz).
+     - Serious
+     - Open. At least 10 dB less relative noise of the total tail current
+       from 100 kHz to 2 MHz at every corner, by gate area, mirror current,
+       length and a split of the tail into a fixed, filtered part and a
+       tuning part that carries about 35 % at 0.85 V.
+     - A .noise bench of the tail circuit at three corners before and
+       after, and the jitter row (listed, jitter).
+   * - E2
+     - A filtered bias node empties in standby when vco_en clamps the tail
+       gates, and at cold start the band search would begin on a node
+       partly charged.
+     - Serious
+     - Open, with E1. The node is held behind a switch in standby, the ring
+       is stopped by switches in series with its tails, and a bypass
+       serves cold start only and settles before the preset ends.
+     - Relock in the model and on transistors with the node in both, the
+       node's droop over 100 us of standby at 125 C, and the logic bench's
+       cold start.
+   * - E3
+     - The bandwidth spans 0.664 to 0.869 MHz over the corners, so a
+       larger Icp or K' brings the top corner past 1.2 MHz and the third
+       pole nearer the crossover.
+     - Moderate
+     - Open, with E1. K' is set first, then Icp, so that the bandwidth stays
+       within about 0.5 to 1.05 MHz at every corner and ratio.
+     - The bandwidth and phase-margin rows with their margins.
+   * - E4
+     - The model's first phase error after standby is 0.20 ns and the
+       transistor run's 6.4 ns (standby bench at cce8096), so the model's
+       relock starts from a cleaner exit than the circuit makes.
+     - Serious
+     - Open. The cause is to be found on transistors and mended in the
+       sequencer or the circuit, or carried into the model.
+     - Both print the first phase error after release and relock_us, and
+       agree within 20 % (listed, relock-first-error).
+   * - E5
+     - The PFD's reset (151 to 257 ps) is shorter than the settling of the
+       switches' cascode drains, so the pump's net charge may not be linear
+       in the phase offset near zero, where the modulator swings the phase.
+     - Serious
+     - Open. The net charge a cycle against the UP-DN offset from -4 to
+       +4 ns at three corners on the extracted pump with the real PFD,
+       carried into the model's pump; a longer reset where it folds noise
+       past its budget. An offset current is not a fix, because the
+       calibration balances on-times.
+     - The curve's figures, fractional_spur and jitter with it.
+   * - E6
+     - The closed-loop calibration runs take about a quarter of CI's CPU
+       time, while the specification runs calibration in the model.
+     - Serious
+     - Open. calibration_sign from a lock-state run of PFD, pump, filter
+       and the calibration front end, with the modulator's phase sequence
+       replayed; one closed-loop calibration run at typical outside CI.
+     - calibration_sign at three corners, and doc/ci_time.rst from a clean
+       run (listed, ci-time).
+   * - E7
+     - The logic bench never reads the model's violation count, so a
+       vctrl past a rail inside a logic case passes.
+     - Serious
+     - Open. Every bench that runs the model gates on its count.
+     - A planted violation, as a patch applied to a copy, fails the logic
+       bench.
+   * - E8
+     - The model's pump range check compares the table with itself, and a
+       vcp that leaves the table is held silently.
+     - Moderate
+     - Open. The pump's current is checked against the trim span and vcp
+       against the pump's compliance.
+     - A unit case for each.
+   * - E9
+     - Standby asked in BIAS, PRESET or SEARCH passes SLEEP_IN, which
+       enables the ring and the pump for a cycle, and LOCK_WAIT has no way
+       out after a loss of lock that drift past the band's headroom causes.
+     - Moderate
+     - Open. Straight to SLEEP from the open-loop states, and a timeout in
+       LOCK_WAIT back to the preset and band search.
+     - A logic-bench case for each.
+   * - E10
+     - The modulator's three accumulators chained in one fdiv cycle, about
+       10 ns at slow against an fdiv period near 7.4 ns.
+     - Serious
+     - The modulator is pipelined (rtl/mash111.sv), fdiv is constrained at
+       6.131 ns (the ring's top of 1468.0 MHz over 9) and the two clocks
+       are asynchronous groups (doc/blocks/logic.rst section 8).
+     - The flow bench's rows setup_slow, hold_slow, setup_fast and
+       hold_fast (met in the clean CI run of 583ac24), and the modulator's
+       unit tests (tests/test_mash.py).
+   * - E11
+     - The pump's layout script has grown its own router, shape store and
+       spacing check (1892 lines).
+     - Moderate
+     - Open. One set of drawing primitives, each group a placement list,
+       fixed tracks chosen by hand, with Magic's DRC and netgen's LVS as
+       the only checks.
+     - The drawn pump's configuration unchanged (DRC, LVS,
+       pump_mismatch_drawn, the layout fault) and its wiring capacitance
+       within 20 % of 1973 fF.
+   * - E12
+     - doc/corners.rst holds divider and pump rows from older trees, and
+       the loop filter's crossings never ran.
+     - Moderate
+     - Open. make corners again on the current tree, the pump on its
+       extracted layout with mismatch, the filter with its passives'
+       settings.
+     - doc/corners.rst from that run.
