@@ -5,9 +5,11 @@
 CI Time
 =======
 
-Sections 1 to 5 give the latest clean run that finished, at commit 85c4eed.
-Section 7 gives what was measured at the version that added the flow and
-standby benches, where no whole run has finished yet.
+Sections 1 to 5 give the clean run at commit 85c4eed, before the flow and
+standby benches. Section 7 gives what was measured of those benches, section 8
+the clean run at 583ac24 that first held them, which took 124 minutes, and
+section 9 the latest clean run, at 8a3b93b, which took 80 minutes after the
+cuts of section 8.
 
 1 Run
 -----
@@ -185,3 +187,116 @@ side) runs beside the loop benches, whose fast corner took 72 minutes in the
 run of 85c4eed, and the run stays bound by CPU. The CI time
 stays listed in signoff/pending (ci-time).
 
+8 Clean Run at 583ac24
+----------------------
+
+A clean run of ``.ci/run`` at commit 583ac24 (the flow and standby benches of
+section 7), on a fresh clone with an empty HOME and nothing else running, was
+started at 04:58 UTC on 2026-12-24 on an 8-core machine. It took 7465 s
+(124 minutes) of wall time and 830 CPU minutes (823 user and 6.5 system),
+which is over the 120-minute limit of CI. Its verdicts were SIGNOFF PASS for
+signoff/chargepump.toml and SIGNOFF OPEN for signoff/pll.toml, whose spec check
+(6642 s) failed only on model_frequency_step and jitter, both listed in
+signoff/pending. The faults were caught in 651 s. Its times by bench are given
+in the table below, from the first to the last write in each run folder and,
+for the command benches, from what they print (bench_wall_s, bench_cpu_s).
+
+==================  ===========  ===========  ==========  ==========
+Bench               Corner       Wall (UTC)   Wall min    CPU min
+==================  ===========  ===========  ==========  ==========
+vco                 9 points     05:01-05:10  4.4 to 5.6  not printed
+pump                48 samples   05:06-05:13  0.5 to 2.5  not printed
+logic               none         05:13-05:15  1.9         not printed
+flow                none         05:14-05:24  10.1        11.6
+model               typical      05:11-05:25  14.3        14.5
+model               slow         05:11-05:25  14.5        14.1
+model               fast         05:11-05:25  14.1        14.2
+standby             typical      05:11-06:12  61.4        54.2
+divider             each         05:25-06:20  44 to 55    not printed
+divider_step        each         05:26-05:59  9.3 to 13.3 not printed
+divider_release     each         05:59-06:19  6.6 to 9.4  not printed
+loop                typical      05:10-06:48  91.1        149.3
+loop                slow         05:10-06:42  91.5        143.0
+loop                fast         05:11-06:51  100.5       167.2
+==================  ===========  ===========  ==========  ==========
+
+signoff ran the vco and pump decks first and started the command benches ten
+minutes in. The loop bench at fast was the critical path: its model flow took
+14 minutes (7.4 of them the lock-state ripple run), its oscillator runs 21, its
+start runs and loop_settle 26, and its two calibration rounds 21 and 18. The
+machine ran at a load of 13 to 15 from 05:11 to 06:20, and the same work took
+far more CPU time under that load than alone. The lock-state ripple run at
+typical took 446 CPU seconds in the model bench and 142 CPU seconds when its
+two copies ran alone as two decks side by side, with the same figure
+(ref_spur_dbc -96.1741 dBc).
+
+The cuts made after this run, at commit 8a3b93b, are given in the table below.
+
+=========================================  ====================================================
+Change                                     Effect, measured
+=========================================  ====================================================
+Loop bench: the model's block runs and     its model part took 246 CPU seconds at typical
+calibration only (benches/model.py,        alone, against 870 for the model bench's whole flow
+step_flow), with no lock-state ripple or   in the run; the model's step responses moved by at
+noise runs and a zero ripple               most 0.035 ps and its calibration code stayed 32
+                                           (doc/pll.rst section 3.4)
+Lock-state copies in two decks side by     72 s of wall time in place of 171 s alone, the same
+side (benches/refspur.py)                  figures to five digits on the extracted pump
+signoff/chargepump.toml beside             about 2.5 minutes off the start
+signoff/pll.toml (Makefile)
+=========================================  ====================================================
+
+Two more cuts were tried and not taken. A largest step of 25 or 50 ps in the
+lock-state run took a half or a third of the CPU time and moved the spur by
+0.23 and 0.26 dB on the extracted pump, but 100 ps moved it by 6.6 dB on the
+schematic, so the 10 ps step stays. Shorter first calibration runs, measured over 2 us after
+their settling in place of the whole 8 us of decisions, would place the
+on-time balance 1.1 codes higher at typical (34.65 against 33.54) from the
+same waveforms of this run, because the on-time difference is still moving
+during the decisions (c45 at typical: 42.1, 46.8 and 57.0 ps over 2, 3 and
+8 us), so the calibration runs keep their length.
+
+9 Clean Run at 8a3b93b
+----------------------
+
+A clean run of ``.ci/run`` at commit 8a3b93b, with the cuts of section 8, on a
+fresh clone with an empty HOME, was started at 07:13 UTC on 2026-12-24 on the
+machine of section 8. Short .noise and .op runs of a study, one ngspice
+process at a time, ran beside it for its first 22 minutes, and one vco_quick
+run of 97 s after them. The run took
+4815 s (80 minutes) of wall time and 550 CPU minutes (545 user and 4.5
+system). Its verdicts were SIGNOFF OPEN for signoff/pll.toml, whose spec check
+(4379 s) failed only on model_frequency_step (24.2 % at slow) and jitter
+(113.8 ps at fast), both listed in signoff/pending, with the three faults
+caught in 395 s, and SIGNOFF PASS for signoff/chargepump.toml, whose spec check
+took 214 s beside it. Every row's figure equals that of the run of 583ac24.
+Its times by bench are given in the table below, taken as in section 8.
+
+==================  ===========  ===========  ==========  ==========
+Bench               Corner       Wall (UTC)   Wall min    CPU min
+==================  ===========  ===========  ==========  ==========
+vco                 9 points     07:13-07:23  3.6 to 6.6  not printed
+pump                48 samples   07:20-07:25  0.6 to 1.9  not printed
+logic               none         07:25-07:27  1.4         not printed
+flow                none         07:27-07:39  12.3        9.7
+model               typical      07:24-07:34  10.1        10.3
+model               slow         07:24-07:34  9.7         9.3
+model               fast         07:24-07:34  9.9         10.0
+standby             typical      07:24-08:07  42.5        33.9
+divider             each         07:34-08:09  27 to 35    not printed
+divider_step        each         07:39-07:59  5.3 to 7.9  not printed
+divider_release     each         07:59-08:11  5.2 to 5.9  not printed
+loop                typical      07:24-08:21  57.5        92.1
+loop                slow         07:24-08:19  54.7        86.0
+loop                fast         07:24-08:26  62.5        102.1
+==================  ===========  ===========  ==========  ==========
+
+The loop bench's model part took 4.1 to 4.5 minutes where it took 14, and the
+machine's load fell, so every bench took less CPU time for the same work than
+in the run of 583ac24: the three loop benches 280 CPU minutes against 459, the
+standby bench 34 against 54. The loop bench at fast stays the critical path,
+started ten minutes in, after the vco and pump decks, and its second
+calibration round ended at 08:26. The run is within the 120-minute limit, and
+still above the 30-minute aim, which stays listed in signoff/pending
+(ci-time). Taking the closed-loop calibration runs out of CI (design review
+E6) is the next cut.

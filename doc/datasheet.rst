@@ -425,51 +425,45 @@ that signoff writes for a run (spec/values.csv), and they name that run.
 7.2 Results
 ~~~~~~~~~~~
 
-The table of every row, with its limit, figure, margin, place, source and
-run, is made by doc/datasheet_rows.py into doc/datasheet_rows.rst from the
-spec/values.csv of a whole run of both configurations, and is included here
-once made. No whole run has finished at this version yet (doc/ci_time.rst
-section 7), so the file is not yet made; README section 2 gives every row
-from the clean CI run of 85c4eed, and doc/pll.rst section 6 the standby
-bench's figures.
+The tables below, with the limit, figure, margin, place, source and run of
+every row, are made by doc/datasheet_rows.py into doc/datasheet_rows.rst from
+the spec/values.csv of the clean CI run of 8a3b93b (doc/ci_time.rst
+section 9).
+
+.. include:: datasheet_rows.rst
 
 7.3 Lock Transient
 ~~~~~~~~~~~~~~~~~~
 
 The lock transient of loop_settle at each corner is drawn by
 doc/plots/lock_transient.py from the lock_transient.csv that the loop bench
-writes in each corner's run folder. No whole run has finished at this version
-yet, so doc/plots/lock_transient.png is not yet made; once made, it is the
-figure below, with this caption.
+writes in each corner's run folder, and is shown in the figure below.
 
-.. .. figure:: plots/lock_transient.png
+.. figure:: plots/lock_transient.png
 
    Phase error and vctrl of loop_settle from its first comparison, after a 2 ns
    phase error at ratio 14.4, at typical, slow and fast. vctrl is shown less
    its mean over the last 128 cycles, which the legend gives. Schematic with
-   the extracted pump and the fitted oscillator, drawn by
-   doc/plots/lock_transient.py from the run named in the title.
+   the extracted pump and the fitted oscillator, clean CI run of 8a3b93b.
 
 The output phase noise by source is shown in doc/jitter.rst section 4.
 
 7.4 Sign-off Verdicts
 ~~~~~~~~~~~~~~~~~~~~~
 
-In the clean CI run of 85c4eed (doc/ci_time.rst) ``signoff run
+In the clean CI run of 8a3b93b (doc/ci_time.rst section 9) ``signoff run
 signoff/chargepump.toml`` ended SIGNOFF PASS and ``signoff run
-signoff/pll.toml`` ended SIGNOFF OPEN: every row that failed was listed in
-signoff/pending. At cce8096, the version that added the flow and standby
-benches, a clean CI run was started and stopped after 21 minutes, once
-signoff/chargepump.toml had ended SIGNOFF PASS, because the machine of that
-run would have needed three to four hours for the whole (doc/ci_time.rst
-section 7). ``signoff run signoff/chargepump.toml --release``, run alone
-outside CI on a tree with the same pump, layout and configuration as cce8096
-(none of them changed after commit fa0bb80), ended SIGNOFF PASS in 2 minutes
-17 s. ``signoff run signoff/pll.toml --release`` has not yet been run to its
-end: a run at 7e0a306, beside the development runs of the standby bench, was
-stopped after about 1 hour 45 minutes, with its loop benches not yet at
-their calibration runs. Its release bars allow no open item, so it cannot pass while
-signoff/pending holds a row of pll:spec.
+signoff/pll.toml`` ended SIGNOFF OPEN: its spec check failed only on
+model_frequency_step (24.2 % at slow) and jitter (113.8 ps at fast), both
+listed in signoff/pending, and its three faults were caught. The clean run of
+583ac24 gave the same verdicts and figures. ``signoff run
+signoff/chargepump.toml --release``, run alone outside CI on a tree with the
+same pump, layout and configuration (none of them changed after commit
+fa0bb80), ended SIGNOFF PASS in 2 minutes 17 s. ``signoff run
+signoff/pll.toml --release`` has not been run to its end at this version. A
+run at 7e0a306 was stopped after about 1 hour 45 minutes, beside the
+development runs of the standby bench. Its release bars allow no open item, so
+it cannot pass while signoff/pending holds a row of pll:spec.
 
 8 Limitations
 -------------

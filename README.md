@@ -46,8 +46,8 @@ on design failures in `doc/notes/`.
 The rows of the specification are given in the table below. The full table,
 with the margin, place, source and run of every row, is in `doc/datasheet.rst`
 section 7, where `doc/datasheet_rows.py` makes it from a run's values. Every figure
-comes from the clean CI run of commit 85c4eed (`doc/ci_time.rst`) unless the
-row says otherwise, on the schematics with estimated wire loads and the charge
+comes from the clean CI run of commit 8a3b93b (`doc/ci_time.rst` section 9)
+unless the row says otherwise, on the schematics with estimated wire loads and the charge
 pump's extracted layout, which every bench simulates (`doc/blocks/chargepump.rst`
 section 9), and is the
 worst over the corners that the row holds (typical, slow and fast, and for the
@@ -61,31 +61,31 @@ model fitted to each corner's block runs (`doc/blocks/model.rst`,
 | range_high | ≥ 800 MHz | 921.3 MHz | slow, −40 °C | schematic, vco bench |
 | band_overlap | ≥ 3 % | 40.8 % | slow, 125 °C | schematic, vco bench |
 | pump_mismatch | ≤ 2 % | 0.421 % | slow, 16 samples | extracted pump, pump bench; 0.413 % on the schematic in the run of d34ac02 (`doc/blocks/chargepump.rst`) |
-| pump_mismatch_drawn | ≤ 2 % | 0.623 % | fast, 16 samples | extracted layout, `signoff/chargepump.toml`, clean CI run of dd3e93e (`doc/blocks/chargepump.rst` section 8) |
-| lock_typical | ≤ 10 µs | 2.42 µs | typical | extracted pump, loop bench run loop_settle; 2.56 µs on the schematic |
-| lock_corners | ≤ 10 µs | 2.76 µs | slow | extracted pump, loop bench run loop_settle; 2.94 µs on the schematic |
-| static_phase_error | ≤ 40 ps | 19.0 ps | fast | extracted pump, loop bench run loop_settle, trim preset to the model's calibration result; 7.08 ps on the schematic |
-| power | ≤ 20 mW | 6.05 mW | typical | extracted pump, loop bench run loop_check; 6.02 mW on the schematic |
-| model_phase_step | ≤ 20 % | 6.24 % | typical | model against loop_settle, extracted pump; 4.40 % on the schematic |
-| model_frequency_step | ≤ 20 % | 24.3 % (unmet) | slow | model against loop_step, extracted pump; 23.4 % on the schematic; listed in `signoff/pending` (`doc/notes/loop_frequency_step_tail.rst`) |
+| pump_mismatch_drawn | ≤ 2 % | 0.623 % | fast, 16 samples | extracted layout, `signoff/chargepump.toml` (`doc/blocks/chargepump.rst` section 8) |
+| lock_typical | ≤ 10 µs | 2.38 µs | typical | extracted pump, loop bench run loop_settle |
+| lock_corners | ≤ 10 µs | 2.74 µs | slow | extracted pump, loop bench run loop_settle |
+| static_phase_error | ≤ 40 ps | 25.7 ps | fast | extracted pump, loop bench run loop_settle, trim preset to the model's calibration result |
+| power | ≤ 20 mW | 6.04 mW | typical | extracted pump, loop bench run loop_check |
+| model_phase_step | ≤ 20 % | 11.0 % | typical | model against loop_settle, extracted pump |
+| model_frequency_step | ≤ 20 % | 24.2 % (unmet) | slow | model against loop_step, extracted pump; listed in `signoff/pending` (`doc/notes/loop_frequency_step_tail.rst`) |
 | reference_spur | ≤ −35 dBc | −93.3 dBc | fast | lock-state transistor run through the fitted Kvco, model bench, extracted pump |
-| fractional_spur | ≤ −35 dBc | −45.9 dBc | fast | model bench, pump fitted to the extracted pump |
-| fractional_spur_stretch | ≤ −40 dBc | −45.9 dBc | fast | model bench, gates nothing |
+| fractional_spur | ≤ −35 dBc | −47.1 dBc | fast | model bench, pump fitted to the extracted pump |
+| fractional_spur_stretch | ≤ −40 dBc | −47.1 dBc | fast | model bench, gates nothing |
 | jitter | ≤ 45 ps | 113.8 ps (unmet) | fast | linear budget, estimate; listed in `signoff/pending` |
 | bandwidth | 0.4 to 1.2 MHz | 0.664 to 0.869 MHz | slow, fast | linear loop of the fitted model, model bench |
-| phase_margin | ≥ 55° | 62.8° | fast, 800 MHz | linear loop of the fitted model, model bench |
-| relock | ≤ 5 µs | 4.09 µs | slow | model bench, 100 µs of standby |
+| phase_margin | ≥ 55° | 62.8° | fast | linear loop of the fitted model, model bench |
+| relock | ≤ 5 µs | 3.99 µs | typical | model bench, 100 µs of standby |
 | ramp_lock | 0 | 0 | every corner | model bench, 640 and 800 MHz, both directions |
 | ramp_headroom | ≥ 0 mV | 356 mV | slow | model bench |
 | logic_failures | 0 | 0 | none | logic bench (Verilator, model with typical parameters) |
 | logic_cases | ≥ 6 | 10 | none | logic bench |
 | logic_reset | 0 | 0 | none | Icarus reset test |
-| relock_transistors | ≤ 5 µs | 4.79 µs | typical | schematic with the extracted pump, standby bench: relock_settle on the fitted oscillator from the standby run's node voltages, `signoff sim signoff/pll.toml standby --corner typical` at cce8096 (`doc/pll.rst` section 6) |
-| setup_slow | ≥ 0 ns | +0.116 ns | slow, 5 % derate | routed layout of the logic, flow bench, `signoff sim signoff/pll.toml flow` at f923c51 (`doc/blocks/logic.rst` section 8) |
-| hold_slow | ≥ 0 ns | +0.326 ns | slow, 5 % derate | routed layout, flow bench at f923c51 |
-| setup_fast | ≥ 0 ns | +1.588 ns | fast, 5 % derate | routed layout, flow bench at f923c51 |
-| hold_fast | ≥ 0 ns | +0.109 ns | fast, 5 % derate | routed layout, flow bench at f923c51 |
-| route_violations | 0 | 0 | none | routed layout, flow bench at f923c51 |
+| relock_transistors | ≤ 5 µs | 4.79 µs | typical | schematic with the extracted pump, standby bench: relock_settle on the fitted oscillator from the standby run's node voltages (`doc/pll.rst` section 6) |
+| setup_slow | ≥ 0 ns | +0.116 ns | slow, 5 % derate | routed layout of the logic, flow bench (`doc/blocks/logic.rst` section 8) |
+| hold_slow | ≥ 0 ns | +0.326 ns | slow, 5 % derate | routed layout, flow bench |
+| setup_fast | ≥ 0 ns | +1.588 ns | fast, 5 % derate | routed layout, flow bench |
+| hold_fast | ≥ 0 ns | +0.109 ns | fast, 5 % derate | routed layout, flow bench |
+| route_violations | 0 | 0 | none | routed layout, flow bench |
 
 The project's own rows are given in the table below.
 
@@ -99,8 +99,8 @@ The project's own rows are given in the table below.
 | calibration_sign | 1 | 1 | loop bench on the extracted pump, calibration runs 4 codes either side of the on-time balance measured in the first three runs |
 
 The calibration runs of the loop bench measured the on-time balance at codes
-32.8, 31.9 and 34.2 at typical, slow and fast, where one code moves the UP
-less DN on-time by 5.0, 5.1 and 4.4 ps. The runs 4 codes either side of it
+33.5, 32.4 and 35.0 at typical, slow and fast, where one code moves the UP
+less DN on-time by 5.0, 5.0 and 4.4 ps. The runs 4 codes either side of it
 gave no wrong decision of 16 at any corner. The fault runs (a loop filter R1
 of half length, a divider released one period late, a band search keeping the
 farther band) were each caught.
@@ -134,14 +134,11 @@ and `signoff run signoff/pll.toml` whole, then the list of open items):
 
 `.ci/run` installs what the project uses, builds every netlist, the
 cosimulated logic and the Verilator model from source, and runs `make test`.
-Its latest clean run (commit 85c4eed, `doc/ci_time.rst`) took 5518 s
-(92 minutes, 582 CPU minutes) on 8 cores against an aim of 30 minutes, and
-ended SIGNOFF PASS for `signoff/chargepump.toml` and SIGNOFF OPEN for
-`signoff/pll.toml`. The run is bound by CPU, and the three loop benches take
-370 CPU minutes of it. The flow and standby benches came after it: the flow bench took 9 to 11 CPU
-minutes at f923c51, and the standby bench 92 CPU minutes and 67 minutes of
-wall time at cce8096, on a slower machine and partly beside other runs. No
-whole run has finished at this version yet (`doc/ci_time.rst` section 7).
+Its latest clean run (commit 8a3b93b, `doc/ci_time.rst` section 9) took
+4815 s (80 minutes, 550 CPU minutes) on 8 cores against an aim of 30 minutes,
+and ended SIGNOFF PASS for `signoff/chargepump.toml` and SIGNOFF OPEN for
+`signoff/pll.toml`. The three loop benches take 280 CPU minutes of it, and the
+loop bench at fast, 62 minutes, is its critical path.
 
 The datasheet's row tables (`doc/datasheet_rows.rst`) and its lock transient
 plot are made from a finished run, the plot with the packages of
