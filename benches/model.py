@@ -73,13 +73,18 @@ def lock_and_noise(place, params, details, noise=True):
         return ripple.result(), found.result() if noise else {}
 
 
-def block_params(place, noise=True, report=print):
-    """Block runs, lock-state ripple and noise runs of one corner, as params."""
+def block_params(place, noise=True, report=print, ripple=True):
+    """Block runs, lock-state ripple and noise runs of one corner, as params. Without ripple the
+    lock-state and noise runs are left out, and the ring's ripple is taken as zero."""
     params, details = blockruns.measure(place)
-    ripple, found = lock_and_noise(place, params, details, noise)
-    params["spur_wave_v"] = ripple["spur_wave_v"]
-    details.update({f"lock_{key}": value for key, value in ripple.items()
-                    if key in ("ref_spur_dbc", "trim_code", "charge_aligned_c", "fb_delay_s", "charge_residual_c", "cpu_s")})
+    if ripple:
+        lock, found = lock_and_noise(place, params, details, noise)
+        params["spur_wave_v"] = lock["spur_wave_v"]
+        details.update({f"lock_{key}": value for key, value in lock.items()
+                        if key in ("ref_spur_dbc", "trim_code", "charge_aligned_c", "fb_delay_s", "charge_residual_c", "cpu_s")})
+    else:
+        from benches.refspur import WAVE_POINTS
+        params["spur_wave_v"], found = np.zeros(WAVE_POINTS), {}
     for key, value in details.items():
         report(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
     return params, found
@@ -129,15 +134,11 @@ def step_flow(folder=None, corner="typical", vdd=1.8, temp=27.0, report=print):
     so they are left out and the ring's ripple is taken as zero. Returns the params file and the
     calibration's figures."""
     from model.run import run_scenario
-    from benches.refspur import WAVE_POINTS
 
     started = time.time()
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     place = blockruns.Corner(folder, corner, vdd, temp)
-    params, details = blockruns.measure(place)
-    params["spur_wave_v"] = np.zeros(WAVE_POINTS)
-    for key, value in details.items():
-        report(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
+    params, _ = block_params(place, report=report, ripple=False)
     path = place.folder / "model.params"
     write_params(path, params, [f"block runs of corner {place.corner} at {place.temp:g} C, {place.vdd} V, by benches/model.py,",
                                 "without the lock-state ripple"])

@@ -194,13 +194,12 @@ def reference_spur(corner, kvco_hz_per_v, vctrl=VCTRL, code=None):
     skew = input_skew(corner)
 
     delays = {"a": -skew - PROBE_SPAN, "b": -skew}
-    probes = [f"{kind}({name}{tag})" for tag in delays for kind, name in (("i", "vq"), ("v", "vctrl"), ("v", "vcp"))]
     # The copies share no node, so each runs in its own deck, side by side.
     names = {tag: f"refspur_lock_{tag}" for tag in delays}
     with ThreadPoolExecutor(len(delays)) as pool:
         runs = [pool.submit(run_ngspice, corner, names[tag],
                             lock_deck(corner, {tag: delay}, code, vctrl, SETTLE + CYCLES + 1,
-                                      [probe for probe in probes if probe.endswith(f"{tag})")], names[tag]))
+                                      [f"i(vq{tag})", f"v(vctrl{tag})", f"v(vcp{tag})"], names[tag]))
                 for tag, delay in delays.items()]
         for run in runs:
             run.result()

@@ -11,8 +11,8 @@ from dhow.flow import (antenna_violations, design_area, drc_markers, endpoint_sl
                        worst_endpoint, worst_slacks)
 
 CASES = Path(__file__).parent / "cases"
-STA = (CASES / "flow_sta.log").read_text()
-CHECKS = (CASES / "flow_checks.log").read_text()
+STA = (CASES / "flow_sta_case.txt").read_text()
+CHECKS = (CASES / "flow_checks_case.txt").read_text()
 
 
 def table_blocks(text):
@@ -124,7 +124,7 @@ def test_empty_report():
 # ---- Routing ---------------------------------------------------------------
 
 def test_known_markers():
-    assert drc_markers(CASES / "flow_route_drc.rpt", CASES / "flow_route.log") == 2
+    assert drc_markers(CASES / "flow_route_drc.rpt", CASES / "flow_route_case.txt") == 2
 
 
 def test_clean_route(tmp_path):
@@ -142,7 +142,7 @@ def test_markers_against_log(tmp_path):
 
 def test_missing_route_report(tmp_path):
     with pytest.raises(MeasureError, match="cannot read"):
-        drc_markers(tmp_path / "5_route_drc.rpt", CASES / "flow_route.log")
+        drc_markers(tmp_path / "5_route_drc.rpt", CASES / "flow_route_case.txt")
 
 
 def test_route_log_without_count(tmp_path):
@@ -154,12 +154,12 @@ def test_route_log_without_count(tmp_path):
 def test_garbled_route_report(tmp_path):
     text = (CASES / "flow_route_drc.rpt").read_text().replace("violation type: Short", "viol type Short")
     with pytest.raises(MeasureError, match="not part of a marker"):
-        drc_markers(written(tmp_path, "5_route_drc.rpt", text), CASES / "flow_route.log")
+        drc_markers(written(tmp_path, "5_route_drc.rpt", text), CASES / "flow_route_case.txt")
 
 
 def test_known_antenna_count():
     assert antenna_violations(CHECKS) == 3
-    assert antenna_violations((CASES / "flow_route.log").read_text()) == 0
+    assert antenna_violations((CASES / "flow_route_case.txt").read_text()) == 0
 
 
 def test_antenna_count_missing_or_twice():
