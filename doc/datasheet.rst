@@ -460,10 +460,17 @@ listed in signoff/pending, and its three faults were caught. The clean run of
 signoff/chargepump.toml --release``, run alone outside CI on a tree with the
 same pump, layout and configuration (none of them changed after commit
 fa0bb80), ended SIGNOFF PASS in 2 minutes 17 s. ``signoff run
-signoff/pll.toml --release`` has not been run to its end at this version. A
-run at 7e0a306 was stopped after about 1 hour 45 minutes, beside the
-development runs of the standby bench. Its release bars allow no open item, so
-it cannot pass while signoff/pending holds a row of pll:spec.
+signoff/pll.toml --release`` was run once at 4159ac3, outside CI in a fresh
+clone, and ended SIGNOFF FAIL after 6401 s, as its release bars allow no open
+item. Its spec check passed 30 of 33 items. It failed on the two rows listed
+in signoff/pending, model_frequency_step (24.2 % at slow) and jitter
+(113.8 ps at fast), and gave no value for divider_count at fast, whose
+ngspice run had not finished after 60 minutes. That run took 27 to 35 minutes
+in the clean CI run of 8a3b93b. In the release run the machine was loaded with
+development runs of the ring's new bias beside it (a load of about 20 on
+8 cores), the likely cause, but the divider bench at fast was not
+repeated alone to show it. Its three faults were caught (390 s), and the lock
+check passed.
 
 8 Limitations
 -------------
