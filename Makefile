@@ -11,7 +11,7 @@ CELLS    := $(basename $(notdir $(wildcard schematic/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 PYTHON   ?= python3
 
-.PHONY: all netlists cosim test unit signoff loop loop-whole loop-behavioural clean
+.PHONY: all netlists cosim test unit signoff loop loop-whole loop-behavioural tail-noise clean
 all: netlists $(BUILD)/netlist/chargepump_drawn.spice cosim model layout
 
 # ---------------------------------------------------------------------------
@@ -145,6 +145,16 @@ corners-%: all
 	{ $(CORNER_TIME) signoff sim signoff/corners.toml $* -j 1 --corner slow_passives_low,fast_passives_high \
 	    --out $(CORNERS_OUT)/$*/passives; } > $(CORNERS_OUT)/$*/passives.log 2>&1 || status=1; \
 	exit $$status
+
+# ---------------------------------------------------------------------------
+# Relative noise of the ring's tail current, outside CI
+# ---------------------------------------------------------------------------
+# .noise of vco_vi and the three stages' tails at five corner points, against
+# the ring bias of commit 70c44d1 (about 11 s on five cores).
+
+.PHONY: tail-noise
+tail-noise: netlists
+	$(PYTHON) benches/tail_noise.py --folder $(BUILD)/tail_noise
 
 # ---------------------------------------------------------------------------
 # Oscillator with its ring wire loads doubled, outside CI

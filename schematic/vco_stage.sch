@@ -24,7 +24,7 @@ C {devices/iopin.sym} 0 -60 0 0 {name=p12 lab=vbn}
 C {devices/iopin.sym} 0 -40 0 0 {name=p13 lab=vdd}
 C {devices/iopin.sym} 0 -20 0 0 {name=p14 lab=vss}
 T {starving tails} 180 -140 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 0 0 0 {name=M1 L=0.5 W=168 nf=56 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 0 0 0 {name=M1 L=1 W=270 nf=90 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -32,8 +32,8 @@ C {devices/lab_pin.sym} 220 -30 0 1 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l2 lab=vbp}
 C {devices/lab_pin.sym} 220 30 0 1 {name=l3 lab=tp}
 C {devices/lab_pin.sym} 220 0 0 1 {name=l4 lab=vdd}
-T {14 x the vbp diode in 3 um fingers, L 0.5 for flicker noise} 270 -20 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 160 0 0 {name=M2 L=0.5 W=84 nf=28 mult=1
+T {90 fingers of 3 um, L 1 for flicker noise; 683 uA at typical from the 400 uA vbp diode} 270 -20 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 160 0 0 {name=M2 L=1 W=240 nf=80 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -41,7 +41,7 @@ C {devices/lab_pin.sym} 220 130 0 1 {name=l5 lab=tn}
 C {devices/lab_pin.sym} 180 160 0 0 {name=l6 lab=vbn}
 C {devices/lab_pin.sym} 220 190 0 1 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 220 160 0 1 {name=l8 lab=vss}
-T {14 x the vbn diode in 3 um fingers, 0.7 mA, sets the stage current} 270 140 0 0 0.15 0.15 {}
+T {80 fingers of 3 um, L 1 for flicker noise; 665 uA at typical from the 400 uA vbn diode, sets the stage current} 270 140 0 0 0.15 0.15 {}
 T {tail reservoirs} 180 300 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 400 0 0 {name=C1 model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 370 0 1 {name=l9 lab=tp}

@@ -35,7 +35,7 @@ C {devices/lab_pin.sym} 180 130 0 0 {name=l6 lab=en}
 C {devices/lab_pin.sym} 220 160 0 1 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 220 130 0 1 {name=l8 lab=vss}
 T {as M1} 270 110 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 260 0 0 {name=M3 L=0.15 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 200 260 0 0 {name=M3 L=0.15 W=8 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -43,8 +43,8 @@ C {devices/lab_pin.sym} 220 230 0 1 {name=l9 lab=vbn}
 C {devices/lab_pin.sym} 180 260 0 0 {name=l10 lab=enb}
 C {devices/lab_pin.sym} 220 290 0 1 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 220 260 0 1 {name=l12 lab=vss}
-T {holds vbn low, every tail off} 270 240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 390 0 0 {name=M4 L=0.15 W=4 nf=1 mult=1
+T {holds vbn low, every tail off; sized to the three tails' 720 um2 of gate} 270 240 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 390 0 0 {name=M4 L=0.15 W=16 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -52,9 +52,9 @@ C {devices/lab_pin.sym} 220 360 0 1 {name=l13 lab=vdd}
 C {devices/lab_pin.sym} 180 390 0 0 {name=l14 lab=en}
 C {devices/lab_pin.sym} 220 420 0 1 {name=l15 lab=vbp}
 C {devices/lab_pin.sym} 220 390 0 1 {name=l16 lab=vdd}
-T {holds vbp high} 270 370 0 0 0.15 0.15 {}
+T {holds vbp high, against the PMOS tails' 810 um2 of gate} 270 370 0 0 0.15 0.15 {}
 T {fixed current} 680 -140 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=M5 L=1.5 W=6 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=M5 L=6 W=24 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -62,8 +62,8 @@ C {devices/lab_pin.sym} 720 -30 0 1 {name=l17 lab=ibias}
 C {devices/lab_pin.sym} 680 0 0 0 {name=l18 lab=ibias}
 C {devices/lab_pin.sym} 720 30 0 1 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 720 0 0 1 {name=l20 lab=vss}
-T {diode for the 50 uA from the bias cell, same as its bench load} 770 -20 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 130 0 0 {name=M6 L=1.5 W=6 nf=2 mult=1
+T {diode for the 50 uA from the bias cell, W/L of its bench load, 16 x its area for flicker noise} 770 -20 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 130 0 0 {name=M6 L=6 W=192 nf=32 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -71,8 +71,8 @@ C {devices/lab_pin.sym} 720 100 0 1 {name=l21 lab=pg}
 C {devices/lab_pin.sym} 680 130 0 0 {name=l22 lab=ibias}
 C {devices/lab_pin.sym} 720 160 0 1 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 720 130 0 1 {name=l24 lab=vss}
-T {1:1 copy} 770 110 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 260 0 0 {name=M7 L=1 W=8 nf=2 mult=1
+T {1:8 copy, 400 uA, same L} 770 110 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 260 0 0 {name=M7 L=2 W=128 nf=32 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -80,8 +80,8 @@ C {devices/lab_pin.sym} 720 230 0 1 {name=l25 lab=vdd}
 C {devices/lab_pin.sym} 680 260 0 0 {name=l26 lab=pg}
 C {devices/lab_pin.sym} 720 290 0 1 {name=l27 lab=pg}
 C {devices/lab_pin.sym} 720 260 0 1 {name=l28 lab=vdd}
-T {PMOS diode, L 1 for matching and flicker noise} 770 240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 390 0 0 {name=M8 L=1 W=8 nf=2 mult=1
+T {PMOS diode at 400 uA, L 2 and 256 um2 for flicker noise, low gm/I} 770 240 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 390 0 0 {name=M8 L=2 W=128 nf=32 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -89,8 +89,8 @@ C {devices/lab_pin.sym} 720 360 0 1 {name=l29 lab=vdd}
 C {devices/lab_pin.sym} 680 390 0 0 {name=l30 lab=pg}
 C {devices/lab_pin.sym} 720 420 0 1 {name=l31 lab=vbn}
 C {devices/lab_pin.sym} 720 390 0 1 {name=l32 lab=vdd}
-T {fixed 50 uA into the vbn diode} 770 370 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 520 0 0 {name=M9 L=1 W=4.2 nf=1 mult=1
+T {fixed 400 uA into the vbn diode, 8 x the bias current, which lowers the ring's relative current noise} 770 370 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 520 0 0 {name=M9 L=2 W=33.6 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -98,26 +98,26 @@ C {devices/lab_pin.sym} 720 490 0 1 {name=l33 lab=vdd}
 C {devices/lab_pin.sym} 680 520 0 0 {name=l34 lab=pg}
 C {devices/lab_pin.sym} 720 550 0 1 {name=l35 lab=vr}
 C {devices/lab_pin.sym} 720 520 0 1 {name=l36 lab=vdd}
-T {reference copy for vr} 770 500 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 700 680 0 0 {name=R1 L=7.2 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {105 uA copy for vr, 4 x the current into R/4 so vr's own noise falls 6 dB} 770 500 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 700 680 0 0 {name=R1 L=7.55 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 650 0 1 {name=l37 lab=vr}
 C {devices/lab_pin.sym} 700 710 0 1 {name=l38 lab=rr1}
 C {devices/lab_pin.sym} 680 680 0 0 {name=l39 lab=vss}
-T {4 segments of the bias cell's 7.2 um unit, vr = 0.85 V as a bandgap ratio} 740 660 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 700 770 0 0 {name=R2 L=7.2 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {4 segments, each 4 x the bias cell's 7.2 um unit in width (1.41 um, L 7.55 gives R/4); vr = 0.85 V as a bandgap ratio} 740 660 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 700 770 0 0 {name=R2 L=7.55 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 740 0 1 {name=l40 lab=rr1}
 C {devices/lab_pin.sym} 700 800 0 1 {name=l41 lab=rr2}
 C {devices/lab_pin.sym} 680 770 0 0 {name=l42 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 700 860 0 0 {name=R3 L=7.2 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 700 860 0 0 {name=R3 L=7.55 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 830 0 1 {name=l43 lab=rr2}
 C {devices/lab_pin.sym} 700 890 0 1 {name=l44 lab=rr3}
 C {devices/lab_pin.sym} 680 860 0 0 {name=l45 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 700 950 0 0 {name=R4 L=7.2 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 700 950 0 0 {name=R4 L=7.55 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 920 0 1 {name=l46 lab=rr3}
 C {devices/lab_pin.sym} 700 980 0 1 {name=l47 lab=vss}
 C {devices/lab_pin.sym} 680 950 0 0 {name=l48 lab=vss}
 T {transconductor, NMOS half} 1180 -140 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 0 0 0 {name=M10 L=1 W=20 nf=4 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 0 0 0 {name=M10 L=1 W=160 nf=32 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -125,29 +125,29 @@ C {devices/lab_pin.sym} 1220 -30 0 1 {name=l49 lab=pn}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l50 lab=vctrl}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l51 lab=sn1}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l52 lab=vss}
-T {wide lvt, weak inversion, conducts from about 0.45 V} 1270 -20 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1200 140 0 0 {name=R5 L=7.2 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {wide lvt, weak inversion, conducts from about 0.45 V; 32 fingers carry 8 x the 50 uA scale} 1270 -20 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1200 140 0 0 {name=R5 L=7.65 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 110 0 1 {name=l53 lab=sn1}
 C {devices/lab_pin.sym} 1200 170 0 1 {name=l54 lab=rn1}
 C {devices/lab_pin.sym} 1180 140 0 0 {name=l55 lab=vss}
-T {degeneration, 5 units, one fewer than the PMOS half to lift the top of the range} 1240 120 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1200 230 0 0 {name=R6 L=7.2 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {degeneration, 5 units of 2.85 um width (L 7.65 gives 1/8 of the 0.35 um unit), one fewer than the PMOS half to lift the top of the range} 1240 120 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1200 230 0 0 {name=R6 L=7.65 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 200 0 1 {name=l56 lab=rn1}
 C {devices/lab_pin.sym} 1200 260 0 1 {name=l57 lab=rn2}
 C {devices/lab_pin.sym} 1180 230 0 0 {name=l58 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1200 320 0 0 {name=R7 L=7.2 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1200 320 0 0 {name=R7 L=7.65 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 290 0 1 {name=l59 lab=rn2}
 C {devices/lab_pin.sym} 1200 350 0 1 {name=l60 lab=rn3}
 C {devices/lab_pin.sym} 1180 320 0 0 {name=l61 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1200 410 0 0 {name=R8 L=7.2 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1200 410 0 0 {name=R8 L=7.65 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 380 0 1 {name=l62 lab=rn3}
 C {devices/lab_pin.sym} 1200 440 0 1 {name=l63 lab=rn4}
 C {devices/lab_pin.sym} 1180 410 0 0 {name=l64 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1200 500 0 0 {name=R9 L=7.2 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1200 500 0 0 {name=R9 L=7.65 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 470 0 1 {name=l65 lab=rn4}
 C {devices/lab_pin.sym} 1200 530 0 1 {name=l66 lab=vss}
 C {devices/lab_pin.sym} 1180 500 0 0 {name=l67 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 0 0 0 {name=M11 L=1 W=20 nf=4 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 0 0 0 {name=M11 L=1 W=160 nf=32 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -156,28 +156,28 @@ C {devices/lab_pin.sym} 1480 0 0 0 {name=l69 lab=vr}
 C {devices/lab_pin.sym} 1520 30 0 1 {name=l70 lab=sn2}
 C {devices/lab_pin.sym} 1520 0 0 1 {name=l71 lab=vss}
 T {replica at vr, cancels Vt and sets the zero at 0.85 V} 1570 -20 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1500 140 0 0 {name=R10 L=7.2 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1500 140 0 0 {name=R10 L=7.65 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1500 110 0 1 {name=l72 lab=sn2}
 C {devices/lab_pin.sym} 1500 170 0 1 {name=l73 lab=rm1}
 C {devices/lab_pin.sym} 1480 140 0 0 {name=l74 lab=vss}
 T {as the vctrl side} 1540 120 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1500 230 0 0 {name=R11 L=7.2 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1500 230 0 0 {name=R11 L=7.65 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1500 200 0 1 {name=l75 lab=rm1}
 C {devices/lab_pin.sym} 1500 260 0 1 {name=l76 lab=rm2}
 C {devices/lab_pin.sym} 1480 230 0 0 {name=l77 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1500 320 0 0 {name=R12 L=7.2 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1500 320 0 0 {name=R12 L=7.65 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1500 290 0 1 {name=l78 lab=rm2}
 C {devices/lab_pin.sym} 1500 350 0 1 {name=l79 lab=rm3}
 C {devices/lab_pin.sym} 1480 320 0 0 {name=l80 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1500 410 0 0 {name=R13 L=7.2 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1500 410 0 0 {name=R13 L=7.65 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1500 380 0 1 {name=l81 lab=rm3}
 C {devices/lab_pin.sym} 1500 440 0 1 {name=l82 lab=rm4}
 C {devices/lab_pin.sym} 1480 410 0 0 {name=l83 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1500 500 0 0 {name=R14 L=7.2 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1500 500 0 0 {name=R14 L=7.65 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1500 470 0 1 {name=l84 lab=rm4}
 C {devices/lab_pin.sym} 1500 530 0 1 {name=l85 lab=vss}
 C {devices/lab_pin.sym} 1480 500 0 0 {name=l86 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 0 0 0 {name=M12 L=1 W=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 0 0 0 {name=M12 L=4 W=64 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -185,8 +185,8 @@ C {devices/lab_pin.sym} 1820 -30 0 1 {name=l87 lab=vdd}
 C {devices/lab_pin.sym} 1780 0 0 0 {name=l88 lab=pn}
 C {devices/lab_pin.sym} 1820 30 0 1 {name=l89 lab=pn}
 C {devices/lab_pin.sym} 1820 0 0 1 {name=l90 lab=vdd}
-T {returns the vctrl current} 1870 -20 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 130 0 0 {name=M13 L=1 W=4 nf=1 mult=1
+T {returns the vctrl current, L 4 for flicker noise} 1870 -20 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 130 0 0 {name=M13 L=4 W=64 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -194,34 +194,34 @@ C {devices/lab_pin.sym} 1820 100 0 1 {name=l91 lab=vdd}
 C {devices/lab_pin.sym} 1780 130 0 0 {name=l92 lab=pn}
 C {devices/lab_pin.sym} 1820 160 0 1 {name=l93 lab=vbn}
 C {devices/lab_pin.sym} 1820 130 0 1 {name=l94 lab=vdd}
-T {1:1 into vbn} 1870 110 0 0 0.15 0.15 {}
+T {1:1 into vbn, as M12} 1870 110 0 0 0.15 0.15 {}
 T {transconductor, PMOS half} 2180 -140 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2200 0 0 0 {name=R15 L=7.2 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 2200 0 0 0 {name=R15 L=7.65 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2200 -30 0 1 {name=l95 lab=vdd}
 C {devices/lab_pin.sym} 2200 30 0 1 {name=l96 lab=rp1}
 C {devices/lab_pin.sym} 2180 0 0 0 {name=l97 lab=vss}
-T {degeneration, 6 units} 2240 -20 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2200 90 0 0 {name=R16 L=7.2 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {degeneration, 6 units as R5} 2240 -20 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_2p85.sym} 2200 90 0 0 {name=R16 L=7.65 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2200 60 0 1 {name=l98 lab=rp1}
 C {devices/lab_pin.sym} 2200 120 0 1 {name=l99 lab=rp2}
 C {devices/lab_pin.sym} 2180 90 0 0 {name=l100 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2200 180 0 0 {name=R17 L=7.2 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 2200 180 0 0 {name=R17 L=7.65 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2200 150 0 1 {name=l101 lab=rp2}
 C {devices/lab_pin.sym} 2200 210 0 1 {name=l102 lab=rp3}
 C {devices/lab_pin.sym} 2180 180 0 0 {name=l103 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2200 270 0 0 {name=R18 L=7.2 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 2200 270 0 0 {name=R18 L=7.65 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2200 240 0 1 {name=l104 lab=rp3}
 C {devices/lab_pin.sym} 2200 300 0 1 {name=l105 lab=rp4}
 C {devices/lab_pin.sym} 2180 270 0 0 {name=l106 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2200 360 0 0 {name=R19 L=7.2 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 2200 360 0 0 {name=R19 L=7.65 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2200 330 0 1 {name=l107 lab=rp4}
 C {devices/lab_pin.sym} 2200 390 0 1 {name=l108 lab=rp5}
 C {devices/lab_pin.sym} 2180 360 0 0 {name=l109 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2200 450 0 0 {name=R20 L=7.2 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 2200 450 0 0 {name=R20 L=7.65 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2200 420 0 1 {name=l110 lab=rp5}
 C {devices/lab_pin.sym} 2200 480 0 1 {name=l111 lab=sp1}
 C {devices/lab_pin.sym} 2180 450 0 0 {name=l112 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 620 0 0 {name=M14 L=1 W=20 nf=4 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 620 0 0 {name=M14 L=1 W=160 nf=32 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -230,32 +230,32 @@ C {devices/lab_pin.sym} 2180 620 0 0 {name=l114 lab=vctrl}
 C {devices/lab_pin.sym} 2220 650 0 1 {name=l115 lab=np}
 C {devices/lab_pin.sym} 2220 620 0 1 {name=l116 lab=sp1}
 T {own well at its source, conducts up to vdd - 0.5 V and covers the low end} 2270 600 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2500 0 0 0 {name=R21 L=7.2 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 2500 0 0 0 {name=R21 L=7.65 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2500 -30 0 1 {name=l117 lab=vdd}
 C {devices/lab_pin.sym} 2500 30 0 1 {name=l118 lab=rq1}
 C {devices/lab_pin.sym} 2480 0 0 0 {name=l119 lab=vss}
 T {as the vctrl side} 2540 -20 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2500 90 0 0 {name=R22 L=7.2 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 2500 90 0 0 {name=R22 L=7.65 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2500 60 0 1 {name=l120 lab=rq1}
 C {devices/lab_pin.sym} 2500 120 0 1 {name=l121 lab=rq2}
 C {devices/lab_pin.sym} 2480 90 0 0 {name=l122 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2500 180 0 0 {name=R23 L=7.2 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 2500 180 0 0 {name=R23 L=7.65 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2500 150 0 1 {name=l123 lab=rq2}
 C {devices/lab_pin.sym} 2500 210 0 1 {name=l124 lab=rq3}
 C {devices/lab_pin.sym} 2480 180 0 0 {name=l125 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2500 270 0 0 {name=R24 L=7.2 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 2500 270 0 0 {name=R24 L=7.65 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2500 240 0 1 {name=l126 lab=rq3}
 C {devices/lab_pin.sym} 2500 300 0 1 {name=l127 lab=rq4}
 C {devices/lab_pin.sym} 2480 270 0 0 {name=l128 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2500 360 0 0 {name=R25 L=7.2 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 2500 360 0 0 {name=R25 L=7.65 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2500 330 0 1 {name=l129 lab=rq4}
 C {devices/lab_pin.sym} 2500 390 0 1 {name=l130 lab=rq5}
 C {devices/lab_pin.sym} 2480 360 0 0 {name=l131 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2500 450 0 0 {name=R26 L=7.2 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 2500 450 0 0 {name=R26 L=7.65 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2500 420 0 1 {name=l132 lab=rq5}
 C {devices/lab_pin.sym} 2500 480 0 1 {name=l133 lab=sp2}
 C {devices/lab_pin.sym} 2480 450 0 0 {name=l134 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 620 0 0 {name=M15 L=1 W=20 nf=4 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 620 0 0 {name=M15 L=1 W=160 nf=32 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -264,7 +264,7 @@ C {devices/lab_pin.sym} 2480 620 0 0 {name=l136 lab=vr}
 C {devices/lab_pin.sym} 2520 650 0 1 {name=l137 lab=vbn}
 C {devices/lab_pin.sym} 2520 620 0 1 {name=l138 lab=sp2}
 T {replica at vr, removes vdd from the PMOS half} 2570 600 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 0 0 0 {name=M16 L=1 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2800 0 0 0 {name=M16 L=4 W=32 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -272,8 +272,8 @@ C {devices/lab_pin.sym} 2820 -30 0 1 {name=l139 lab=np}
 C {devices/lab_pin.sym} 2780 0 0 0 {name=l140 lab=np}
 C {devices/lab_pin.sym} 2820 30 0 1 {name=l141 lab=vss}
 C {devices/lab_pin.sym} 2820 0 0 1 {name=l142 lab=vss}
-T {returns the vctrl current} 2870 -20 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 130 0 0 {name=M17 L=1 W=2 nf=1 mult=1
+T {returns the vctrl current, L 4 for flicker noise} 2870 -20 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 130 0 0 {name=M17 L=4 W=32 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -281,9 +281,9 @@ C {devices/lab_pin.sym} 2820 100 0 1 {name=l143 lab=vbn}
 C {devices/lab_pin.sym} 2780 130 0 0 {name=l144 lab=np}
 C {devices/lab_pin.sym} 2820 160 0 1 {name=l145 lab=vss}
 C {devices/lab_pin.sym} 2820 130 0 1 {name=l146 lab=vss}
-T {1:1 out of vbn} 2870 110 0 0 0.15 0.15 {}
+T {1:1 out of vbn, as M16} 2870 110 0 0 0.15 0.15 {}
 T {ring bias} 3180 -140 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3200 0 0 0 {name=M18 L=0.5 W=6 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 3200 0 0 0 {name=M18 L=2 W=192 nf=32 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -291,8 +291,8 @@ C {devices/lab_pin.sym} 3220 -30 0 1 {name=l147 lab=vbn}
 C {devices/lab_pin.sym} 3180 0 0 0 {name=l148 lab=vbn}
 C {devices/lab_pin.sym} 3220 30 0 1 {name=l149 lab=vss}
 C {devices/lab_pin.sym} 3220 0 0 1 {name=l150 lab=vss}
-T {vbn diode, two fingers of the tail's 3 um unit (1:14)} 3270 -20 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3200 130 0 0 {name=M19 L=0.5 W=6 nf=2 mult=1
+T {vbn diode, 400 uA, L 2 and 384 um2 for flicker noise; 1:2.5 per tail in W/L, 1:1.66 in current, the L 1 tail's Vt being 50 mV higher} 3270 -20 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 130 0 0 {name=M19 L=2 W=192 nf=32 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -300,8 +300,8 @@ C {devices/lab_pin.sym} 3220 100 0 1 {name=l151 lab=vbp}
 C {devices/lab_pin.sym} 3180 130 0 0 {name=l152 lab=vbn}
 C {devices/lab_pin.sym} 3220 160 0 1 {name=l153 lab=vss}
 C {devices/lab_pin.sym} 3220 130 0 1 {name=l154 lab=vss}
-T {copy for the PMOS side} 3270 110 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 260 0 0 {name=M20 L=0.5 W=12 nf=4 mult=1
+T {copy for the PMOS side, as M18} 3270 110 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 260 0 0 {name=M20 L=2 W=384 nf=64 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -309,7 +309,7 @@ C {devices/lab_pin.sym} 3220 230 0 1 {name=l155 lab=vdd}
 C {devices/lab_pin.sym} 3180 260 0 0 {name=l156 lab=vbp}
 C {devices/lab_pin.sym} 3220 290 0 1 {name=l157 lab=vbp}
 C {devices/lab_pin.sym} 3220 260 0 1 {name=l158 lab=vdd}
-T {vbp diode, 1:14 to the PMOS tail} 3270 240 0 0 0.15 0.15 {}
+T {vbp diode, 400 uA, L 2 and 768 um2 for flicker noise; 1:1.4 per tail in W/L, 1:1.7 in current} 3270 240 0 0 0.15 0.15 {}
 T {wire loads} 3580 -140 0 0 0.3 0.3 {}
 C {devices/capa.sym} 3600 0 0 0 {name=Cw1 value=2f m=1}
 C {devices/lab_pin.sym} 3600 -30 0 1 {name=l159 lab=enb}
