@@ -30,7 +30,8 @@ RING_STEPS      = 50                    # a cycle of band 0 at 1.3 V, as guessed
 RING_SETTLE     = 12e-9                 # bias and tail nodes after the ring starts from the operating point
 RING_EDGES_SKIP = 3                     # periods after a band change
 RING_PERIODS    = 6                     # a band's segment, in guessed periods
-RING_START      = 18e-9                 # allowance for the start from en
+RING_START      = 40e-9                 # allowance for the start from en (16.3 ns at slow, 125 C, before the
+                                        # ring bias of cd756e8, past 17 ns since; the sequencer leads by 60 ns)
 RING_OTHER_GRID = (0.4, 0.85, 1.3)      # the other temperatures, fitted as ratios to the corner's own
 START_BAND      = 27
 CHECK_BANDS     = (45, 13, 27, 38, 54)  # one a grid voltage, moved along for each temperature

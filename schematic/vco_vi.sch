@@ -130,7 +130,7 @@ C {sky130_fd_pr/res_high_po_2p85.sym} 1200 140 0 0 {name=R5 L=7.65 model=res_hig
 C {devices/lab_pin.sym} 1200 110 0 1 {name=l53 lab=sn1}
 C {devices/lab_pin.sym} 1200 170 0 1 {name=l54 lab=rn1}
 C {devices/lab_pin.sym} 1180 140 0 0 {name=l55 lab=vss}
-T {degeneration, 5 units of 2.85 um width (L 7.65 gives 1/8 of the 0.35 um unit), one fewer than the PMOS half to lift the top of the range} 1240 120 0 0 0.15 0.15 {}
+T {degeneration, 6 units of 2.85 um width (L 7.65 gives 1/8 of the 0.35 um unit), as many as the PMOS half: the sixth sets K' so that the loop's bandwidth stays under 1.05 MHz at fast} 1240 120 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po_2p85.sym} 1200 230 0 0 {name=R6 L=7.65 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 200 0 1 {name=l56 lab=rn1}
 C {devices/lab_pin.sym} 1200 260 0 1 {name=l57 lab=rn2}
@@ -145,7 +145,7 @@ C {devices/lab_pin.sym} 1200 440 0 1 {name=l63 lab=rn4}
 C {devices/lab_pin.sym} 1180 410 0 0 {name=l64 lab=vss}
 C {sky130_fd_pr/res_high_po_2p85.sym} 1200 500 0 0 {name=R9 L=7.65 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 470 0 1 {name=l65 lab=rn4}
-C {devices/lab_pin.sym} 1200 530 0 1 {name=l66 lab=vss}
+C {devices/lab_pin.sym} 1200 530 0 1 {name=l66 lab=rn5}
 C {devices/lab_pin.sym} 1180 500 0 0 {name=l67 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 0 0 0 {name=M11 L=1 W=160 nf=32 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -175,7 +175,7 @@ C {devices/lab_pin.sym} 1500 440 0 1 {name=l82 lab=rm4}
 C {devices/lab_pin.sym} 1480 410 0 0 {name=l83 lab=vss}
 C {sky130_fd_pr/res_high_po_2p85.sym} 1500 500 0 0 {name=R14 L=7.65 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1500 470 0 1 {name=l84 lab=rm4}
-C {devices/lab_pin.sym} 1500 530 0 1 {name=l85 lab=vss}
+C {devices/lab_pin.sym} 1500 530 0 1 {name=l85 lab=rm5}
 C {devices/lab_pin.sym} 1480 500 0 0 {name=l86 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 0 0 0 {name=M12 L=4 W=64 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -402,3 +402,17 @@ C {devices/lab_pin.sym} 4050 550 0 1 {name=l216 lab=vss}
 C {devices/capa.sym} 4050 650 0 0 {name=Cw30 value=2f m=1}
 C {devices/lab_pin.sym} 4050 620 0 1 {name=l217 lab=rq5}
 C {devices/lab_pin.sym} 4050 680 0 1 {name=l218 lab=vss}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1200 590 0 0 {name=R27 L=7.65 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1200 560 0 1 {name=l219 lab=rn5}
+C {devices/lab_pin.sym} 1200 620 0 1 {name=l220 lab=vss}
+C {devices/lab_pin.sym} 1180 590 0 0 {name=l221 lab=vss}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1500 590 0 0 {name=R28 L=7.65 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1500 560 0 1 {name=l222 lab=rm5}
+C {devices/lab_pin.sym} 1500 620 0 1 {name=l223 lab=vss}
+C {devices/lab_pin.sym} 1480 590 0 0 {name=l224 lab=vss}
+C {devices/capa.sym} 4050 780 0 0 {name=Cw31 value=2f m=1}
+C {devices/lab_pin.sym} 4050 750 0 1 {name=l225 lab=rn5}
+C {devices/lab_pin.sym} 4050 810 0 1 {name=l226 lab=vss}
+C {devices/capa.sym} 4050 910 0 0 {name=Cw32 value=2f m=1}
+C {devices/lab_pin.sym} 4050 880 0 1 {name=l227 lab=rm5}
+C {devices/lab_pin.sym} 4050 940 0 1 {name=l228 lab=vss}
