@@ -328,31 +328,43 @@ signoff/pending.
        106.0 and 113.8 ps at typical, slow and fast against 45, 111.4 ps of
        it from the tail current (0.86 ppm/rtHz at 100 kHz).
      - Serious
-     - Open. At least 10 dB less relative noise of the total tail current
-       from 100 kHz to 2 MHz at every corner, by gate area, mirror current,
-       length and a split of the tail into a fixed, filtered part and a
-       tuning part that carries about 35 % at 0.85 V.
-     - A .noise bench of the tail circuit at three corners before and
-       after, and the jitter row (listed, jitter).
+     - Closed. vco_vi copies the bias current 1:8 into diodes of 16 times
+       the area at L 2 to 6 um, the tails are at L 1 um and mirror about
+       1:4 and 1:8, and the transconductor runs at eight times the current
+       (doc/notes/ring_current_flicker.rst section 4). The relative noise
+       of the tail current falls by 11.4 dB or more from 100 kHz to 2 MHz
+       at five corner points, and the jitter row is met at 22.5, 24.5 and
+       21.6 ps. No filtered part was used (E2).
+     - benches/tail_noise.py (``make tail-noise``) against the cell of
+       70c44d1, and the model bench's jitter row at three corners
+       (doc/jitter.rst section 4).
    * - E2
      - A filtered bias node empties in standby when vco_en clamps the tail
        gates, and at cold start the band search would begin on a node
        partly charged.
      - Serious
-     - Open, with E1. The node is held behind a switch in standby, the ring
-       is stopped by switches in series with its tails, and a bypass
-       serves cold start only and settles before the preset ends.
-     - Relock in the model and on transistors with the node in both, the
-       node's droop over 100 us of standby at 125 C, and the logic bench's
-       cold start.
+     - Closed without a filtered node. E1 was met by area, current and
+       length alone, and a filter on vbn or vbp would put a pole inside
+       the loop, because the tuning path passes through the same nodes. So
+       no node has to be held in standby, and en still clamps vbn and vbp.
+       The ring starts from en in 12.9 to 23.1 ns at slow and fast, -40
+       and 125 C, inside the sequencer's ring lead of three reference
+       cycles.
+     - vco_quick's start_en_ns and restart_en_ns at slow and fast, -40 and
+       125 C (doc/blocks/vco.rst section 3.4); the standby bench's
+       relock_transistors row.
    * - E3
      - The bandwidth spans 0.664 to 0.869 MHz over the corners, so a
        larger Icp or K' brings the top corner past 1.2 MHz and the third
        pole nearer the crossover.
      - Moderate
-     - Open, with E1. K' is set first, then Icp, so that the bandwidth stays
-       within about 0.5 to 1.05 MHz at every corner and ratio.
-     - The bandwidth and phase-margin rows with their margins.
+     - Closed. K' was set by a sixth resistor unit in the transconductor's
+       NMOS half (0.519 per volt at typical), and Icp kept at 16 uA. The
+       bandwidth spans 0.756 to 0.976 MHz over the three corners and
+       ratios, the phase margin is 62.9 degrees or more, and R3 and C3
+       keep the third pole at 15.9 MHz.
+     - The bandwidth and phase-margin rows of the model bench at three
+       corners (doc/jitter.rst section 4).
    * - E4
      - The model's first phase error after standby is 0.20 ns and the
        transistor run's 6.4 ns (standby bench at cce8096), so the model's

@@ -116,30 +116,33 @@ and build/netlist.
 -----------------
 
 All figures in this section come from the schematic with estimated wire
-loads, at typical, 27 C and 1.8 V. The parameter file was made by the block
-runs of benches/blockruns.py at typical, and the budget by ``python3
-model/jitter_budget.py PARAMS --run``, whose three decks took 83 s of CPU in
-all. They are model figures, that is, the linear loop fed by simulated block
-data.
+loads and the extracted pump, at typical, 27 C and 1.8 V, with the ring bias
+of doc/notes/ring_current_flicker.rst section 4. The parameter file was made
+by ``signoff sim signoff/pll.toml model --corner typical`` at e72e246, and
+the tables by ``python3 model/loop_linear.py PARAMS`` and ``python3
+model/jitter_budget.py PARAMS`` on that file. They are model figures, that
+is, the linear loop fed by simulated block data.
 
 The loop at each ratio is given in the table below.
 
 =====================  =======  =======  =======  ===========
 Figure                 640      720      800      Unit
 =====================  =======  =======  =======  ===========
-Band                   30       20       13
-vctrl at lock          0.853    0.840    0.846    V
-Trim code              29       29       23
-Kvco                   313.5    352.3    383.8    MHz/V
-Icp                    15.92    15.92    15.73    uA
-Crossover              0.506    0.505    0.491    MHz
-Bandwidth              0.775    0.774    0.749    MHz
-Phase margin           63.6     63.6     63.6     degrees
+Band                   36       26       18
+vctrl at lock          0.845    0.844    0.853    V
+Trim code              32       32       32
+Kvco                   339.9    375.8    407.0    MHz/V
+Icp                    16.01    16.01    16.01    uA
+Crossover              0.548    0.539    0.526    MHz
+Bandwidth              0.850    0.834    0.812    MHz
+Phase margin           63.5     63.6     63.6     degrees
 =====================  =======  =======  =======  ===========
 
-The printed rows are bandwidth_mhz 0.775 (limit 0.4 to 1.2) and
-phase_margin_deg 63.6 (limit 55). Kvco/N stays within 2 % over the ratios,
+The printed rows are bandwidth_mhz 0.850 (limit 0.4 to 1.2) and
+phase_margin_deg 63.5 (limit 55). Kvco/N stays within 5 % over the ratios,
 because K' is a resistor ratio, so the three ratios give nearly the same loop.
+R3 and C3 are those of the plan, so the third pole stays at 15.9 MHz, about
+30 times the crossover.
 
 The measured sensitivities and noise at the 720 MHz lock point are given in
 the table below.
@@ -147,18 +150,21 @@ the table below.
 =======================================  ===============  ==========
 Figure                                   Value            Unit
 =======================================  ===============  ==========
-Ring frequency in the kicked run         739.8            MHz
-Sensitivity of ring1p, rms               1.63             mrad/fC
-Sensitivity of ring1p, least, greatest   -2.54, 2.84      mrad/fC
+Ring frequency in the kicked run         720.4            MHz
+Sensitivity of ring1p, rms               1.56             mrad/fC
 Stage delay                              0.167            cycle
-Stage noise, white, three stages         1641             rad^2/s^2/Hz
-Tail current noise at 100 kHz, 1 MHz     0.86, 0.35       ppm/rtHz
-Bias share at 100 kHz, 1 MHz             0.046, 0.019     ppm/rtHz
-K' of the tail current                   0.664            1/V
-Current-to-frequency gain                0.737
-Pump noise, on, at 100 kHz, 1 MHz        8.4, 7.3         pA/rtHz
-Pump on-time duty                        0.050
+Tail current noise at 100 kHz, 1 MHz     0.114, 0.066     ppm/rtHz
+Bias share at 100 kHz, 1 MHz             0.052, 0.021     ppm/rtHz
+K' of the tail current                   0.624            1/V
+K' of the ring                           0.519            1/V
+Current-to-frequency gain                0.836
+Pump noise, on, at 100 kHz, 1 MHz        8.4, 7.5         pA/rtHz
+Pump on-time duty                        0.049
 =======================================  ===============  ==========
+
+The tail current noise is that of vco_vi and the tails with a noiseless bias
+current, and the bias share is the bias block's part added to it, both read
+from the budget's ring_current.dat and ring_current_bias.dat.
 
 The jitter of each source is given in the table below, beside the plan's
 budget.
@@ -166,21 +172,54 @@ budget.
 =========================  =======  ======  ================================
 Source                     Jitter   Budget  Note
 =========================  =======  ======  ================================
-Ring                       111.6    20      tail current 111.4, stages 5.8
-Bias (ibias_vco)           5.6
-Modulator                  5.7      15
-Pump                       2.4      10      with the filter
-Filter (R1, R3)            2.1
+Ring                       20.3     20      tail current 19.6, stages 5.5
+Bias (ibias_vco)           6.8
+Modulator                  6.2      15
+Pump                       2.5      10      with the filter
+Filter (R1, R3)            2.2
 Reference, PFD, divider    0.15     10      -150 dBc/Hz, 50 fs an edge
-Total                      111.9    29      jitter_rms_ps, limit 45
+Total                      22.5     29      jitter_rms_ps, limit 45
 =========================  =======  ======  ================================
 
-Jitter is in ps rms from 10 kHz to 25 MHz. The total misses the 45 ps limit
-because of the flicker noise of the ring's tail current, which the loop
-removes only below its bandwidth (doc/notes/ring_current_flicker.rst). The
-output phase noise is -66.6 dBc/Hz at 100 kHz, -76.2 dBc/Hz at 1 MHz and
--102.1 dBc/Hz at 10 MHz, and the free-running ring reads -49.8 dBc/Hz at
-100 kHz and -77.7 dBc/Hz at 1 MHz.
+Jitter is in ps rms from 10 kHz to 25 MHz. The total meets the 45 ps limit
+with 22.5 ps of margin. The ring still gives most of it, through the flicker
+noise of its tail current, and is 0.3 ps over the plan's 20 ps for it. The
+output phase noise is -82.5 dBc/Hz at 100 kHz, -88.8 dBc/Hz at 1 MHz and
+-105.5 dBc/Hz at 10 MHz.
+
+The free-running ring reads -65.7 dBc/Hz at 100 kHz and -90.8 dBc/Hz at
+1 MHz from 720 MHz, against -49.8 and -77.7 dBc/Hz with the ring bias of
+70c44d1. With the oscillator's 6.6 mW at 0.85 V (vco bench, typical, 27 C)
+its figure of merit at 1 MHz,
+
+.. math::
+
+   FOM = -L(\Delta f) + 20 \log_{10}(f_0 / \Delta f) - 10 \log_{10}(P / 1\,\mathrm{mW})
+
+is 90.8 + 57.1 - 8.2 = 139.7 dB. The loop suppresses this noise inside its
+0.8 MHz bandwidth, below which the ring's phase noise rises by 25 dB a decade.
+
+The three corners are given in the table below, from the model bench at each
+corner at e72e246.
+
+=========================  =======  =======  =======
+Figure                     typical  slow     fast
+=========================  =======  =======  =======
+jitter_rms_ps              22.5     24.5     21.6
+Ring, of it                20.3     22.4     18.7
+Bias (ibias_vco)           6.8      8.1      5.7
+Modulator                  6.2      4.3      8.7
+Pump                       2.5      3.0      2.2
+Filter                     2.2      2.6      1.9
+Bandwidth, least (MHz)     0.812    0.756    0.885
+Bandwidth, greatest (MHz)  0.850    0.789    0.976
+Phase margin, least (deg)  63.5     63.3     62.9
+Ring, 100 kHz (dBc/Hz)     -65.7    -66.3    -65.2
+Ring, 1 MHz (dBc/Hz)       -90.8    -90.3    -91.1
+=========================  =======  =======  =======
+
+The bandwidth stays within 0.5 to 1.05 MHz at every corner and ratio
+(design review E3), and the phase margin at 62.9 degrees or more.
 
 The output phase noise by source is shown in the figure below.
 
@@ -188,8 +227,8 @@ The output phase noise by source is shown in the figure below.
 
    Output phase noise by source at 720 MHz, typical, from the spectra table
    that ``model/jitter_budget.py PARAMS --table`` made from the model.params of
-   ``signoff sim signoff/pll.toml model --corner typical`` at cce8096
-   (jitter_rms_ps 111.5, output -66.7 dBc/Hz at 100 kHz and -76.2 dBc/Hz at
+   ``signoff sim signoff/pll.toml model --corner typical`` at e72e246
+   (jitter_rms_ps 22.5, output -82.5 dBc/Hz at 100 kHz and -88.8 dBc/Hz at
    1 MHz), drawn by doc/plots/phase_noise.py. The dotted line is the ring
    without the loop. Estimate from the schematic with the extracted pump.
 
@@ -203,5 +242,5 @@ stage devices' flicker conversion is an upper bound. The reference floor is
 the input's specification, and the PFD and divider edges are an estimate, not
 a simulation. The modulator's noise is the white-quantisation estimate and
 holds no spur. The kicked ring carries 40 fF in place of the divider and the
-output buffer and runs 2.7 % above 720 MHz, and the budget is computed at
+output buffer and ran at 720.4 MHz at typical, and the budget is computed at
 720 MHz only.

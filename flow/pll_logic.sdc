@@ -10,9 +10,12 @@ source /opt/signoff/sdc.tcl
 
 set ref_period  20.0
 
-# fdiv is fastest with the ring at its top, 1468.0 MHz at fast and -40 C
-# (doc/blocks/vco.rst, section 3.2), divided by the least ratio the modulator
-# presents, 9: 1468.0 MHz / 9 = 163.1 MHz. The same period holds at every
+# fdiv is fastest with the ring at the band search's top, band 0 at 0.85 V,
+# 1312.8 MHz at fast and -40 C (doc/blocks/vco.rst, section 3.3), divided by
+# the least ratio the modulator presents, 9. The period is kept at that of
+# 1468.0 MHz / 9 = 163.1 MHz, the top at 1.3 V of the ring bias before
+# cd756e8, which covers it with 12 % to spare; the ring reaches 1.3 V only in
+# a band near the lock band, not in band 0. The same period holds at every
 # corner.
 set fdiv_period 6.131
 

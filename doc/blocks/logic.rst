@@ -453,10 +453,12 @@ Threads and seed    NUM_CORES = 2, OR_SEED = 1
 
 flow/pll_logic.sdc defines the two clocks of the table below, with 0.2 ns of
 setup and 0.05 ns of hold uncertainty and a 5 % derate, early and late, on
-cells and nets. fdiv is fastest with the ring at its top of 1468.0 MHz at the
-fast corner and -40 C (doc/blocks/vco.rst, section 3.2), divided by the least
-ratio that the modulator presents, 9. The same period is used at both
-corners.
+cells and nets. fdiv is fastest with the ring at the band search's top, band
+0 at 0.85 V, 1312.8 MHz at the fast corner and -40 C (doc/blocks/vco.rst,
+section 3.3), divided by the least ratio that the modulator presents, 9. The
+period is kept at that of 1468.0 MHz, the ring's top at 1.3 V before the ring
+bias of cd756e8, which covers it with 12 % to spare; the ring reaches 1.3 V
+only in a band near its lock band. The same period is used at both corners.
 
 =======  ========  ============================================================
 Clock    Period    Source

@@ -16,18 +16,19 @@ voltage only trims the frequency, by about 20 % each way.
 1.1 Delay cell
 ~~~~~~~~~~~~~~
 
-The two inverters of a cell share one PMOS tail (pfet_01v8_lvt, 168 um) on vbp
-and one NMOS tail (nfet_01v8, 84 um) on vbn, both at L 0.5 um, 14 times the
-diodes in vco_vi. A 500 fF MIM capacitor on each tail node acts as a
-reservoir, so each edge draws on it rather than on the tail alone, and the
-average tail current sets the frequency. A cross-coupled latch of about 15 % of the
-inverter size holds the two sides complementary. The inverters are at minimum
-length, because at L 0.3 um the ring needs about 40 % more power for 1 GHz,
-while the tails, which carry the flicker noise into the frequency, are at
-L 0.5 um. Each inverter has a 20 um nfet_01v8_lvt pull-down and two pull-ups in
-parallel, 16 um of pfet_01v8 and 36 um of pfet_01v8_lvt. The standard-Vt
-device speeds up when hot and the low-Vt device slows down, and at typical the
-mix holds the drift at a fixed band and control voltage within 5 % at 0.85 V.
+The two inverters of a cell share one PMOS tail (pfet_01v8_lvt, 270 um) on vbp
+and one NMOS tail (nfet_01v8, 240 um) on vbn, both at L 1 um, so that their
+gate area keeps their flicker noise low (doc/notes/ring_current_flicker.rst). A
+500 fF MIM capacitor on each tail node acts as a reservoir, so each edge draws
+on it rather than on the tail alone, and the average tail current sets the
+frequency. A cross-coupled latch of about 15 % of the inverter size holds the
+two sides complementary. The inverters are at minimum length, because at L 0.3
+um the ring needs about 40 % more power for 1 GHz, while the tails, which carry
+the flicker noise into the frequency, are at L 1 um. Each inverter has a 20 um
+nfet_01v8_lvt pull-down and two pull-ups in parallel, 16 um of pfet_01v8 and 36
+um of pfet_01v8_lvt. The standard-Vt device speeds up when hot and the low-Vt
+device slows down, and at typical the mix holds the drift at a fixed band and
+control voltage within 7.1 % at 0.85 V (section 3.3).
 
 1.2 Band bank
 ~~~~~~~~~~~~~
@@ -47,14 +48,20 @@ corner, where the MIM unit is largest).
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 vco_vi takes the 50 uA that the bias cell sources into its diode (nfet_01v8,
-W 6 um, L 1.5 um) and returns a 1:1 PMOS copy into the vbn diode as the fixed
-part of the ring current. A second copy of 26 uA into four units of the bias
-cell's own resistor (res_high_po_0p35, L 7.2 um) makes vr, 0.85 V, which is a
-bandgap voltage times a ratio of like resistors.
+W 24 um, L 6 um), copies it 1:8 at the same length, and returns the 400 uA
+through a PMOS diode and copy (pfet_01v8_lvt, W 128 um, L 2 um) into the vbn
+diode as the fixed part of the ring current. A third copy of 105 uA into four
+resistor units of a quarter of the bias cell's unit (res_high_po_1p41,
+L 7.55 um) makes vr, 0.85 V, which is a bandgap voltage times a ratio of like
+resistors. Every device of this path is long and large, because its relative
+current noise reaches the ring's frequency unchanged: the ring bias of 70c44d1,
+with 1:1 copies into diodes 1/42 of the tails, gave 111 ps of jitter from this
+path alone.
 
 The transconductor has two halves that each compare vctrl with vr. The NMOS
-half is a pair of wide nfet_01v8_lvt (W 20 um, L 1 um) with five resistor units
-each in their sources. The vctrl side conducts from about 0.45 V upwards and
+half is a pair of wide nfet_01v8_lvt (W 160 um, L 1 um) with six resistor
+units of 1/8 of the bias cell's unit (res_high_po_2p85, L 7.65 um) each in
+their sources. The vctrl side conducts from about 0.45 V upwards and
 its current is returned into vbn by a PMOS mirror, and the replica at vr
 subtracts its own current, which cancels the threshold and puts the zero at vr.
 The PMOS half is the same with pfet_01v8_lvt in their own wells and six units
@@ -62,11 +69,12 @@ to vdd. It conducts up to about vdd - 0.5 V, covers the low end of the range
 and, through its replica, removes vdd from the result. Between about 0.5 and
 1.2 V both halves add, and each end of the range keeps one half. The added
 current is a voltage over res_high_po and the fixed current is a bandgap
-voltage over res_high_po, so the relative gain K' is a resistor ratio. The NMOS
-half has one unit fewer than the PMOS half, which lifts the top of the range
-where the ring's frequency follows its current less closely.
+voltage over res_high_po, so the relative gain K' is a resistor ratio. Both
+halves have six units, which sets K' so that the loop's bandwidth stays within
+0.5 to 1.05 MHz at every corner (doc/jitter.rst section 4).
 
-vbn drives the NMOS tails directly. A copy of the vbn current into a PMOS diode
+vbn's diode (nfet_01v8, W 192 um, L 2 um) drives the NMOS tails directly. A
+copy of the vbn current into a PMOS diode (pfet_01v8_lvt, W 384 um, L 2 um)
 makes vbp for the PMOS tails.
 
 1.4 Output buffer
@@ -86,7 +94,8 @@ buffer and 10 fF of wire to each.
 With en low, vco_vi pulls vbn to vss and vbp to vdd, so every tail is off and
 the ring stops, with out at a static level. The ring has no stable state with
 the tails on, so it restarts when en rises, once vbn and vbp have charged the
-tail gates.
+tail gates, which takes 12.9 to 23.1 ns at the slow and fast corners (section
+3.4).
 From the operating point with en high the ring sits at its balanced point until
 the smallest disturbance starts it. In ngspice this is numerical noise, and the
 ring reaches full swing within 5.2 ns (2 to 3.4 periods) at every corner.
@@ -217,6 +226,11 @@ enables come through 1 kOhm, and vctrl through 5 kOhm with 2 pF to ground,
 the filter's R3 and C3. All figures in this section come from the schematic
 (the netlists of vco_stage, vco_vi and vco_buffer with their wire loads, and
 spice/vco.spice).
+
+Sections 3.1 and 3.2 were run on the ring bias of revision 70c44d1, before
+vco_vi was redrawn (1:1 copies into small diodes, four degeneration units).
+Sections 3.3 and 3.4 hold the figures of the present circuit, revision
+e72e246.
 
 3.1 Band table bench
 ~~~~~~~~~~~~~~~~~~~~
@@ -387,36 +401,126 @@ at out, the first from the operating point with en low and the second after
 out. Where it exceeds a period, the stopped ring nodes drifted across each
 other once through leakage, which gives one late edge and no oscillation.
 
+3.3 Range, gain and drift at e72e246
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The tables of this section come from ``signoff sim signoff/pll.toml vco
+--corner typical``, ``--corner slow`` and ``--corner fast`` at revision
+e72e246, each at -40, 27 and 125 C (schematic, the deck of section 3.1). The
+fast and hot crossing at 1.71 V was not run on this revision.
+
+=====================  ======  =====  =====  ======  =======  =====  ==========
+Corner                 f0      f63    f_low  f_high  Overlap  Step   Tuning
+=====================  ======  =====  =====  ======  =======  =====  ==========
+typical, -40 C         1048.5  477.7  361.3  1250.5  50.3     1.59   41.1..46.1
+typical, 27 C          1026.0  482.7  370.7  1222.3  48.9     1.52   40.3..44.9
+typical, 125 C         953.4   467.9  375.7  1135.2  44.0     1.45   37.5..41.1
+slow, -40 C            847.0   318.9  245.6  972.5   42.2     2.10   35.7..39.5
+slow, 27 C             845.5   332.7  255.4  982.3   44.0     1.96   37.0..41.3
+slow, 125 C            801.5   332.3  260.0  940.5   43.6     1.99   37.0..41.3
+fast, -40 C            1312.8  708.2  539.5  1589.4  53.9     1.18   43.3..47.5
+fast, 27 C             1264.1  700.2  550.1  1516.8  48.7     1.19   40.1..43.7
+fast, 125 C            1154.5  663.6  550.5  1378.3  41.3     1.37   35.7..38.2
+=====================  ======  =====  =====  ======  =======  =====  ==========
+
+The columns are those of section 3.2. range_low (f_low under 640 MHz),
+range_high (f_high over 800 MHz) and band_overlap are met at every point;
+the least margins are f_low 550.5 MHz at fast and 125 C, 14 % under 640 MHz,
+and f_high 940.5 MHz at slow and 125 C, 18 % over 800 MHz.
+
+=====================  ====  =====  =====  ==========
+Corner                 Band  K'     Power  Duty
+=====================  ====  =====  =====  ==========
+typical, -40 C         27    0.536  6.70   46.4..50.3
+typical, 27 C          26    0.508  6.71   47.4..51.2
+typical, 125 C         22    0.486  6.51   48.4..52.4
+slow, -40 C            8     0.475  5.45   47.6..50.7
+slow, 27 C             9     0.468  5.47   48.4..51.7
+slow, 125 C            6     0.460  5.33   49.2..53.2
+fast, -40 C            61    0.557  8.43   45.7..49.9
+fast, 27 C             60    0.522  8.41   46.5..50.7
+fast, 125 C            52    0.485  8.17   47.9..52.1
+=====================  ====  =====  =====  ==========
+
+The power is 1.6 to 3.3 mW above the table of section 3.2: the 1:8 bias copy
+and its 400 uA, the third copy for vr and the larger, degenerated tails of
+the new bias (doc/notes/ring_current_flicker.rst section 6).
+
+The drift at a fixed band and control voltage from -40 to 125 C, relative to
+27 C, is given in the table below, read from the same runs as in section 3.2.
+
+=========  =============  ==============  =================
+Corner     Bands at 0.85  All 192 points  Bands in use
+=========  =============  ==============  =================
+typical    -7.1..+2.2     -7.1..+2.3      -5.9..+1.1 (15..42)
+slow       -5.2..+0.2     -5.5..+1.8      -5.1..0.0 (1..19)
+fast       -8.7..+3.9     -9.1..+4.8      -7.0..+2.9 (42..63)
+=========  =============  ==============  =================
+
+The drift is within the 10 % budget at every point of the three corners.
+The band step is within 2 % except at slow and -40 C (2.10 %), and the least
+tuning of a band is 35.7 % at slow and -40 C and at fast and 125 C, against
+the 40 % budget (section 4).
+
+3.4 Start-up and enable at e72e246
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/pll.toml vco_quick --corner slow`` and ``--corner
+fast`` at revision e72e246, each at -40 and 125 C (schematic, the bench of
+section 3.2), give the table below. Typical was not run on this revision.
+
+=====================  ========  ======  =====  ========  ====  =======
+Corner                 Start op  Freq    Duty   Start en  Stop  Restart
+=====================  ========  ======  =====  ========  ====  =======
+slow, -40 C            4.39      565.8   50.0   23.13     0.59  22.99
+slow, 125 C            6.68      559.8   51.3   17.26     1.50  12.72
+fast, -40 C            2.16      1031.7  48.2   13.21     0.98  9.83
+fast, 125 C            1.85      931.5   50.1   12.87     4.17  9.22
+=====================  ========  ======  =====  ========  ====  =======
+
+The columns are those of section 3.2, with the power in mW of 5.38, 5.27,
+8.56 and 8.27. The start from en is longer than before at slow and -40 C
+(23.1 against 13.3 ns), because en now charges the gates of the larger
+tails and of the 1:8 bias copy, whose diode sits behind L 6 um devices. It
+is inside the 60 ns (RING_LEAD) that the ring runs in WAKE_RING before the
+release after standby, and far inside the 10 us preset at cold start; the
+model bench allows 40 ns for it. vco_vi holds
+no filtered node: every bias node is a diode's gate, pulled to its rail
+by en, so in standby nothing is held that could droop, and the restart is
+set by these charging times alone.
+
 4 Limits and Open Points
 ------------------------
 
 All three rows of the specification that this bench holds (range_low,
 range_high and band_overlap) are met at every corner and temperature on the
-schematic. The following design targets are not met everywhere.
+schematic of e72e246 (section 3.3). The following design targets of the
+plan are not met everywhere.
 
-- The band step reaches 2.12 to 2.17 % at the slow corner, against 2 %. The MIM
-  unit is 27 % larger at the cap-high corner, while the fixed node capacitance
-  grows less. A 1.4 um unit meets it but moves every band
-  (doc/notes/vco_band_step_attempt.rst).
-- The least tuning of a band over 0.4 to 1.3 V is 34.1 to 36.4 % at 125 C and
-  36.0 to 36.2 % at the slow corner's other temperatures, against 40 %,
-  because the ring's frequency follows its current less closely at the top of
-  the range. A stronger transconductor reaches 38.7 % at the fast and hot
-  crossing and raises K' by 10 % (doc/notes/vco_tuning_attempt.rst).
-- The drift at a fixed band and control voltage reaches 12.7 % at the slow
-  corner (band 63 at 0.4 V), against 10 %. The drift in the bands in use is
-  under 5.4 %, which moves vctrl by less than 0.13 V at K' 0.42. Less
-  standard-Vt PMOS brings the slow corner within 5.5 %, but it moves the drift
-  of the fast corner, already -10.4 %, further negative
-  (doc/notes/vco_drift_attempt.rst).
-- K' in the band nearest 720 MHz is 0.416 to 0.525 per volt, 8 % below to 17 %
-  above the 0.45 of the loop design.
+- The band step reaches 2.10 % at the slow corner and -40 C, against 2 %
+  (1.96 and 1.99 % at 27 and 125 C). The MIM unit is 27 % larger at the
+  cap-high corner, while the fixed node capacitance grows less. A 1.4 um
+  unit meets it but moves every band (doc/notes/vco_band_step_attempt.rst).
+- The least tuning of a band over 0.4 to 1.3 V is 35.7 % at slow and -40 C
+  and at fast and 125 C, against 40 %, because the ring's frequency follows
+  its current less closely at the top of the range
+  (doc/notes/vco_tuning_attempt.rst). The fast and hot crossing at 1.71 V,
+  the lowest point before (34.1 %), was not run on this revision.
+- The oscillator's own supply is 5.3 to 8.4 mW (8.56 mW in vco_quick at
+  fast and -40 C), against the plan's 5.5 mW for the ring and its buffer.
+  The 1:8 bias copy and the larger tails buy 17 dB less tail-current noise
+  (doc/notes/ring_current_flicker.rst section 6).
+- K' in the band nearest 720 MHz is 0.460 to 0.557 per volt, 2 % to 24 %
+  above the 0.45 of the plan's first cut; Icp was set for it, and the loop's
+  bandwidth stays within 0.5 to 1.05 MHz (doc/jitter.rst section 4).
 
-None of the three attempts is in the circuit, which is as it was for the
-tables above.
+The drift is now within 10 % at every point (section 3.3); the attempt of
+doc/notes/vco_drift_attempt.rst is not in the circuit.
 
 An extracted ring is expected to run at 0.45 to 0.8 of these schematic
 frequencies, so the range and gain must be measured again once the cells are
-drawn. Phase noise, mismatch and the standby current were not simulated.
+drawn. The ring's phase noise is the model's, from the tail current's
+relative noise of benches/tail_noise.py (doc/jitter.rst section 4); the
+ring's mismatch was not simulated.
 The floorplan behind the wire loads and the ring's need before it is drawn
 are in section 1.6.
