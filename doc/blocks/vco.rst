@@ -143,25 +143,26 @@ them.
 
 ``make vco-wire`` runs the vco bench at the slow corner and -40 C, the
 coldest and slowest point and so the lowest top of the range, with the six
-ring loads doubled (8 and 16 fF) and everything else as in the bench. On the
-schematic it gives f_low 223.6 MHz, f_high 899.1 MHz, overlap 42.9 %, step
-2.13 % and band 4 nearest 720 MHz, against 226.6, 921.3, 42.8, 2.16 and band
-5 with the loads as drawn (``signoff sim signoff/pll.toml vco --corner slow
---at temp=-40``). Doubling the ring's wire therefore costs about 2.4 % of
-the top, and the range rows still hold.
+ring loads doubled (8 and 16 fF) and everything else as in the bench. At
+revision e72e246 it gives f_low 242.5 MHz, f_high 950.1 MHz, overlap 42.4 %,
+step 2.05 % and band 7 nearest 720 MHz, against 245.6, 972.5, 42.2, 2.10 and
+band 8 with the loads as drawn (``signoff sim signoff/pll.toml vco --corner
+slow`` at e72e246, section 3.3). Doubling the ring's wire therefore costs
+about 2.3 % of the top, and the range rows still hold. On the ring bias of
+70c44d1 the same run gave f_high 899.1 MHz against 921.3 MHz.
 
 The wire estimate is not what threatens the top. A drawn ring runs at 0.45
 to 0.8 of its schematic through parasitics that the schematic lacks, and at
-0.8 the top at slow and -40 C would fall to about 720 MHz. Before the ring
-is drawn it needs about 11 % more top at this point, 1000 MHz with the
+0.8 the top at slow and -40 C would fall to about 760 MHz. Before the ring
+is drawn it needs about 5 % more top at this point, 1000 MHz with the
 doubled loads, so that a drawn ring at 0.8 still reaches 800 MHz. The
-frequency follows the tail current closely, so this is about 12 % more ring
-current (about 0.4 mW at slow) or as much less fixed node capacitance. The
+frequency follows the tail current closely, so this is about 5 % more ring
+current (about 0.3 mW at slow) or as much less fixed node capacitance. The
 bottom of the range has room for it, because the highest f_low of any corner
-(514 MHz, fast at 125 C) would rise to about 575 MHz, still under 640 MHz. A
-drawn ring nearer 0.45 of its schematic cannot be recovered this way, so the
-cells must be drawn so that their parasitics cost the top no more than the
-20 % that this margin covers.
+(550.5 MHz, fast at 125 C) would rise to about 580 MHz, still under 640 MHz.
+A drawn ring nearer 0.45 of its schematic cannot be recovered this way, so
+the cells must be drawn so that their parasitics cost the top no more than
+the 20 % that this margin covers.
 
 2 Ports
 -------
