@@ -43,6 +43,7 @@ PULSE_SETTLE    = 1                     # reference cycles before the charge is 
 PULSE_CYCLES    = 2
 DIVIDER_HZ      = 720e6
 DIVIDER_RATIO   = 9                     # the delay is a gate's and a flip-flop's, so the shortest period will do
+DIVIDER_RELEASE = 2.05e-9               # rst's fall, 0.36 ns after a rising edge of in, as the logic's release lands
 CAL_NOISE_BAND  = (10e3, 1e9)
 CAL_STEP        = 20e-12                # reltol 1e-4 refines the pulse edges
 BOLTZMANN       = 1.380649e-23
@@ -590,7 +591,7 @@ vin   sin 0 pulse(0 {vdd} {1e-9 + period / 2:.5e} 40p 40p {period / 2 - 40e-12:.
 xi1   sin 0 0 vdd vdd sinb sky130_fd_sc_hd__inv_2
 xi2   sinb 0 0 vdd vdd fvco sky130_fd_sc_hd__inv_4
 {bits("ratio", DIVIDER_RATIO, 5, vdd)}
-vrst  rst 0 pwl(0 {vdd} 2n {vdd} 2.05n 0)
+vrst  rst 0 pwl(0 {vdd} {DIVIDER_RELEASE - 50e-12:.5e} {vdd} {DIVIDER_RELEASE:.5e} 0)
 xdiv  fvco ratio4 ratio3 ratio2 ratio1 ratio0 rst fb vdd 0 divider
 vob   oben 0 {vdd}
 xob   fvco oben clk_out vdd 0 outbuf
@@ -617,7 +618,13 @@ def divider_figures(corner):
     if np.any(counts != DIVIDER_RATIO):
         raise BenchError(f"divider run: periods of {counts} input edges, {DIVIDER_RATIO} expected")
     delays = [edge - clock[clock < edge][-1] for edge in out]
-    return {"divider_delay_s": float(np.mean(delays)), "divider_delay_spread_s": float(np.ptp(delays))}
+    # The cells leave reset on in's second rising edge after rst falls and the clock gate opens on
+    # the third, so the first output edge follows the fourth (doc/blocks/divider.rst section 2).
+    release = int(edges.count_between(clock, np.array([DIVIDER_RELEASE, out[0]]))[0])
+    if release not in (3, 4):
+        raise BenchError(f"divider run: first output edge after {release} input edges from the release, 3 or 4 expected")
+    return {"divider_delay_s": float(np.mean(delays)), "divider_delay_spread_s": float(np.ptp(delays)),
+            "divider_release_edges": release}
 
 
 # ---------------------------------------------------------------------------
@@ -753,6 +760,7 @@ def measure(corner):
         **{name: pump[name] for name in ("filter_c1_f", "filter_r1_ohm", "filter_c2_f", "filter_r3_ohm", "filter_c3_f")},
         "ring_temp_c": np.array(ring_temps), "ring_vctrl_v": np.array(RING_TABLE_V), "ring_freq_hz": table,
         "ring_start_s": start, "divider_delay_s": divider["divider_delay_s"],
+        "divider_release_edges": divider["divider_release_edges"],
         "bias_start_s": pump["bias_start_s"], "icp_r1_v": pump["ibias_cp_a"] * pump["filter_r1_ohm"],
         "cal_tau_s": cal["cal_tau_s"], "cal_offset_s": cal["cal_offset_s"], "cal_sigma_s": cal["cal_sigma_s"],
     }

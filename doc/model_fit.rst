@@ -87,6 +87,8 @@ pfd_reset_s            Mean of the UP and DN widths in the pulse run
 pfd_delay_s            Mean delay from ref or fb at the PFD to up or dn at the pump
 filter_*               AC admittances as in the loopfilter bench, at 1 MHz, 100 MHz and 1 kHz
 divider_delay_s        Rising edge of the divider's input to its output edge, mean of two edges
+divider_release_edges  Rising edges of the divider's input from rst's fall, 0.36 ns after an
+                       edge, to the first output edge
 bias_start_s           en to ibias_cp and vref within 1 % of their operating points
 icp_r1_v               The bias block's ibias_cp times filter_r1_ohm
 kprime_per_v           (f(0.9 V) - f(0.8 V)) / (0.1 V f(0.85 V)) in the band nearest 720 MHz

@@ -26,6 +26,15 @@ export SYNTH_ARGS             = -noabc
 export ADDER_MAP_FILE         =
 export ABC_CLOCK_PERIOD_IN_PS = 6131
 
+# ABC maps the flattened design for its deepest path, which lies in the ref_clk
+# logic, and recovers area on every shorter path, so the modulator's 16-bit
+# accumulators came out as ripple chains of maj3 cells, 5 to 6 ns at slow. The
+# adders of 10 bits or more are therefore kept as modules of their own, mapped
+# as Kogge-Stone trees, whose deepest path ABC then keeps short.
+export SYNTH_WRAPPED_OPERATORS = 1
+export SYNTH_WRAPPED_ADDERS    = KOGGE_STONE
+export OPENROAD_HIERARCHICAL   = 1
+
 # ---------------------------------------------------------------------------
 # Constraints and corners
 # ---------------------------------------------------------------------------

@@ -123,6 +123,23 @@ set mod_reset_flops [get_cells {mod_reset.*}]
 set_max_delay $fdiv_period -ignore_clock_latency -from $hold_flop -to $mod_reset_flops
 set_false_path -hold -from $hold_flop -to $mod_reset_flops
 
+# div_rst clears first_seen at once and holds the divider, so fdiv is stopped
+# from then until the ring's fourth edge after the release. The reset pin and the
+# ratio it selects get one fdiv period, and no removal or hold check.
+set release_flops [get_cells {div_hold_q* div_hold_fall*}]
+set first_flop    [get_cells {first_seen*}]
+set_max_delay $fdiv_period -ignore_clock_latency -from $release_flops -to $first_flop
+set_max_delay $fdiv_period -ignore_clock_latency -from $release_flops -to [get_ports {ratio[*]}]
+set_false_path -hold -from $release_flops -to $first_flop
+set_false_path -hold -from $release_flops -to [get_ports {ratio[*]}]
+
+# ratio_late reaches ratio only while first_seen is clear, from div_rst until the
+# divider's first edge, and no fdiv edge falls in that time, so it is steady
+# whenever it is read. At the first edge first_seen deselects it. late_q and
+# run2_late reach ratio only through it.
+set late_flops [get_cells {modulator.late_q* modulator.run2_late*}]
+set_false_path -from $late_flops -to [get_ports {ratio[*]}]
+
 # The count is read two ref_clk cycles or more after it stops, once gate_seen
 # has come back low, so one ref_clk period bounds it.
 set count_flops  [get_cells {counter.count*}]

@@ -59,6 +59,7 @@ module ring (
   real target, phase_base;
   logic target_valid;
   int   start_generation, hit_generation;
+  int   release_edges;                // ring edges from the divider's release to its first output
 
   initial begin
     int temps, points, samples;
@@ -83,6 +84,8 @@ module ring (
         model_params::pchip_slopes(vctrl_axis, freq[t][b], slope[t][b]);
       end
     start_s = model_params::get("ring_start_s");
+    release_edges = int'(model_params::get("divider_release_edges"));
+    if (release_edges < 1) $fatal(1, "model: divider_release_edges is %0d, at least 1", release_edges);
 
     // vctrl ripple of a locked cycle, taken from the reference edge
     samples = model_params::length("spur_wave_v");
@@ -294,10 +297,12 @@ module ring (
 
   // ---- Divider requests -----------------------------------------------------
 
+  // The divider's release is retimed by the ring: its first output follows the ring's
+  // release_edges-th rising edge after the release (doc/blocks/divider.rst section 2).
   always @(arm) begin
     if (arm) begin
       resegment();
-      target = $ceil(seg_phase);
+      target = $ceil(seg_phase) + real'(release_edges - 1);
       target_valid = 1'b1;
       predict();
     end else begin

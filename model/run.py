@@ -410,6 +410,7 @@ def run_all(params_path, folder, jobs=2):
     worst = max(spurs, key=lambda key: spurs[key]["spur_dbc"])
     figures = {
         "relock_us": results["relock"]["relock_us"],
+        "relock_first_error_ns": results["relock"]["first_error_ns"],
         "ramp_unlocks": sum(r["unlocks"] for r in ramps),
         "ramp_headroom_mv": min(r["headroom_mv"] for r in ramps),
         "frac_spur_dbc": spurs[worst]["spur_dbc"],

@@ -15,6 +15,7 @@ module pll_logic
   parameter int          CAL_SPACING   = 25,
   parameter int          CAL_DECISIONS = 16,
   parameter int          RING_LEAD     = 3,
+  parameter int          RELEASE_LATE  = 3,
   parameter logic        START_CLOSED  = 1'b0,
   parameter logic        START_SLEEP   = 1'b0,
   parameter logic [15:0] CTRL_RESET    = 16'h000c,
@@ -295,12 +296,31 @@ module pll_logic
 
   pll_reset_sync mod_reset (.clk(fdiv), .arst_n(mod_arst_n), .rst_n(mod_rst_n));
 
-  mash111 modulator (
-    .clk       (fdiv),
-    .rst_n     (mod_rst_n),
-    .int_ratio (int_ratio),
-    .frac      (frac),
-    .ratio     (ratio)
+  logic [4:0] mod_ratio, mod_ratio_late;
+
+  mash111 #(.LATE(RELEASE_LATE)) modulator (
+    .clk        (fdiv),
+    .rst_n      (mod_rst_n),
+    .int_ratio  (int_ratio),
+    .frac       (frac),
+    .ratio      (mod_ratio),
+    .ratio_late (mod_ratio_late)
   );
+
+  // First period after a release
+  // The divider's first edge follows the fourth ring edge after div_rst falls, not
+  // the first, so the period it starts is RELEASE_LATE edges shorter. The next edge
+  // then falls where a divider started on the first ring edge would place it, and
+  // the loop starts from a small phase error. first_seen is cleared by div_rst and
+  // set by the divider's first edge; a flop with a reset, not a set, because its
+  // clock to output is the start of a path timed to the divider's load.
+  logic first_seen;
+
+  always_ff @(posedge fdiv or posedge div_rst) begin
+    if (div_rst) first_seen <= 1'b0;
+    else         first_seen <= 1'b1;
+  end
+
+  assign ratio = (mod_ratio & {5{first_seen}}) | (mod_ratio_late & {5{!first_seen}});
 
 endmodule

@@ -22,13 +22,29 @@ def simulator(tmp_path_factory):
     return binary
 
 
-def run(simulator, integer, fraction, cycles):
+def run_both(simulator, integer, fraction, cycles):
+    """The ratio and ratio_late at reset and after each clock."""
     done = subprocess.run(["vvp", "-n", str(simulator), f"+int={integer}", f"+frac={fraction}", f"+cycles={cycles}"],
                           capture_output=True, text=True, check=True)
-    reset = [int(line.split()[1]) for line in done.stdout.splitlines() if line.startswith("reset ")]
-    ratios = [int(line.split()[1]) for line in done.stdout.splitlines() if line.startswith("ratio ")]
-    assert len(reset) == 1 and len(ratios) == cycles, done.stdout[-400:]
-    return reset[0], np.array(ratios)
+    reset = [[int(word) for word in line.split()[1:]] for line in done.stdout.splitlines() if line.startswith("reset ")]
+    rows = [[int(word) for word in line.split()[1:]] for line in done.stdout.splitlines() if line.startswith("ratio ")]
+    assert len(reset) == 1 and len(rows) == cycles, done.stdout[-400:]
+    assert all(len(row) == 2 for row in reset + rows), done.stdout[-400:]
+    return np.array(reset[0]), np.array(rows)
+
+
+def run(simulator, integer, fraction, cycles):
+    reset, rows = run_both(simulator, integer, fraction, cycles)
+    return reset[0], rows[:, 0]
+
+
+LATE = 3                                # ring edges taken off the first period after a release
+LEAST = 8                               # the divider's least ratio
+
+
+def shortened(values):
+    values = np.asarray(values)
+    return np.where(values >= LEAST + LATE, values - LATE, LEAST)
 
 
 LATENCY = 2                             # clocks of the pipeline past the chained accumulators
@@ -79,3 +95,19 @@ def test_simple_fractions_give_long_sequences(simulator, fraction):
     _, ratios = run(simulator, 14, fraction, 8192)
     assert period(ratios[64:]) is None
     assert abs(ratios.mean() - (14 + fraction / 65536)) < 2e-3
+
+
+@pytest.mark.parametrize("integer, fraction", [(14, 26214), (12, 52429), (16, 0)])
+def test_late_ratio_is_the_ratio_less_three(simulator, integer, fraction):
+    """ratio_late is the ratio less LATE, never under LEAST; for the first clock after reset it
+    is still the integer part's, a clock behind ratio."""
+    reset, rows = run_both(simulator, integer, fraction, 300)
+    assert reset[1] == shortened(integer)
+    assert rows[0, 1] == shortened(integer)
+    assert np.array_equal(rows[1:, 1], shortened(rows[1:, 0]))
+    assert np.any(rows[:, 0] != rows[:, 1])
+
+
+def test_late_ratio_floor():
+    """Known answers: 12 gives 9, 11 gives 8, 10 and 9 give 8 (the floor), 15 gives 12."""
+    assert list(shortened([12, 11, 10, 9, 15])) == [9, 8, 8, 8, 12]

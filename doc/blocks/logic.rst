@@ -136,6 +136,14 @@ third accumulator's carry selects one of them. Until the first fdiv edge after
 reset the port shows int_ratio. The longest path in the fdiv domain is then
 one 16-bit adder (section 8).
 
+Beside that register a second one, late_q, holds the same ratio less
+RELEASE_LATE, never less than 8, for the first period after a release
+(section 5). first_seen, a flop cleared by div_rst and set by the divider's
+first edge, selects it: while first_seen is clear the port carries late_q, and
+from the first edge on the modulator's ratio. No fdiv edge comes while
+first_seen is clear, so late_q is read only while it is steady, and the
+select's own path, first_seen's clock to the port, is the one the flow times.
+
 The modulator is held in IDLE, BIAS, PRESET and COMMIT. Everywhere else it
 runs whenever fdiv runs, during the band search as well, so the count sees the
 mean ratio. In standby and in CLOSE, fdiv stops with the divider and the
@@ -210,7 +218,8 @@ div_rst    output     High holds the divider in reset
 out_en     output     High enables the output buffer, in the closed-loop states
 band       output     Band code, 6 bits, high adds capacitance
 trim       output     Sink trim code, 6 bits, high sinks more
-ratio      output     Division ratio from the modulator, 5 bits, fdiv domain
+ratio      output     Division ratio from the modulator, 5 bits, fdiv domain, less
+                      RELEASE_LATE in the first period after a release (section 5)
 cal_chop   output     Chop state of the calibration filter, changes on falling edges
 cal_zero   output     Both averages on UP, changes on falling edges
 cal_az     output     Comparator auto-zero
@@ -233,6 +242,7 @@ CAL_AZ         50         Length of az
 CAL_SPACING    25         Cycles between decisions
 CAL_DECISIONS  16         Decisions in one comparison
 RING_LEAD      3          Ring running before the release, 60 ns
+RELEASE_LATE   3          Ring edges taken off the first period after a release
 START_CLOSED   0          Reset leaves the sequencer in WAKE_RING
 START_SLEEP    0          Reset leaves the sequencer in SLEEP (over START_CLOSED)
 CTRL_RESET     16'h000c   Reset value of CTRL
@@ -294,6 +304,9 @@ modulator hold     ref_clk       fdiv          Asserted at once, released by
 int_ratio, frac    ref_clk       fdiv          Changed only under the modulator hold
 ratio              fdiv          divider       Settles after the fdiv edge, a whole
                                                period before the divider loads it
+div_rst to the      ref_clk       fdiv          first_seen cleared at once; the divider
+first-period                                   is held, so fdiv is stopped until its
+select                                         first edge; one fdiv period bounds it
 =================  ============  ============  =========================================
 
 A band search with no fdiv edges never sees gate_seen rise, and reads a count
@@ -309,16 +322,27 @@ band search and on a standby exit. div_rst falls just after a rising edge of
 ref_clk (t0), and pfd_rst falls on the following falling edge (t0 + 10 ns).
 The logic relies on the divider's rule that its first output edge (edge 0)
 follows the fourth rising edge of the ring after div_rst falls (the third when
-div_rst falls just after a rising edge), and
-that the period from edge 0 to edge 1 has the ratio present when div_rst fell
-(doc/blocks/divider.rst, sections 1 and 2). Edge 0 must come before the PFD
-leaves reset at t0 + 10 ns, which holds for any ring above about 430 MHz, so
-it is not compared. The band search leaves the ring within 640 to 800 MHz
-before every release. The first comparison then pairs the reference edge at t0 + 20 ns
-with edge 1, about one ratio of ring periods after t0. The first phase error is then the divider's delay
-plus the modulator's excursion of that cycle, not the ring's start-up. The
-ring runs for RING_LEAD cycles before t0, so its 12.6 to 16.3 ns start-up is
-over before the release.
+div_rst falls just after a rising edge), and that the period from edge 0 to
+edge 1 has the ratio present when div_rst fell (doc/blocks/divider.rst,
+sections 1 and 2). Edge 0 must come before the PFD leaves reset at t0 + 10 ns,
+which holds for any ring above about 430 MHz, so it is not compared. The band
+search leaves the ring within 640 to 800 MHz before every release. The ring
+runs for RING_LEAD cycles before t0, so its 12.6 to 23.1 ns start-up is over
+before the release.
+
+Edge 0 is three ring periods later than a divider started on the first ring
+edge would give, because the release is retimed by the ring. Left as it is,
+edge 1 would reach the PFD about 6.5 ns after the reference edge at t0 + 20 ns,
+a third of a reference period, and the relock would spend most of its time
+removing it (doc/notes/relock_first_error.rst). The ratio bus therefore
+carries the modulator's ratio less RELEASE_LATE (3) from div_rst until the
+first fdiv edge, and never less than 8. The first comparison then pairs the
+reference edge at t0 + 20 ns with edge 1, one ratio of ring periods after the
+first ring edge that follows t0, and the first phase error is the divider's
+delay, that ring edge's place within its period and the modulator's
+accumulated excursion. With ratios of 9 and 10 (an integer part of 12 or 13
+and the modulator at its lowest) only one or two edges can be taken off, and
+the rest of the three periods stays in the first error.
 
 The modulator keeps its state across the release, so the ratio present at t0
 is the one it last presented, and the sequence continues from there. After a
@@ -528,32 +552,42 @@ design in OpenSTA within OpenROAD (flow/sta.tcl), one Liberty corner at a
 time, with the SDC, a 5 % derate on cells and nets and the parasitics that the
 flow extracted from the routed layout. It counts the detailed router's DRC
 markers and the antenna violations of a check_antennas on the routed design
-(flow/checks.tcl). The figures of the run at f923c51 are listed in the table
-below. They come from the routed layout, with parasitics from OpenRCX and the
-kit's Liberty.
+(flow/checks.tcl). The figures of ``signoff sim signoff/pll.toml flow --corner
+typical`` on the tree of the first-period select (section 5) are listed in the
+table below. They come from the routed layout, with parasitics from OpenRCX
+and the kit's Liberty.
 
 ==========================  ==============  =========================================
 Figure                      Value           Worst endpoint
 ==========================  ==============  =========================================
-setup_slack_slow_ns         0.1156          modulator.acc2[15], fdiv
-hold_slack_slow_ns          0.3259          search.lower_distance[7], reset removal
-setup_slack_fast_ns         1.5883          ref_reset.rst_n reset pin, rst_n bound
-hold_slack_fast_ns          0.1092          lock.up_sync, ref_clk falling edge
+setup_slack_slow_ns         0.0717          ratio[1] from first_seen, fdiv
+hold_slack_slow_ns          0.3015          regs.int_ratio[0], reset removal
+setup_slack_fast_ns         1.5844          ref_reset.rst_n reset pin, rst_n bound
+hold_slack_fast_ns          0.1088          lock.up_sync, ref_clk falling edge
 route_violations            0               no DRC marker, no antenna violation
-Cells                       2062            350 flip-flops
-Area                        21573 um^2      cells, on a 45479 um^2 core
+Cells                       2842            357 flip-flops
+Area                        26922 um^2      cells, on a 56495 um^2 core
 ==========================  ==============  =========================================
+
+The modulator's adders of 10 bits or more are kept as modules of their own and
+mapped as Kogge-Stone trees (flow/config.mk). Flattened, ABC mapped them as
+ripple chains of maj3 cells, which met the slow corner by 0.1156 ns before the
+select was added and missed it by 0.899 ns with it; the trees cost about 2800
+um^2 of the 5349 um^2 that the area grew by (doc/notes/relock_first_error.rst
+section 4). The figures of the run at f923c51, before the select, were setup
+0.1156 and hold 0.3259 ns at slow, setup 1.5883 and hold 0.1092 ns at fast,
+2062 cells and 21573 um^2 on a 45479 um^2 core.
 
 The cell count leaves out fill and tap cells. The flow of b249484, run once by
 flow/run.sh alone and once by the bench, gave the same routed database (the
 flow's own hash of 5_2_route.odb) and the same four slacks, so the layout
-follows from the tree and the seed. The longest path at
-the slow
-corner is the second accumulator's 16-bit sum, which arrives 6.34 ns after the
-fdiv edge at the pin, with 0.84 ns of tree, against 6.46 ns. The bench took
-426 s of wall time and 679 s of CPU time while other jobs ran on the machine,
-and the flow took 392 s of it, 268 s in detailed routing. The same bench at
-b249484, before the bound on the asynchronous inputs left out the capture
-clock's latency, took 336 s of wall time and 554 s of CPU time on a quieter
+follows from the tree and the seed. In the run at f923c51 the longest path at
+the slow corner was the second accumulator's 16-bit sum, which arrived 6.34 ns
+after the fdiv edge at the pin, with 0.84 ns of tree, against 6.46 ns; with
+the select it is first_seen's clock to ratio[1]. The bench took 344 s of wall
+time and 577 s of CPU time beside the logic bench. At f923c51 it took 426 s
+and 679 s while other jobs ran on the machine, and the flow 392 s of it, 268 s
+in detailed routing; at b249484, before the bound on the asynchronous inputs
+left out the capture clock's latency, 336 s and 554 s on a quieter
 machine. The first routed runs missed setup at the slow corner in the
 modulator (doc/notes/logic_flow_modulator_setup.rst).

@@ -39,8 +39,10 @@ The divider counts the ratio on its bus in ring cycles, with the decoding of
 spice/divider.spice (codes 16 to 31 as they are, codes 8 to 15 and 0 to 7 as
 8 plus the three low bits). The ratio is taken as the load register takes it,
 four ring periods before the edge that starts the period, and the first period
-after reset has the ratio present when div_rst fell. fdiv rises divider_delay_s
-after the ring edge and stays high for one ring period.
+after reset has the ratio present when div_rst fell. The first fdiv edge after
+the release follows the divider_release_edges-th ring edge, as the retimed
+release of the transistor divider gives it. fdiv rises divider_delay_s after
+the ring edge and stays high for one ring period.
 
 The PFD sets up on a rising ref_clk and dn on a rising fdiv, each
 pfd_delay_s after its input, and clears both pfd_reset_s after the later one
@@ -141,6 +143,7 @@ ring_temp_c[t], ring_vctrl_v[k]            Axes of the ring table, ascending
 ring_freq_hz[t][band][k]                   Ring frequency, 64 bands
 ring_start_s                               vco_en to the first ring edge
 divider_delay_s                            Ring edge to fdiv edge
+divider_release_edges                      Ring edges from div_rst's fall to the first fdiv edge
 bias_start_s                               bias_en to ready
 cal_tau_s, cal_offset_s, cal_sigma_s       Averaging time constant, front-end error, noise
 spur_wave_v[i]                             vctrl ripple over one period from the ref edge

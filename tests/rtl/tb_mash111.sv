@@ -1,5 +1,5 @@
 // ---------------------------------------------------------------------------
-// tb_mash111.sv : prints the modulator's ratio sequence
+// tb_mash111.sv : prints the modulator's ratio sequence and its shortened copy
 // ---------------------------------------------------------------------------
 
 `timescale 1ns/1ps
@@ -10,10 +10,11 @@ module tb_mash111;
   logic        rst_n = 1'b0;
   logic [4:0]  int_ratio;
   logic [15:0] frac;
-  logic [4:0]  ratio;
+  logic [4:0]  ratio, ratio_late;
   integer      cycles, value, index;
 
-  mash111 dut (.clk(clk), .rst_n(rst_n), .int_ratio(int_ratio), .frac(frac), .ratio(ratio));
+  mash111 dut (.clk(clk), .rst_n(rst_n), .int_ratio(int_ratio), .frac(frac), .ratio(ratio),
+                .ratio_late(ratio_late));
 
   always #10 clk = ~clk;
 
@@ -26,12 +27,12 @@ module tb_mash111;
 
     // reset value, then one ratio for each clock
     #15;
-    $display("reset %0d", ratio);
+    $display("reset %0d %0d", ratio, ratio_late);
     rst_n = 1'b1;
     for (index = 0; index < cycles; index = index + 1) begin
       @(posedge clk);
       #1;
-      $display("ratio %0d", ratio);
+      $display("ratio %0d %0d", ratio, ratio_late);
     end
     $finish;
   end
