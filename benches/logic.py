@@ -20,7 +20,7 @@ ROOT = Path(__file__).resolve().parent.parent
 # ---------------------------------------------------------------------------
 
 CASES = ["cold_640", "cold_720", "cold_800", "retune", "path_offset", "ramp", "cal_fail", "standby",
-         "loss", "bad_writes"]
+         "loss", "bad_writes", "standby_open", "lock_timeout"]
 
 PARAMS      = ROOT / "tests" / "cases" / "model_typical.params"
 BENCH       = ROOT / "build" / "logic" / "logic_tb"
@@ -67,7 +67,7 @@ def run_case(name, params, folder):
         except subprocess.TimeoutExpired:
             code = None
     text = log.read_text(errors="replace")
-    verdict = re.search(rf"^case {name} (passed|failed), (\d+) failed checks", text, re.M)
+    verdict = re.search(rf"^case {name} (passed|failed), (\d+) failed checks, (\d+) model assertions", text, re.M)
     return name, code, verdict, text
 
 
@@ -122,13 +122,13 @@ def main():
         results = list(pool.map(lambda name: run_case(name, params, folder), names))
     for name, code, verdict, text in results:
         for line in text.splitlines():
-            if line.startswith(("FAIL", "  ")):
+            if line.startswith(("FAIL", "ASSERT", "  ")):
                 print(f"# {name}: {line.strip()}")
         if verdict is None or code != 0:
             broken.append(name)
             failures += 1
             print(f"# {name}: did not finish (exit {code}), see {folder / (name + '.log')}")
-        elif verdict.group(1) != "passed":
+        elif verdict.group(1) != "passed" or int(verdict.group(2)) or int(verdict.group(3)):
             failures += 1
         print(f"# {name}: {verdict.group(0) if verdict else 'no verdict'}")
 

@@ -19,6 +19,7 @@ module logic_tb;
   localparam real FAIL_MISMATCH = 0.30;
   localparam real STEP_FACTOR   = 0.95;         // reference period step for the loss of lock
   localparam real FIRST_LIMIT_S = 5e-9;         // modulator's excursion, well under the ring's start-up
+  localparam real TIMEOUT_SWING = 0.10;         // reference period swing that the loop can't lock to
 
   // ---------------------------------------------------------------------------
   // Clock, logic and plant
@@ -148,6 +149,29 @@ module logic_tb;
   always @(negedge up_mon) if (first_count < 4) begin
     first_phase_s[first_count] = phase_error_s;
     first_count++;
+  end
+
+  // sequencer transitions that the mode-change cases look for
+  logic sleep_in_seen = 1'b0;                   // SLEEP_IN entered
+  logic pump_on_seen  = 1'b0;                   // pump_en high at a ref_clk edge
+  logic vco_rise_seen = 1'b0;                   // vco_en rose
+  int   timeouts      = 0;                      // LOCK_WAIT left for PRESET
+  real  lock_wait_fs  = 0.0;                    // entry into LOCK_WAIT
+  real  waited_fs     = 0.0;                    // time in LOCK_WAIT before the last timeout
+  seq_state_t state_before;
+
+  always @(posedge ref_clk) begin
+    if (dut.state == S_SLEEP_IN) sleep_in_seen = 1'b1;
+    if (pump_en) pump_on_seen = 1'b1;
+  end
+  always @(posedge vco_en) vco_rise_seen = 1'b1;
+  always @(dut.state) begin
+    if (dut.state == S_LOCK_WAIT) lock_wait_fs = $realtime;
+    if (state_before == S_LOCK_WAIT && dut.state == S_PRESET) begin
+      timeouts++;
+      waited_fs = $realtime - lock_wait_fs;
+    end
+    state_before = dut.state;
   end
 
   // sequencer trace with +trace
@@ -494,6 +518,7 @@ module logic_tb;
     logic        ok;
     logic [15:0] word;
     cold_start(14, 26214);
+    timeouts = 0;
     ref_half_fs = ref_half_fs * STEP_FACTOR;
     wait_status(16'(1 << STATUS_LOST_LOCK), 20.0, ok);
     check(ok, "lost_lock not set by a 5 % reference step");
@@ -507,6 +532,7 @@ module logic_tb;
     status(word);
     check(!word[STATUS_LOST_LOCK], "lost_lock not cleared by writing one");
     check_lock(REF_HZ / STEP_FACTOR * ratio_of(14, 26214), "after the step");
+    check(timeouts == 0, "a 5 % reference step ran the band search again");
     ref_half_fs = 1e15 / REF_HZ / 2.0;
     wait_status(16'(1 << STATUS_LOCKED), 100.0, ok);
     run_us(20.0);
@@ -539,6 +565,92 @@ module logic_tb;
     check_lock(REF_HZ * ratio_of(14, 26214), "after refused writes");
   endtask
 
+  // Standby asked while the loop is open goes straight to SLEEP, with no cycle of
+  // SLEEP_IN that would start the ring and the pump, and the exit runs the preset and
+  // the band search again, because no band was found.
+  seq_state_t open_states[3] = '{S_BIAS, S_PRESET, S_SEARCH};
+
+  task automatic case_standby_open();
+    logic ok;
+    logic vco_before;
+    foreach (open_states[i]) begin
+      reset_logic();
+      program_ratio(14, 26214, 1'b0);
+      wait (dut.state == open_states[i]);
+      run_us(0.5);
+      check(dut.state == open_states[i], $sformatf("state %0d left before the standby request", open_states[i]));
+      vco_before    = vco_en;
+      sleep_in_seen = 1'b0;
+      pump_on_seen  = 1'b0;
+      vco_rise_seen = 1'b0;
+      standby = 1'b1;
+      run_us(1.0);
+      $display("  standby from state %0d: state %0d, SLEEP_IN %0d, pump on %0d, ring started %0d", open_states[i],
+               dut.state, sleep_in_seen, pump_on_seen, vco_rise_seen);
+      check(dut.state == S_SLEEP, $sformatf("standby from state %0d did not reach SLEEP", open_states[i]));
+      check(!sleep_in_seen, $sformatf("standby from state %0d passed SLEEP_IN", open_states[i]));
+      check(!pump_on_seen, $sformatf("pump enabled on standby from state %0d", open_states[i]));
+      check(vco_before || !vco_rise_seen, $sformatf("ring started on standby from state %0d", open_states[i]));
+      check(!bias_en && !vco_en && !pump_en && !preset_en && div_rst && pfd_rst, "standby leaves a block on");
+      run_us(20.0);
+      standby = 1'b0;
+      wait (dut.state != S_SLEEP);
+      wait (dut.state != S_WAKE_BIAS);
+      check(dut.state == S_PRESET, $sformatf("exit from a standby asked in state %0d skipped the preset",
+            open_states[i]));
+      wait_status(16'(1 << STATUS_SEARCH_DONE), 200.0, ok);
+      check(ok, "band search after the standby exit did not finish");
+      wait_status(16'(1 << STATUS_LOCKED), 60.0, ok);
+      check(ok, "no lock after the standby exit");
+      check_lock(REF_HZ * ratio_of(14, 26214), $sformatf("after standby from state %0d", open_states[i]));
+    end
+  endtask
+
+  // A reference whose period alternates by 10 % each microsecond keeps the loop from
+  // locking, while vctrl stays within the pump's compliance, so LOCK_WAIT times out
+  // after LOCK_TIMEOUT cycles and the preset and band search run again. A steady
+  // reference then locks on the new search.
+  logic wobble = 1'b0;
+
+  always begin
+    wait (wobble);
+    ref_half_fs = 1e15 / REF_HZ / 2.0 * (1.0 - TIMEOUT_SWING);
+    #(1.0 * US);
+    if (wobble) ref_half_fs = 1e15 / REF_HZ / 2.0 * (1.0 + TIMEOUT_SWING);
+    #(1.0 * US);
+    if (!wobble) ref_half_fs = 1e15 / REF_HZ / 2.0;
+  end
+
+  task automatic case_lock_timeout();
+    logic        ok;
+    logic [15:0] word;
+    real         limit_fs = real'(dut.LOCK_TIMEOUT) * 1e15 / REF_HZ;
+    real         deadline;
+    cold_start(14, 26214);
+    timeouts = 0;
+    wobble = 1'b1;
+    wait_status(16'(1 << STATUS_LOST_LOCK), 20.0, ok);
+    check(ok, "lost_lock not set by the alternating reference");
+    deadline = $realtime + 2.0 * limit_fs;
+    while (timeouts == 0 && $realtime < deadline) #(0.1 * US);
+    wobble = 1'b0;
+    wait (ref_half_fs == 1e15 / REF_HZ / 2.0);
+    $display("  %0d time-outs, after %0.2f us in LOCK_WAIT against %0.2f us, vctrl %0.3f V", timeouts,
+             waited_fs / US, limit_fs / US, vctrl_v);
+    check(timeouts == 1, $sformatf("%0d time-outs of LOCK_WAIT, 1 expected", timeouts));
+    check(magnitude(waited_fs - limit_fs) <= 1.0 * US, "LOCK_WAIT left after another time than LOCK_TIMEOUT");
+    status(word);
+    check(!word[STATUS_SEARCH_DONE], "search_done still set after the time-out");
+    wait_status(16'(1 << STATUS_SEARCH_DONE), 200.0, ok);
+    check(ok, "no band search after the time-out");
+    if (ok) check_band(REF_HZ * ratio_of(14, 26214));
+    wait_status(16'(1 << STATUS_LOCKED), 60.0, ok);
+    check(ok, "no lock after the new band search");
+    run_us(20.0);
+    check_lock(REF_HZ * ratio_of(14, 26214), "after the time-out");
+    check(timeouts == 1, "a time-out after the new lock");
+  endtask
+
   // ---------------------------------------------------------------------------
   // Run one case, named by +case=NAME
   // ---------------------------------------------------------------------------
@@ -561,11 +673,15 @@ module logic_tb;
       "standby":     case_standby();
       "loss":        case_loss();
       "bad_writes":  case_bad_writes();
+      "standby_open": case_standby_open();
+      "lock_timeout": case_lock_timeout();
       default:       $fatal(1, "unknown case %s", name);
     endcase
 
-    $display("case %s %s, %0d failed checks, %0.1f us simulated", name, case_failures == 0 ? "passed" : "failed",
-             case_failures, $realtime / US);
+    // a model invariant that failed inside a case fails it
+    $display("case %s %s, %0d failed checks, %0d model assertions, %0.1f us simulated", name,
+             case_failures == 0 && model_params::violations == 0 ? "passed" : "failed", case_failures,
+             model_params::violations, $realtime / US);
     $finish;
   end
 

@@ -213,7 +213,7 @@ model               slow         05:11-05:25  14.5        14.1
 model               fast         05:11-05:25  14.1        14.2
 standby             typical      05:11-06:12  61.4        54.2
 divider             each         05:25-06:20  44 to 55    not printed
-divider_step        each         05:26-05:59  9.3 to 13.3 not printed
+divider_step        each         05:26-05:59  9.3-13.3    not printed
 divider_release     each         05:59-06:19  6.6 to 9.4  not printed
 loop                typical      05:10-06:48  91.1        149.3
 loop                slow         05:10-06:42  91.5        143.0
@@ -300,3 +300,50 @@ calibration round ended at 08:26. The run is within the 120-minute limit, and
 still above the 30-minute aim, which stays listed in signoff/pending
 (ci-time). Taking the closed-loop calibration runs out of CI (design review
 E6) is the next cut.
+
+10 Clean Run at baf712e
+-----------------------
+
+A clean run of ``.ci/run`` at commit baf712e (the ring bias of E1 to E3 and
+the first-period mend of E4), on a fresh clone with an empty HOME, was started
+at 02:13 UTC on 2026-12-25 on an 8-core machine. For its last 35 minutes it
+ran beside short runs of a study: four vco_quick runs of about 1 CPU minute
+each, two model scenario sets of about 1.2 CPU minutes, one logic bench of 1
+CPU minute and the builds of a second worktree. It took 6928 s (115 minutes)
+of wall time and 753 CPU minutes (748 user and 5.5 system), under the
+120-minute limit. Its verdicts were SIGNOFF OPEN for signoff/pll.toml, whose
+spec check (6242 s) failed only on model_frequency_step (26.5 % at slow,
+listed in signoff/pending), with its three faults caught in 642 s, and SIGNOFF
+PASS for signoff/chargepump.toml. Its times by bench are given in the table
+below, taken as in section 8.
+
+==================  ===========  ===========  ==========  ==========
+Bench               Corner       Wall (UTC)   Wall min    CPU min
+==================  ===========  ===========  ==========  ==========
+vco                 9 points     02:13-02:23  4.2 to 6.2  not printed
+pump                48 samples   02:19-02:25  0.5 to 1.9  not printed
+logic               none         02:25-02:27  1.4         not printed
+flow                none         02:27-02:40  13.2        10.8
+model               typical      02:24-02:35  11.2        11.3
+model               slow         02:24-02:34  10.2        10.2
+model               fast         02:25-02:35  10.2        10.9
+standby             typical      02:24-03:23  59.4        48.2
+divider             each         02:34-03:28  40 to 53    not printed
+divider_step        each         02:40-03:11  8.1-13.7    not printed
+divider_release     each         03:11-03:28  6.9 to 9.2  not printed
+loop                typical      02:24-03:47  83.4        138.1
+loop                slow         02:24-03:44  80.8        110.2
+loop                fast         02:24-03:57  93.6        158.3
+==================  ===========  ===========  ==========  ==========
+
+Against the run of 8a3b93b (section 9) the loop benches took 406 CPU minutes
+where they took 280, and the fast one 94 minutes of wall time where it took
+62. Its runs before calibration, from the oscillator points to loop_check,
+ended at 03:29 where they ended about 50 minutes in before, because the ring
+of E1 has larger and more devices (a 1:8 bias copy and longer tails), and its
+two calibration rounds took 24 and 20 minutes. The faults took 11 minutes
+after the rows: the divider fault runs divider_step at three corners, two at
+a time, and the filter fault the model bench. The run is within the limit by 5
+minutes, and over the 30-minute aim, which stays listed in signoff/pending
+(ci-time). Taking the closed-loop calibration runs out of CI (design review
+E6) is the cut that the next runs need.

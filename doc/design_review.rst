@@ -370,10 +370,16 @@ signoff/pending.
        transistor run's 6.4 ns (standby bench at cce8096), so the model's
        relock starts from a cleaner exit than the circuit makes.
      - Serious
-     - Open. The cause is to be found on transistors and mended in the
-       sequencer or the circuit, or carried into the model.
-     - Both print the first phase error after release and relock_us, and
-       agree within 20 % (listed, relock-first-error).
+     - Mended in part. The divider's first edge follows the fourth ring
+       edge after the release; the model now carries that latency, and the
+       logic takes RELEASE_LATE = 3 ring edges off the first period
+       (doc/notes/relock_first_error.rst). In the clean CI run of baf712e
+       the transistor run gives 2.70 ns (relock_check) and 3.22 ns
+       (relock_settle) and relock_us 4.31 us, the model 1.33, -0.03 and
+       1.70 ns and 3.27, 1.13 and 3.25 us at typical, slow and fast. Both
+       relock rows are met; the first errors do not yet agree within 20 %.
+     - Both print the first phase error after release and relock_us
+       (listed, relock-first-error).
    * - E5
      - The PFD's reset (151 to 257 ps) is shorter than the settling of the
        switches' cascode drains, so the pump's net charge may not be linear
@@ -398,24 +404,32 @@ signoff/pending.
      - The logic bench never reads the model's violation count, so a
        vctrl past a rail inside a logic case passes.
      - Serious
-     - Open. Every bench that runs the model gates on its count.
-     - A planted violation, as a patch applied to a copy, fails the logic
-       bench.
+     - Closed. Each logic case prints the model's assertion count and
+       fails on any (benches/logic_tb.sv, benches/logic.py). The model and
+       loop benches run the model through model/run.py, which refuses a
+       run with any; the standby bench does not run the model.
+     - tests/faults/preset_before_bias.patch closes the preset switch in
+       BIAS; every case then passes its own checks and fails on the
+       model's assertion (fault of signoff/pll.toml).
    * - E8
      - The model's pump range check compares the table with itself, and a
        vcp that leaves the table is held silently.
      - Moderate
-     - Open. The pump's current is checked against the trim span and vcp
-       against the pump's compliance.
-     - A unit case for each.
+     - Closed. With the pump on, the table's sink current at the code in
+       use must lie within 1 +- (0.12 + 0.02) of the source at that vcp,
+       and vcp within 0.35 V and vdd less 0.35 V (model/pump.sv).
+     - tests/test_model_runs.py: a sink table 25 % high, and a loop started
+       at vctrl 1.55 V, each fail with their own assertion.
    * - E9
      - Standby asked in BIAS, PRESET or SEARCH passes SLEEP_IN, which
        enables the ring and the pump for a cycle, and LOCK_WAIT has no way
        out after a loss of lock that drift past the band's headroom causes.
      - Moderate
-     - Open. Straight to SLEEP from the open-loop states, and a timeout in
-       LOCK_WAIT back to the preset and band search.
-     - A logic-bench case for each.
+     - Closed. BIAS, PRESET and SEARCH go straight to SLEEP; LOCK_WAIT
+       returns to PRESET after LOCK_TIMEOUT (2000) cycles, clearing
+       search_done and the band's readiness (rtl/pll_sequencer.sv).
+     - Logic-bench cases standby_open and lock_timeout
+       (doc/blocks/logic.rst section 6).
    * - E10
      - The modulator's three accumulators chained in one fdiv cycle, about
        10 ns at slow against an fdiv period near 7.4 ns.

@@ -17,7 +17,10 @@ module pump (
   output logic       changed
 );
 
-  localparam int CODES = 64;
+  localparam int  CODES      = 64;
+  localparam real TRIM_SPAN  = 0.12;   // the sink trim's span about the source, plus or minus
+  localparam real SPAN_TOL   = 0.02;   // the pump's mismatch limit after trim, on top of the span
+  localparam real COMPLIANCE = 0.35;   // vcp from this to vdd less this keeps the pump within 1 %
 
   real vcp_axis[];
   real iup_table[];
@@ -53,7 +56,7 @@ module pump (
 
   always @(up or dn or en or bias_ready or trim) begin
     logic on;
-    real  low, high;
+    real  ratio;
 
     on = en && bias_ready;
     source_a = model_params::interp_held(vcp_axis, iup_table, vcp);
@@ -67,14 +70,17 @@ module pump (
     charge = (on && both_before && !up && !dn) ? own_charge_c : 0.0;
     both_before = up && dn;
 
-    // invariants
-    low = model_params::interp_held(vcp_axis, idn_table[0], vcp) * (1.0 + mismatch_add);
-    high = model_params::interp_held(vcp_axis, idn_table[CODES - 1], vcp) * (1.0 + mismatch_add);
-    if (on && (sink_a < low * 0.999 || sink_a > high * 1.001 || source_a <= 0.0))
-      model_params::violation($sformatf("pump current %g A outside the trim range %g to %g A",
-                                        sink_a, low, high));
-    if (on && (vcp < -0.05 || vcp > vdd_v + 0.05))
-      model_params::violation($sformatf("vcp %g V outside the rails", vcp));
+    // invariants: the sink's table current at this code stays within the trim's span of
+    // the source, and vcp within the pump's compliance, where the tables hold
+    ratio = source_a > 0.0 ? model_params::interp_held(vcp_axis, idn_table[trim], vcp) / source_a : 0.0;
+    if (on && source_a <= 0.0)
+      model_params::violation($sformatf("pump source current %g A at vcp %g V", source_a, vcp));
+    else if (on && (ratio < 1.0 - TRIM_SPAN - SPAN_TOL || ratio > 1.0 + TRIM_SPAN + SPAN_TOL))
+      model_params::violation($sformatf("pump sink %g of the source at code %0d, outside the trim span of %g",
+                                        ratio, trim, TRIM_SPAN));
+    if (on && (vcp < COMPLIANCE || vcp > vdd_v - COMPLIANCE))
+      model_params::violation($sformatf("vcp %g V outside the pump's compliance, %g to %g V", vcp,
+                                        COMPLIANCE, vdd_v - COMPLIANCE));
 
     changed = ~changed;
   end

@@ -16,6 +16,7 @@ module pll_logic
   parameter int          CAL_DECISIONS = 16,
   parameter int          RING_LEAD     = 3,
   parameter int          RELEASE_LATE  = 3,
+  parameter int          LOCK_TIMEOUT  = 2000,
   parameter logic        START_CLOSED  = 1'b0,
   parameter logic        START_SLEEP   = 1'b0,
   parameter logic [15:0] CTRL_RESET    = 16'h000c,
@@ -135,6 +136,7 @@ module pll_logic
     .BIAS_WAIT    (BIAS_WAIT),
     .PRESET_WAIT  (PRESET_WAIT),
     .RING_LEAD    (RING_LEAD),
+    .LOCK_TIMEOUT (LOCK_TIMEOUT),
     .START_CLOSED (START_CLOSED),
     .START_SLEEP  (START_SLEEP)
   ) sequencer (

@@ -8,6 +8,7 @@ module pll_sequencer
   parameter int   BIAS_WAIT    = 50,
   parameter int   PRESET_WAIT  = 500,
   parameter int   RING_LEAD    = 3,
+  parameter int   LOCK_TIMEOUT = 2000,
   parameter logic START_CLOSED = 1'b0,
   parameter logic START_SLEEP  = 1'b0
 ) (
@@ -40,18 +41,26 @@ module pll_sequencer
   output logic       searched
 );
 
-  localparam int TIMER_WIDTH = $clog2(BIAS_WAIT + PRESET_WAIT + RING_LEAD + 2) + 1;
+  localparam int TIMER_WIDTH = $clog2(BIAS_WAIT + PRESET_WAIT + RING_LEAD + LOCK_TIMEOUT + 2) + 1;
 
   seq_state_t             next_state;
   logic [TIMER_WIDTH-1:0] timer;
   logic [TIMER_WIDTH-1:0] next_timer;
   logic                   running;
   logic                   closed;
+  logic                   open_loop;
+  logic                   timed_out;
   logic                   band_ready;
 
   assign running = state != S_IDLE && state != S_SLEEP_IN && state != S_SLEEP
                 && state != S_WAKE_BIAS && state != S_WAKE_RING;
   assign closed  = state == S_LOCK_WAIT || state == S_LOCKED || state == S_CAL;
+
+  // the ring's loop is open and the pump off, so standby needs no cycle of SLEEP_IN
+  assign open_loop = state == S_BIAS || state == S_PRESET || state == S_SEARCH;
+
+  // LOCK_WAIT gave up on this band, and the preset and search run again
+  assign timed_out = state == S_LOCK_WAIT && next_state == S_PRESET;
 
   // next state
   always_comb begin
@@ -60,6 +69,8 @@ module pll_sequencer
 
     if (!enable)
       next_state = S_IDLE;
+    else if (standby && open_loop)
+      next_state = S_SLEEP;
     else if (standby && running && state != S_COMMIT)
       next_state = S_SLEEP_IN;
     else if (commit_pending && (state == S_SEARCH || state == S_CLOSE || closed))
@@ -98,28 +109,39 @@ module pll_sequencer
 
         // divider and PFD held with the pump on, then released together
         S_CLOSE: begin
-          if (timer == 0)
+          if (timer == 0) begin
             next_state = S_LOCK_WAIT;
+            next_timer = TIMER_WIDTH'(LOCK_TIMEOUT - 1);
+          end
         end
 
+        // A loop that has not locked in LOCK_TIMEOUT cycles has lost its band, by a
+        // drift past the band's headroom or a reference step, so the preset and the
+        // band search run again.
         S_LOCK_WAIT: begin
           if (locked && cal_en && !trim_force)
             next_state = S_CAL;
           else if (locked)
             next_state = S_LOCKED;
+          else if (timer == 0) begin
+            next_state = S_PRESET;
+            next_timer = TIMER_WIDTH'(PRESET_WAIT - 1);
+          end
         end
 
         S_LOCKED: begin
-          if (!locked)
+          if (!locked) begin
             next_state = S_LOCK_WAIT;
-          else if (cal_en && !trim_force)
+            next_timer = TIMER_WIDTH'(LOCK_TIMEOUT - 1);
+          end else if (cal_en && !trim_force)
             next_state = S_CAL;
         end
 
         S_CAL: begin
-          if (!locked)
+          if (!locked) begin
             next_state = S_LOCK_WAIT;
-          else if (!cal_en || trim_force)
+            next_timer = TIMER_WIDTH'(LOCK_TIMEOUT - 1);
+          end else if (!cal_en || trim_force)
             next_state = S_LOCKED;
         end
 
@@ -155,8 +177,10 @@ module pll_sequencer
 
         // the ring runs RING_LEAD cycles before the divider is released
         S_WAKE_RING: begin
-          if (timer == 0)
+          if (timer == 0) begin
             next_state = S_LOCK_WAIT;
+            next_timer = TIMER_WIDTH'(LOCK_TIMEOUT - 1);
+          end
         end
 
         default: next_state = S_IDLE;
@@ -177,11 +201,11 @@ module pll_sequencer
     end else begin
       state <= next_state;
       timer <= next_timer;
-      if (next_state == S_IDLE || next_state == S_COMMIT)
+      if (next_state == S_IDLE || next_state == S_COMMIT || timed_out)
         band_ready <= 1'b0;
       else if (next_state == S_CLOSE)
         band_ready <= 1'b1;
-      if (next_state == S_IDLE || next_state == S_COMMIT)
+      if (next_state == S_IDLE || next_state == S_COMMIT || timed_out)
         searched <= 1'b0;
       else if (state == S_SEARCH && search_done)
         searched <= 1'b1;

@@ -17,7 +17,7 @@ C {devices/iopin.sym} 0 -60 0 0 {name=p5 lab=vbn}
 C {devices/iopin.sym} 0 -40 0 0 {name=p6 lab=vdd}
 C {devices/iopin.sym} 0 -20 0 0 {name=p7 lab=vss}
 T {enable} 180 -140 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=M1 L=0.15 W=1 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=M1 L=0.15 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -25,8 +25,8 @@ C {devices/lab_pin.sym} 220 -30 0 1 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l2 lab=en}
 C {devices/lab_pin.sym} 220 30 0 1 {name=l3 lab=enb}
 C {devices/lab_pin.sym} 220 0 0 1 {name=l4 lab=vdd}
-T {minimum inverter, en is static} 270 -20 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 130 0 0 {name=M2 L=0.15 W=0.5 nf=1 mult=1
+T {enb for the switches, 0.3 pF of gate in about 1 ns, so the switches add nothing to the ring start} 270 -20 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 130 0 0 {name=M2 L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -197,7 +197,7 @@ C {devices/lab_pin.sym} 1820 130 0 1 {name=l94 lab=vdd}
 T {1:1 into vbn, as M12} 1870 110 0 0 0.15 0.15 {}
 T {transconductor, PMOS half} 2180 -140 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_2p85.sym} 2200 0 0 0 {name=R15 L=7.65 model=res_high_po_2p85 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2200 -30 0 1 {name=l95 lab=vdd}
+C {devices/lab_pin.sym} 2200 -30 0 1 {name=l95 lab=swp}
 C {devices/lab_pin.sym} 2200 30 0 1 {name=l96 lab=rp1}
 C {devices/lab_pin.sym} 2180 0 0 0 {name=l97 lab=vss}
 T {degeneration, 6 units as R5} 2240 -20 0 0 0.15 0.15 {}
@@ -231,7 +231,7 @@ C {devices/lab_pin.sym} 2220 650 0 1 {name=l115 lab=np}
 C {devices/lab_pin.sym} 2220 620 0 1 {name=l116 lab=sp1}
 T {own well at its source, conducts up to vdd - 0.5 V and covers the low end} 2270 600 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po_2p85.sym} 2500 0 0 0 {name=R21 L=7.65 model=res_high_po_2p85 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2500 -30 0 1 {name=l117 lab=vdd}
+C {devices/lab_pin.sym} 2500 -30 0 1 {name=l117 lab=swq}
 C {devices/lab_pin.sym} 2500 30 0 1 {name=l118 lab=rq1}
 C {devices/lab_pin.sym} 2480 0 0 0 {name=l119 lab=vss}
 T {as the vctrl side} 2540 -20 0 0 0.15 0.15 {}
@@ -404,11 +404,11 @@ C {devices/lab_pin.sym} 4050 620 0 1 {name=l217 lab=rq5}
 C {devices/lab_pin.sym} 4050 680 0 1 {name=l218 lab=vss}
 C {sky130_fd_pr/res_high_po_2p85.sym} 1200 590 0 0 {name=R27 L=7.65 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 560 0 1 {name=l219 lab=rn5}
-C {devices/lab_pin.sym} 1200 620 0 1 {name=l220 lab=vss}
+C {devices/lab_pin.sym} 1200 620 0 1 {name=l220 lab=swn}
 C {devices/lab_pin.sym} 1180 590 0 0 {name=l221 lab=vss}
 C {sky130_fd_pr/res_high_po_2p85.sym} 1500 590 0 0 {name=R28 L=7.65 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1500 560 0 1 {name=l222 lab=rm5}
-C {devices/lab_pin.sym} 1500 620 0 1 {name=l223 lab=vss}
+C {devices/lab_pin.sym} 1500 620 0 1 {name=l223 lab=swm}
 C {devices/lab_pin.sym} 1480 590 0 0 {name=l224 lab=vss}
 C {devices/capa.sym} 4050 780 0 0 {name=Cw31 value=2f m=1}
 C {devices/lab_pin.sym} 4050 750 0 1 {name=l225 lab=rn5}
@@ -416,3 +416,51 @@ C {devices/lab_pin.sym} 4050 810 0 1 {name=l226 lab=vss}
 C {devices/capa.sym} 4050 910 0 0 {name=Cw32 value=2f m=1}
 C {devices/lab_pin.sym} 4050 880 0 1 {name=l227 lab=rm5}
 C {devices/lab_pin.sym} 4050 940 0 1 {name=l228 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 200 520 0 0 {name=M21 L=0.15 W=40 nf=8 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 490 0 1 {name=ls21a lab=swn}
+C {devices/lab_pin.sym} 180 520 0 0 {name=ls21b lab=en}
+C {devices/lab_pin.sym} 220 550 0 1 {name=ls21c lab=vss}
+C {devices/lab_pin.sym} 220 520 0 1 {name=ls21d lab=vss}
+T {opens the NMOS half at R27 in standby, where the cell drew 354 uA with vctrl held at 0.85 V; 40 um for under 0.2 % of the chain's resistance} 270 500 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 650 0 0 {name=M22 L=0.15 W=40 nf=8 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 620 0 1 {name=ls22a lab=swm}
+C {devices/lab_pin.sym} 180 650 0 0 {name=ls22b lab=en}
+C {devices/lab_pin.sym} 220 680 0 1 {name=ls22c lab=vss}
+C {devices/lab_pin.sym} 220 650 0 1 {name=ls22d lab=vss}
+T {as M21, for the replica at R28, so both sides keep equal degeneration} 270 630 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 780 0 0 {name=M23 L=0.15 W=80 nf=16 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 750 0 1 {name=ls23a lab=vdd}
+C {devices/lab_pin.sym} 180 780 0 0 {name=ls23b lab=enb}
+C {devices/lab_pin.sym} 220 810 0 1 {name=ls23c lab=swp}
+C {devices/lab_pin.sym} 220 780 0 1 {name=ls23d lab=vdd}
+T {opens the PMOS half at R15 in standby; 80 um for the same share of R15 to R20 as M21} 270 760 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 910 0 0 {name=M24 L=0.15 W=80 nf=16 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 880 0 1 {name=ls24a lab=vdd}
+C {devices/lab_pin.sym} 180 910 0 0 {name=ls24b lab=enb}
+C {devices/lab_pin.sym} 220 940 0 1 {name=ls24c lab=swq}
+C {devices/lab_pin.sym} 220 910 0 1 {name=ls24d lab=vdd}
+T {as M23, for the replica at R21} 270 890 0 0 0.15 0.15 {}
+C {devices/capa.sym} 4050 1040 0 0 {name=Cw33 value=2f m=1}
+C {devices/lab_pin.sym} 4050 1010 0 1 {name=lc33a lab=swn}
+C {devices/lab_pin.sym} 4050 1070 0 1 {name=lc33b lab=vss}
+C {devices/capa.sym} 4050 1170 0 0 {name=Cw34 value=2f m=1}
+C {devices/lab_pin.sym} 4050 1140 0 1 {name=lc34a lab=swm}
+C {devices/lab_pin.sym} 4050 1200 0 1 {name=lc34b lab=vss}
+C {devices/capa.sym} 4050 1300 0 0 {name=Cw35 value=2f m=1}
+C {devices/lab_pin.sym} 4050 1270 0 1 {name=lc35a lab=swp}
+C {devices/lab_pin.sym} 4050 1330 0 1 {name=lc35b lab=vss}
+C {devices/capa.sym} 4050 1430 0 0 {name=Cw36 value=2f m=1}
+C {devices/lab_pin.sym} 4050 1400 0 1 {name=lc36a lab=swq}
+C {devices/lab_pin.sym} 4050 1460 0 1 {name=lc36b lab=vss}

@@ -83,3 +83,28 @@ def test_phase_step_against_linear_loop(folder, code):
     early = times < 4e-6
     assert np.sqrt(np.mean((errors[early] - expected[early]) ** 2)) < 40e-12
     assert np.min(errors) == pytest.approx(np.min(expected), rel=0.15)
+
+
+def test_sink_outside_trim_span(folder, tmp_path, code):
+    # a sink table 25 % above its own, past the trim's 12 % span, is an invariant failure
+    lines = []
+    for line in PARAMS.read_text().splitlines():
+        key, _, value = line.partition(" ")
+        lines.append(f"{key} {float(value) * 1.25:.9g}" if key.startswith("pump_idn_a[") else line)
+    scaled = tmp_path / "sink_high.params"
+    scaled.write_text("\n".join(lines) + "\n")
+    with pytest.raises(run.MeasureError, match="assertions"):
+        run.simulate(scaled, folder, "sink_high", run.direct_options(run.read_params(PARAMS), 14.4, code, 1e-6))
+    assert "outside the trim span" in (folder / "sink_high.out").read_text()
+    assert "compliance" not in (folder / "sink_high.out").read_text()
+
+
+def test_vcp_outside_compliance(folder, code):
+    # a loop started with vctrl at 1.55 V, past vdd less 0.35 V, runs its pump outside the
+    # pump's compliance, where the tables no longer hold
+    options = run.direct_options(run.read_params(PARAMS), 14.4, code, 1e-6)
+    options["vctrl0"] = "1.550000"
+    with pytest.raises(run.MeasureError, match="assertions"):
+        run.simulate(PARAMS, folder, "vcp_high", options)
+    assert "outside the pump's compliance" in (folder / "vcp_high.out").read_text()
+    assert "trim span" not in (folder / "vcp_high.out").read_text()

@@ -51,7 +51,8 @@ Code  State        Outputs high    Leaves when
                                    waits, to SEARCH, or to CLOSE with band_force
 3     SEARCH       B V S R         the search is done
 4     CLOSE        B V P S D R     RING_LEAD cycles have passed
-5     LOCK_WAIT    B V P O         locked rises, to CAL or LOCKED
+5     LOCK_WAIT    B V P O         locked rises, to CAL or LOCKED, or
+                                   LOCK_TIMEOUT cycles pass, to PRESET
 6     LOCKED       B V P O         cal_en set and trim_force clear, or locked falls
 7     CAL          B V P O         locked falls, or cal_en cleared
 8     COMMIT       B V S D R M     the new ratio is loaded, to PRESET
@@ -63,7 +64,18 @@ Code  State        Outputs high    Leaves when
 ====  ===========  ==============  ==============================================
 
 A cleared enable returns every state to IDLE. Standby (the standby pin or
-CTRL.standby) is taken from any state from BIAS to CAL. A commit
+CTRL.standby) is taken from any state from BIAS to CAL. From BIAS, PRESET and
+SEARCH, where the loop is open and the pump off, it goes straight to SLEEP;
+from CLOSE and the closed-loop states it passes SLEEP_IN, which holds the PFD
+and divider for a cycle before the ring and bias stop. No band has been found
+in the open-loop states, so the exit runs the preset and the band search.
+
+A loop that has not locked LOCK_TIMEOUT cycles (40 us) after entering
+LOCK_WAIT has lost its band, by a drift past the band's headroom or a step of
+the reference, and the sequencer goes back to PRESET and runs the band search
+again. Lock takes 10 us or less from a 2 ns error on transistors and relock 5
+us, and the lock detector asserts locked 64 cycles later, so the timeout is
+about three times the longest of these. A commit
 waiting in SEARCH, CLOSE, LOCK_WAIT, LOCKED or CAL moves the sequencer to
 COMMIT, which clears locked and search_done, holds the divider, the PFD and the
 modulator, loads the ratio and goes back to PRESET, so the band search is run
@@ -243,6 +255,7 @@ CAL_SPACING    25         Cycles between decisions
 CAL_DECISIONS  16         Decisions in one comparison
 RING_LEAD      3          Ring running before the release, 60 ns
 RELEASE_LATE   3          Ring edges taken off the first period after a release
+LOCK_TIMEOUT   2000       Cycles in LOCK_WAIT before the preset and search rerun, 40 us
 START_CLOSED   0          Reset leaves the sequencer in WAKE_RING
 START_SLEEP    0          Reset leaves the sequencer in SLEEP (over START_CLOSED)
 CTRL_RESET     16'h000c   Reset value of CTRL
@@ -360,9 +373,9 @@ as its own simulation on the model parameters of the typical corner,
 tests/cases/model_typical.params. Each case starts from reset and checks
 itself. The cases are listed in the table below.
 
-===========  ==================================================================
+============ ==================================================================
 Case         Checks
-===========  ==================================================================
+============ ==================================================================
 cold_640     Cold start at 12.8: the band kept is the nearer of the final pair
              by the search's own counts, and by the oscillator's frequency
              within two counts, and within 3 % of the target, lock, cal_done
@@ -389,7 +402,19 @@ loss         5 % step of the reference period: lost_lock set and locked
              the step back
 bad_writes   INT 17, 16 + 1/65536, 12 + 52428/65536 and 12 without frac_en
              refused with bad_ratio, the ratio in use, band and lock kept
-===========  ==================================================================
+standby_open Standby asked in BIAS, PRESET and SEARCH: SLEEP within 1 us, no
+             SLEEP_IN, no pump_en, no ring start, every block off; the exit
+             passes PRESET, searches and locks within 0.1 %
+lock_timeout 25 % step of the reference period from lock at 14.4, past the
+             band's reach: one time-out after LOCK_TIMEOUT cycles, a new band
+             search whose band is checked as above, lock at 900 MHz
+============ ==================================================================
+
+Every case also fails on any assertion of the loop model (model/model_params.sv,
+``violation``), such as a divider ratio under 8, vctrl past a rail, the pump's
+vcp outside its compliance or a preset switch closed before the bias is ready.
+The bench's verdict line of each case gives its failed checks and the model's
+assertion count.
 
 The bench prints failures (failed cases, plus one if Yosys infers a latch or
 can't run), cases and latches, and runs the Icarus reset test
@@ -398,7 +423,9 @@ address, releases rst_n and prints reset_unknowns, the reads in which any
 output of pll_logic is X or Z. The latch check synthesizes the RTL with
 ``yosys -p "read_slang ...; synth -top pll_logic"`` and counts latch cells.
 tests/faults/band_search_farther.patch makes the search keep the farther band
-of the pair, and the bench must then fail.
+of the pair, and the bench must then fail. tests/faults/preset_before_bias.patch closes the preset
+switch in BIAS as well, before the bias is ready; the loop still locks, and
+only the model's assertion fails the bench.
 
 7 Results
 ---------

@@ -76,10 +76,18 @@ bias are up. The preset switch ties vctrl to 0.85 V through 3.5 kOhm, the
 typical switch and reference follower resistance.
 
 The invariants below are checked throughout every run, and a failure is
-counted and printed. run.py refuses the figures of a run with any failure.
+counted and printed. run.py refuses the figures of a run with any failure, and
+the logic bench fails a case with any.
 
-- The sink current lies between the table's code 0 and code 63 at that vcp.
-- vcp and vctrl stay within 50 mV of the rails (0 V and vdd_v).
+- With the pump on, the table's sink current at the code in use lies within
+  the trim's span of the source at that vcp, 1 plus or minus 0.12, with the
+  2 % mismatch limit on top (0.86 to 1.14). A table that is off by a factor
+  or has its codes reversed at one end fails it; the sink mismatch that a test
+  adds (mismatch_add) is left out, so a planted mismatch is not refused.
+- With the pump on, vcp stays within the pump's compliance, 0.35 V to vdd_v
+  less 0.35 V, where its currents are within 1 % of nominal and the tables
+  hold.
+- vctrl stays within 50 mV of the rails (0 V and vdd_v).
 - The divider never loads a code under 8.
 - The preset switch is never closed while the bias is off.
 

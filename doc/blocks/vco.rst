@@ -92,7 +92,22 @@ buffer and 10 fF of wire to each.
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 With en low, vco_vi pulls vbn to vss and vbp to vdd, so every tail is off and
-the ring stops, with out at a static level. The ring has no stable state with
+the ring stops, with out at a static level. Switches at the supply ends of the
+transconductor's four degeneration chains (M21 to M24) open at the same time,
+so the transconductor draws nothing while vctrl is held in standby. Without
+them the cell drew 354 uA at 0.85 V with en low (DC operating point of
+vco_vi alone at typical and 27 C, ibias at zero). Each switch is about 0.1 % of
+its chain's 32 kOhm, and the replica branches have the same switches, so the
+tail current moves by -0.002 % at 0.85 V, +0.17 % at 0.4 V and -0.1 % at 1.3 V
+(the same DC sweep of both cells side by side, each into one NMOS and one PMOS
+tail at 0.9 V). In ``signoff sim signoff/pll.toml vco_quick --corner
+typical`` (schematic) the start from en is 15.7 ns with the switches against
+18.1 ns without, the restart 13.5 against 10.9 ns, and out's last edge after en
+falls comes 8.9 against 0.9 ns later, the one late edge described below.
+With ``--corner slow`` (125 C) the start from en is 18.8 ns against the 17.3
+ns of section 3.4 and the restart 12.8 against 12.7 ns; with ``--corner fast``
+(-40 C) 13.1 against 13.2 ns and 10.2 against 9.8 ns. The switches' gates on
+en and enb are why M1 and M2 are four times their former width. The ring has no stable state with
 the tails on, so it restarts when en rises, once vbn and vbp have charged the
 tail gates, which takes 12.9 to 23.1 ns at the slow and fast corners (section
 3.4).

@@ -57,21 +57,21 @@ two ratios had to add little to that path. The attempts, each a run of
 ``signoff sim signoff/pll.toml flow --corner typical`` (setup slack at the slow
 corner, on the routed logic):
 
-=======  ==========================================================  ===========
-Attempt  Design                                                      setup_slow
-=======  ==========================================================  ===========
-1        the ratio less 3 subtracted after the modulator's register   -0.871 ns
-2        the shortened ratio registered beside it (late_q) and a      -0.225 ns
+=======  ==============================================================  ===========
+Attempt  Design                                                          setup_slow
+=======  ==============================================================  ===========
+1        the ratio less 3 subtracted after the modulator's register      -0.871 ns
+2        the shortened ratio registered beside it (late_q) and a         -0.225 ns
          select at the output, the select from a flop set by the
          divider's first edge
-3a       as 2, the flop (first_period) set asynchronously by div_rst  -0.899 ns
-3b       as 3a, the modulator's 16-bit adders kept as Kogge-Stone     -0.114 ns
+3a       as 2, the flop (first_period) set asynchronously by div_rst     -0.899 ns
+3b       as 3a, the modulator's 16-bit adders kept as Kogge-Stone        -0.114 ns
          trees (SYNTH_WRAPPED_ADDERS, flow/config.mk); the worst
          path was the set flop's clock to the ratio port
-3c       as 3b, the select from first_seen, a flop cleared by         +0.072 ns
+3c       as 3b, the select from first_seen, a flop cleared by            +0.072 ns
          div_rst, whose clock to output is faster than the set
          flop's
-=======  ==========================================================  ===========
+=======  ==============================================================  ===========
 
 In attempt 3a the flattened netlist's accumulators had come out as ripple
 chains of maj3 cells, 5 to 6 ns at slow, which the earlier design had met
@@ -88,5 +88,35 @@ The model's relock with the mend, from ``python3 -m model.run
 tests/cases/model_typical.params relock`` (model, block runs at typical, 4
 release edges), is 3.27 us with a first error of 1.33 ns, against 4.6 us with
 the latency and no mend. The logic bench passed its 10 cases with the mend.
-The first error and relock_us on transistors, and the model's at the three
-corners, are those of the clean CI run given in the README.
+The clean CI run of baf712e (the mend, on a fresh clone) gave the figures
+below. The transistor runs are those of the standby bench at typical
+(relock_settle on the fitted oscillator, relock_check on transistors, schematic
+with the extracted pump), the model's those of the model bench.
+
+==========================  ==========  ===========  ==========
+Figure                      Before      baf712e      Run
+==========================  ==========  ===========  ==========
+relock_check first error    6.62 ns     2.70 ns      standby
+relock_settle first error   6.40 ns     3.22 ns      standby
+relock_us, transistors      4.79 us     4.31 us      standby
+model first error, typical  0.20 ns     1.33 ns      model
+model first error, slow                 -0.03 ns     model
+model first error, fast                 1.70 ns      model
+model relock_us             2.97-3.27   3.27, 1.13,  model
+                            us          3.25 us
+==========================  ==========  ===========  ==========
+
+The first error on transistors fell by 3.2 to 3.9 ns, a little less than the
+three ring periods (4.2 ns) taken off, and relock_us by 0.48 us; both relock
+rows are met. The first errors do not agree within 20 %: the transistor runs
+give 2.0 to 2.4 times the model's. What is left, 1.4 to 1.9 ns, is one to one
+and a half ring periods. The release's other terms are of the same size in
+both (check_ring_edges_to_fb is 4 and divider_release_edges 4 at typical;
+divider delay 0.48 ns in the model's block run, 0.56 ns as fb_delay in
+relock_check), but the ring's start from en is 14.16 ns in the model's block
+run and 11.52 ns in relock_check, 2.64 ns or 1.9 ring periods apart. The ring
+runs for 60 ns before the release, so the place of its first edge after t0
+within a period, a term of 0 to 1.39 ns of the first error, differs between
+the two runs. This is where the figures point; it has not been traced by a
+run that aligns the two starts. At slow the divider run gives 3 release edges,
+so there the shortened first period lands one ring period early.
