@@ -15,7 +15,6 @@
 
 import argparse
 import math
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -27,13 +26,13 @@ ROOT = HERE.parent
 # benches/model.py would hide the model folder, so the bench folder leaves the path
 sys.path[:] = [str(ROOT)] + [entry for entry in sys.path if Path(entry or ".").resolve() != HERE]
 
-from model.jitter_budget import BudgetError, Runner, own_files, probe_cells, read_spectrum  # noqa: E402
+from model.jitter_budget import (VCTRL_STEP, BudgetError, Runner, kprime_of_current, own_files,  # noqa: E402
+                                 probe_cells, read_spectrum, tail_currents)
 
 POINTS = {"tt:27": ("typical", 27, 1.80), "ss:125": ("slow", 125, 1.71), "ss:-40": ("slow", -40, 1.71),
           "ff:-40": ("fast", -40, 1.89), "ff:125": ("fast", 125, 1.89)}
 FREQS = (1e5, 1e6, 2e6)
 VCTRL = 0.85
-VCTRL_STEP = 0.05
 TAIL_P, TAIL_N = 1.4, 0.3               # mean tail drain voltages of the ring at 720 MHz, typical
 
 # Relative noise in dB re 1/Hz at 100 kHz, 1 MHz and 2 MHz, from this bench on the ring bias of 70c44d1.
@@ -56,14 +55,8 @@ def control():
 
 def figures(text, spectrum):
     """Tail currents, K' of the current and the relative noise in dB at FREQS, from the log and the spectrum."""
-    tails = {}
-    for side in ("p", "n"):
-        for label in ("mid", "high", "low"):
-            found = re.findall(rf"(?m)^tail_{side}_{label}\s*=\s*(\S+)", text)
-            if len(found) != 1:
-                raise BudgetError(f"tail_{side}_{label} printed {len(found)} times")
-            tails[side, label] = abs(float(found[0]))
-    kprime = sum((tails[side, "high"] - tails[side, "low"]) / tails[side, "mid"] for side in ("p", "n")) / (4 * VCTRL_STEP)
+    tails = {key: abs(value) for key, value in tail_currents(text, "tail_noise").items()}
+    kprime = kprime_of_current(tails)
     freq, psd = spectrum
     if freq[0] > FREQS[0] or freq[-1] < FREQS[-1]:
         raise BudgetError("the noise sweep does not span 100 kHz to 2 MHz")

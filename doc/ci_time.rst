@@ -347,3 +347,48 @@ a time, and the filter fault the model bench. The run is within the limit by 5
 minutes, and over the 30-minute aim, which stays listed in signoff/pending
 (ci-time). Taking the closed-loop calibration runs out of CI (design review
 E6) is the cut that the next runs need.
+
+11 Clean Run at e69e2c0
+-----------------------
+
+A clean run of ``.ci/run`` at commit e69e2c0 (the sequencer's standby and
+LOCK_WAIT changes, the logic cases that fail on the model's assertions with
+their fault, the model's pump checks and vco_vi's standby switches), on a fresh
+clone with an empty HOME, was started at 04:10 UTC on 2026-12-25 on the machine
+of section 10. For its first 20 minutes one logic bench (48 s of wall time), a
+tail_noise point (9 s) and a handful of model runs of under a second each ran
+beside it; nothing ran beside it after 04:35. It took 6441 s (107 minutes) of
+wall time and 729 CPU minutes (723 user and 5.3 system), under the 120-minute
+limit. Its verdicts were SIGNOFF OPEN for signoff/pll.toml, whose spec check
+(5786 s) failed only on model_frequency_step (26.5 % at slow, listed in
+signoff/pending), with its four faults caught in 597 s, and SIGNOFF PASS for
+signoff/chargepump.toml (spec check 194 s). Its times by bench are given in
+the table below, taken as in section 8.
+
+==================  ===========  ===========  ==========  ==========
+Bench               Corner       Wall (UTC)   Wall min    CPU min
+==================  ===========  ===========  ==========  ==========
+vco                 9 points     04:11-04:20  3.9-6.7     not printed
+pump                48 samples   04:17-04:23  0.4-1.7     not printed
+logic               none         04:23-04:24  1.7         not printed
+flow                none         04:24-04:38  13.4        10.7
+model               typical      04:21-04:32  10.8        11.1
+model               slow         04:21-04:31  9.7         10.2
+model               fast         04:22-04:32  10.0        10.5
+standby             typical      04:21-05:14  52.7        42.4
+divider             each         04:31-05:19  35-47       not printed
+divider_step        each         04:38-05:04  7.6-10.5    not printed
+divider_release     each         05:04-05:21  7.0-9.1     not printed
+loop                typical      04:21-05:41  79.6        131.9
+loop                slow         04:21-05:38  76.8        122.4
+loop                fast         04:21-05:47  86.0        148.8
+==================  ===========  ===========  ==========  ==========
+
+The loop bench at fast stays the critical path (86 minutes, started eleven
+minutes in), and its two rounds of closed-loop calibration runs took 26 and
+21 minutes of it (05:00 to 05:47). The faults took 10 minutes after the rows, the divider fault
+(divider_step at three corners, two at a time) the longest. The two logic
+cases and the fault that this version adds took 1 minute each, beside other
+runs. The run is 8 minutes faster than that of section 10, which had more
+beside it, and 13 minutes under the limit; the 30-minute aim stays listed in
+signoff/pending (ci-time).

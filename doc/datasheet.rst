@@ -193,7 +193,8 @@ Code  State       clk_out  Next
 2     PRESET      low      SEARCH after 10 us, or CLOSE with band_force
 3     SEARCH      low      CLOSE when the band search is done
 4     CLOSE       low      LOCK_WAIT after 60 ns
-5     LOCK_WAIT   running  LOCKED, or CAL with cal_en, once locked rises
+5     LOCK_WAIT   running  LOCKED, or CAL with cal_en, once locked rises; PRESET
+                           and a new band search if it has not risen in 40 us
 6     LOCKED      running  CAL when cal_en is set, LOCK_WAIT when locked falls
 7     CAL         running  LOCKED when cal_en is cleared, LOCK_WAIT when locked
                            falls
@@ -204,7 +205,10 @@ Code  State       clk_out  Next
 12    WAKE_RING   low      LOCK_WAIT after 60 ns
 ====  ==========  =======  ========================================================
 
-trim_force acts as a cleared cal_en in LOCK_WAIT, LOCKED and CAL.
+trim_force acts as a cleared cal_en in LOCK_WAIT, LOCKED and CAL. Standby is
+taken from any state from BIAS to CAL: from BIAS, PRESET and SEARCH straight to
+SLEEP, with the ring and pump left off, and from the others through SLEEP_IN.
+A standby asked before a band was found ends with the preset and band search.
 
 6 Operation
 -----------
@@ -235,8 +239,11 @@ Step  State       Time                   Action
 
 The divider is released just after a rising edge of ref_clk, and the PFD on the
 falling edge that follows. The first comparison pairs the next rising reference
-edge with the divider's second output edge. The first phase error is then the
-divider's delay plus the modulator's excursion, not the ring's start-up. locked
+edge with the divider's second output edge. The divider's first edge comes
+three ring periods late, because its release is retimed by the ring, so the
+first period after a release is three ring periods short. The first phase error
+is then the divider's delay, the ring's place in its period at the release and
+the modulator's excursion, not the ring's start-up. locked
 (the pin and STATUS bit 0) rises after 64 reference cycles in a row in which
 neither UP nor DN is still high at the falling edge of ref_clk. clk_out runs
 from LOCK_WAIT on, and a client must wait for locked before it uses the clock.

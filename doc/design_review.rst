@@ -347,6 +347,9 @@ signoff/pending.
        length alone, and a filter on vbn or vbp would put a pole inside
        the loop, because the tuning path passes through the same nodes. So
        no node has to be held in standby, and en still clamps vbn and vbp.
+       en also opens switches at the supply ends of the transconductor's
+       degeneration chains, which drew 354 uA with vctrl held; the standby
+       supply is 75.6 uA at e69e2c0, against 445 uA at baf712e.
        The ring starts from en in 12.9 to 23.1 ns at slow and fast, -40
        and 125 C, inside the sequencer's ring lead of three reference
        cycles.
@@ -378,6 +381,8 @@ signoff/pending.
        (relock_settle) and relock_us 4.31 us, the model 1.33, -0.03 and
        1.70 ns and 3.27, 1.13 and 3.25 us at typical, slow and fast. Both
        relock rows are met; the first errors do not yet agree within 20 %.
+       At e69e2c0: 2.24 and 2.67 ns and 4.01 us on transistors, 0.59, 0.70
+       and 0.47 ns and 1.59, 1.77 and 1.55 us in the model.
      - Both print the first phase error after release and relock_us
        (listed, relock-first-error).
    * - E5

@@ -206,18 +206,30 @@ def noise_run(runner, cells, band, vctrl, isf):
 
     settings = {"vctrl": vctrl, "band": band, **isf["tails"]}
     text = runner.run("ring_noise", runner.deck("ring_noise", "ring_noise.sp", settings, cells, "\n".join(lines)))
+    tails = tail_currents(text, "ring_noise")
+    kprime_current = kprime_of_current(tails)
+    freq, with_bias = read_spectrum(runner.folder / "ring_current_bias.dat")
+    _, ring_only = read_spectrum(runner.folder / "ring_current.dat")
+    cells_psd = np.array([read_spectrum(runner.folder / f"cell_{index}.dat")[1] for index in range(BIAS_POINTS)])
+    return freq, with_bias, ring_only, cells_psd, kprime_current
+
+
+def tail_currents(text, deck):
+    """The tails' currents at vctrl and one VCTRL_STEP either side, as the deck printed them,
+    keyed by side (p, n) and point (mid, high, low)."""
     tails = {}
     for side in ("p", "n"):
         for label in ("mid", "high", "low"):
             match = re.findall(rf"(?m)^tail_{side}_{label}\s*=\s*(\S+)", text)
             if len(match) != 1:
-                raise BudgetError(f"ring_noise printed tail_{side}_{label} {len(match)} times")
+                raise BudgetError(f"{deck} printed tail_{side}_{label} {len(match)} times")
             tails[side, label] = float(match[0])
-    kprime_current = sum((tails[side, "high"] - tails[side, "low"]) / tails[side, "mid"] for side in ("p", "n")) / (4 * VCTRL_STEP)
-    freq, with_bias = read_spectrum(runner.folder / "ring_current_bias.dat")
-    _, ring_only = read_spectrum(runner.folder / "ring_current.dat")
-    cells_psd = np.array([read_spectrum(runner.folder / f"cell_{index}.dat")[1] for index in range(BIAS_POINTS)])
-    return freq, with_bias, ring_only, cells_psd, kprime_current
+    return tails
+
+
+def kprime_of_current(tails):
+    """K' of the tail current: its relative change per volt of vctrl, the mean of both sides."""
+    return sum((tails[side, "high"] - tails[side, "low"]) / tails[side, "mid"] for side in ("p", "n")) / (4 * VCTRL_STEP)
 
 
 def pump_run(runner, vcp, trim):

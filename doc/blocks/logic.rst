@@ -430,40 +430,49 @@ only the model's assertion fails the bench.
 7 Results
 ---------
 
-The figures in this section come from ``signoff sim signoff/pll.toml logic
---corner typical`` at commit cce8096, on the loop model with
+The figures in this section come from ``python3 benches/logic.py`` (the logic
+bench as signoff runs it) at commit e69e2c0, on the loop model with
 tests/cases/model_typical.params, which the model bench made from the
 schematic block runs of the typical corner. They are figures of the model, not
-of transistors. The bench printed failures = 0, cases = 10, latches = 0 and
-reset_unknowns = 0, and took 78 s of wall time and 118 s of CPU time with the
-build up to date, beside one other bench. Building the bench in Verilator takes
-about 25 s of wall time and 35 s of CPU time more. The main results of the
-cases are given in the table below. Balance is the difference of the mean UP
-and DN on-times over 1000 cycles, relative to their mean.
+of transistors. The bench printed failures = 0, cases = 12, latches = 0 and
+reset_unknowns = 0, with no model assertion in any case, and took 48 s of wall
+time with the build up to date. Building the bench in Verilator takes about
+25 s of wall time and 35 s of CPU time more. The main results of the cases are
+given in the table below. Balance is the difference of the mean UP and DN
+on-times over 1000 cycles, relative to their mean.
 
-===========  =====  ===========  =====  =========  ===========================
-Case         Band   Frequency    Trim   Balance    Other
-===========  =====  ===========  =====  =========  ===========================
-cold_640     32     639.938 MHz  28     -0.390 %   band 31 at 646.00 MHz
-cold_720     22     720.015 MHz  29     0.003 %    band 23 at 714.80 MHz
-cold_800     15     799.995 MHz  30     0.520 %    band 14 at 806.57 MHz
-path_offset  22     720.015 MHz  29     0.003 %    30 ps path offset
-ramp         21     719.860 MHz  28     -0.555 %   at 125 C, trim 27 at -40 C
-cal_fail     -      locked       0      none       cal_fail set, lock kept;
-                                                   band not printed
-standby      22     720.075 MHz  29     none       relock 1.59 us, first phase
-                                                   errors -1.01, 1.22 and
-                                                   -2.11 ns
-===========  =====  ===========  =====  =========  ===========================
+============  =====  ===========  =====  =========  ===========================
+Case          Band   Frequency    Trim   Balance    Other
+============  =====  ===========  =====  =========  ===========================
+cold_640      36     640.063 MHz  29     -0.013 %   band 37 at 634.43 MHz
+cold_720      26     720.012 MHz  28     -0.330 %   band 27 at 713.43 MHz
+cold_800      18     800.072 MHz  30     0.523 %    band 17 at 809.11 MHz
+path_offset   26     720.012 MHz  28     -0.330 %   30 ps path offset
+ramp          26     719.992 MHz  29     -0.142 %   at -40 C, trim 27 at 125 C
+cal_fail      -      locked       0      none       cal_fail set, lock kept;
+                                                    band not printed
+standby       26     719.892 MHz  28     none       relock 1.59 us, first phase
+                                                    errors -1.84, 1.80 and
+                                                    -0.14 ns
+standby_open  26     719.900 MHz  32     none       SLEEP within 1 us from
+                                                    BIAS, PRESET and SEARCH
+lock_timeout  26     720.115 MHz  28     none       time-out after 39.61 us
+                                                    against 40.00 us
+============  =====  ===========  =====  =========  ===========================
 
-The retune case returned to band 32 at 640 MHz after band 15 at 800 MHz. In
-the loss case the loop relocked at 758.41 MHz after the 5 % reference step,
-with lost_lock set and held until it was written. In the model the path offset
-enters path a alone, so the comparator's auto-zero stores it with the
-comparator's own offset and removes it before the chop mean is taken. The
-successive approximation with chop low then ends on the same code as the mean
-at 720 MHz, with or without the offset. The chop mean itself acts only on the
-front end's error ahead of the swap (cal_offset_s, 0.0056 ps in this file).
+The retune case returned to band 36 at 640 MHz after band 18 at 800 MHz. In
+the loss case the loop relocked at 758.27 MHz after the 5 % reference step,
+with lost_lock set and held until it was written, and no time-out. In the
+model the path offset enters path a alone, so the comparator's auto-zero
+stores it with the comparator's own offset and removes it before the chop
+mean is taken. The successive approximation with chop low then ends on the
+same code as the mean at 720 MHz, with or without the offset. The chop mean
+itself acts only on the front end's error ahead of the swap (cal_offset_s in
+the parameter file).
+
+With tests/faults/preset_before_bias.patch applied to a copy, every case
+passed its own checks and failed on the model's assertion "preset switch
+closed while the bias is off" at 0.29 us, failures = 12.
 
 With tests/faults/band_search_farther.patch applied to a copy of the
 repository, the bench gave failures = 9, every case that runs a band
@@ -603,7 +612,11 @@ select was added and missed it by 0.899 ns with it; the trees cost about 2800
 um^2 of the 5349 um^2 that the area grew by (doc/notes/relock_first_error.rst
 section 4). The figures of the run at f923c51, before the select, were setup
 0.1156 and hold 0.3259 ns at slow, setup 1.5883 and hold 0.1092 ns at fast,
-2062 cells and 21573 um^2 on a 45479 um^2 core.
+2062 cells and 21573 um^2 on a 45479 um^2 core. In the clean CI run of
+e69e2c0, with the sequencer's LOCK_WAIT time-out added, the flow bench gave
+setup 0.1811 and hold 0.3065 ns at slow, setup 1.6223 and hold 0.1081 ns at
+fast, no route violations, 2885 cells and 27337 um^2; the slow corner's setup
+slack moves by about 0.1 ns with the placement of each version.
 
 The cell count leaves out fill and tap cells. The flow of b249484, run once by
 flow/run.sh alone and once by the bench, gave the same routed database (the

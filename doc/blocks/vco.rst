@@ -107,7 +107,10 @@ falls comes 8.9 against 0.9 ns later, the one late edge described below.
 With ``--corner slow`` (125 C) the start from en is 18.8 ns against the 17.3
 ns of section 3.4 and the restart 12.8 against 12.7 ns; with ``--corner fast``
 (-40 C) 13.1 against 13.2 ns and 10.2 against 9.8 ns. The switches' gates on
-en and enb are why M1 and M2 are four times their former width. The ring has no stable state with
+en and enb are why M1 and M2 are four times their former width. ``python3 benches/tail_noise.py tt:27`` with the switches
+gives tails of 2055 and 2004 uA, K' of the current 0.620 against 0.623 per
+volt, and the same relative noise to 0.1 dB as without them
+(doc/notes/ring_current_flicker.rst section 5). The ring has no stable state with
 the tails on, so it restarts when en rises, once vbn and vbp have charged the
 tail gates, which takes 12.9 to 23.1 ns at the slow and fast corners (section
 3.4).

@@ -110,13 +110,43 @@ The first error on transistors fell by 3.2 to 3.9 ns, a little less than the
 three ring periods (4.2 ns) taken off, and relock_us by 0.48 us; both relock
 rows are met. The first errors do not agree within 20 %: the transistor runs
 give 2.0 to 2.4 times the model's. What is left, 1.4 to 1.9 ns, is one to one
-and a half ring periods. The release's other terms are of the same size in
-both (check_ring_edges_to_fb is 4 and divider_release_edges 4 at typical;
-divider delay 0.48 ns in the model's block run, 0.56 ns as fb_delay in
-relock_check), but the ring's start from en is 14.16 ns in the model's block
-run and 11.52 ns in relock_check, 2.64 ns or 1.9 ring periods apart. The ring
-runs for 60 ns before the release, so the place of its first edge after t0
-within a period, a term of 0 to 1.39 ns of the first error, differs between
-the two runs. This is where the figures point; it has not been traced by a
-run that aligns the two starts. At slow the divider run gives 3 release edges,
+and a half ring periods. Two terms of the release are of the same size in both
+runs: the ring edges from the release to edge 0 (check_ring_edges_to_fb 4,
+divider_release_edges 4 at typical) and the divider's delay (0.59 ns in the
+model's block run, 0.56 ns as fb_delay in relock_check). The ring's start from
+en is not: 15.07 ns in the model's block run, 11.52 ns in relock_check. The
+ring runs for 60 ns before the release, so its start sets the place of its
+first edge after t0 within a period. The model's relock with only
+ring_start_s changed (``python3 -m model.run PARAMS relock`` on the typical
+parameters of that run) gives:
+
+==================  ===========  ==========
+ring_start_s (ns)   First error  relock_us
+==================  ===========  ==========
+11.52               0.56 ns      1.59 us
+12.50               1.54 ns      3.37 us
+13.00               0.65 ns      1.61 us
+13.50               1.15 ns      3.13 us
+14.16               1.81 ns      3.53 us
+14.50               0.76 ns      2.53 us
+15.00               1.26 ns      3.21 us
+15.07               1.33 ns      3.27 us
+==================  ===========  ==========
+
+The clean CI run of e69e2c0, whose vco_vi opens its degeneration chains in
+standby (doc/blocks/vco.rst section 1.5), gave 2.24 ns in relock_check, 2.67 ns
+in relock_settle and relock_us 4.01 us on transistors, and 0.59, 0.70 and 0.47
+ns with relock_us 1.59, 1.77 and 1.55 us in the model at typical, slow and
+fast. The ring's start from en was 12.93 ns in relock_check and 17.10 ns in the
+model's block run at typical. The model's first error and relock moved with
+the start, as the table above gives, and the transistors' by 0.46 ns.
+
+The first error swings by 1.25 ns with the ring's start, a ring period, and
+relock_us with it by 2 us, so the ring's phase at the release is a term of
+both figures as large as the gap. With the transistor run's 11.52 ns the
+model gives 0.56 ns, further from the transistors' 2.70 ns, so the start alone
+does not explain the gap, which is not yet traced. The relock rows are judged
+on one phase of the ring each; a relock at the worst phase would take about
+2 us more in the model (3.53 us at typical).
+At slow the divider run gives 3 release edges,
 so there the shortened first period lands one ring period early.

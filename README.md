@@ -46,7 +46,7 @@ on design failures in `doc/notes/`.
 The rows of the specification are given in the table below. The full table,
 with the margin, place, source and run of every row, is in `doc/datasheet.rst`
 section 7, where `doc/datasheet_rows.py` makes it from a run's values. Every figure
-comes from the clean CI run of commit 8a3b93b (`doc/ci_time.rst` section 9)
+comes from the clean CI run of commit e69e2c0 (`doc/ci_time.rst` section 11)
 unless the row says otherwise, on the schematics with estimated wire loads and the charge
 pump's extracted layout, which every bench simulates (`doc/blocks/chargepump.rst`
 section 9), and is the
@@ -57,34 +57,34 @@ model fitted to each corner's block runs (`doc/blocks/model.rst`,
 
 | Row | Limit | Worst figure | Where | Source and run |
 |---|---|---|---|---|
-| range_low | ≤ 640 MHz | 514.0 MHz | fast, 125 °C | schematic, vco bench |
-| range_high | ≥ 800 MHz | 921.3 MHz | slow, −40 °C | schematic, vco bench |
-| band_overlap | ≥ 3 % | 40.8 % | slow, 125 °C | schematic, vco bench |
-| pump_mismatch | ≤ 2 % | 0.421 % | slow, 16 samples | extracted pump, pump bench; 0.413 % on the schematic in the run of d34ac02 (`doc/blocks/chargepump.rst`) |
-| pump_mismatch_drawn | ≤ 2 % | 0.623 % | fast, 16 samples | extracted layout, `signoff/chargepump.toml` (`doc/blocks/chargepump.rst` section 8) |
-| lock_typical | ≤ 10 µs | 2.38 µs | typical | extracted pump, loop bench run loop_settle |
-| lock_corners | ≤ 10 µs | 2.74 µs | slow | extracted pump, loop bench run loop_settle |
-| static_phase_error | ≤ 40 ps | 25.7 ps | fast | extracted pump, loop bench run loop_settle, trim preset to the model's calibration result |
-| power | ≤ 20 mW | 6.04 mW | typical | extracted pump, loop bench run loop_check |
-| model_phase_step | ≤ 20 % | 11.0 % | typical | model against loop_settle, extracted pump |
-| model_frequency_step | ≤ 20 % | 24.2 % (unmet) | slow | model against loop_step, extracted pump; listed in `signoff/pending` (`doc/notes/loop_frequency_step_tail.rst`) |
-| reference_spur | ≤ −35 dBc | −93.3 dBc | fast | lock-state transistor run through the fitted Kvco, model bench, extracted pump |
-| fractional_spur | ≤ −35 dBc | −47.1 dBc | fast | model bench, pump fitted to the extracted pump |
-| fractional_spur_stretch | ≤ −40 dBc | −47.1 dBc | fast | model bench, gates nothing |
-| jitter | ≤ 45 ps | 113.8 ps (unmet) | fast | linear budget, estimate; listed in `signoff/pending` |
-| bandwidth | 0.4 to 1.2 MHz | 0.664 to 0.869 MHz | slow, fast | linear loop of the fitted model, model bench |
-| phase_margin | ≥ 55° | 62.8° | fast | linear loop of the fitted model, model bench |
-| relock | ≤ 5 µs | 3.99 µs | typical | model bench, 100 µs of standby |
+| range_low | ≤ 640 MHz | 551 MHz | fast, 125 °C | schematic, vco bench |
+| range_high | ≥ 800 MHz | 939.9 MHz | slow, 125 °C | schematic, vco bench |
+| band_overlap | ≥ 3 % | 41.09 % | fast, 125 °C | schematic, vco bench |
+| pump_mismatch | ≤ 2 % | 0.4206 % | slow, sample 13 | extracted pump, pump bench; 0.413 % on the schematic in the run of d34ac02 (`doc/blocks/chargepump.rst`) |
+| pump_mismatch_drawn | ≤ 2 % | 0.6226 % | fast, sample 13 | extracted layout, `signoff/chargepump.toml` (`doc/blocks/chargepump.rst` section 8) |
+| lock_typical | ≤ 10 µs | 2.16 µs | typical | extracted pump, loop bench run loop_settle |
+| lock_corners | ≤ 10 µs | 2.52 µs | slow | extracted pump, loop bench run loop_settle |
+| static_phase_error | ≤ 40 ps | 17.16 ps | fast | extracted pump, loop bench run loop_settle, trim preset to the model's calibration result |
+| power | ≤ 20 mW | 8.64 mW | typical | extracted pump, loop bench run loop_check |
+| model_phase_step | ≤ 20 % | 17.3 % | typical | model against loop_settle, extracted pump |
+| model_frequency_step | ≤ 20 % | 26.47 % (unmet) | slow | model against loop_step, extracted pump; listed in `signoff/pending` (`doc/notes/loop_frequency_step_tail.rst`) |
+| reference_spur | ≤ −35 dBc | −94.13 dBc | fast | lock-state transistor run through the fitted Kvco, model bench, extracted pump |
+| fractional_spur | ≤ −35 dBc | −46.64 dBc | fast | model bench, pump fitted to the extracted pump |
+| fractional_spur_stretch | ≤ −40 dBc | −46.64 dBc | fast | model bench, gates nothing |
+| jitter | ≤ 45 ps | 24.6 ps | slow | linear budget, estimate (`doc/jitter.rst`) |
+| bandwidth | 0.4 to 1.2 MHz | 0.750 to 0.970 MHz | slow, fast | linear loop of the fitted model, model bench |
+| phase_margin | ≥ 55° | 62.94° | fast | linear loop of the fitted model, model bench |
+| relock | ≤ 5 µs | 1.77 µs | slow | model bench, 100 µs of standby |
 | ramp_lock | 0 | 0 | every corner | model bench, 640 and 800 MHz, both directions |
-| ramp_headroom | ≥ 0 mV | 356 mV | slow | model bench |
+| ramp_headroom | ≥ 0 mV | 273.2 mV | fast | model bench |
 | logic_failures | 0 | 0 | none | logic bench (Verilator, model with typical parameters) |
-| logic_cases | ≥ 6 | 10 | none | logic bench |
+| logic_cases | ≥ 6 | 12 | none | logic bench |
 | logic_reset | 0 | 0 | none | Icarus reset test |
-| relock_transistors | ≤ 5 µs | 4.79 µs | typical | schematic with the extracted pump, standby bench: relock_settle on the fitted oscillator from the standby run's node voltages (`doc/pll.rst` section 6) |
-| setup_slow | ≥ 0 ns | +0.116 ns | slow, 5 % derate | routed layout of the logic, flow bench (`doc/blocks/logic.rst` section 8) |
-| hold_slow | ≥ 0 ns | +0.326 ns | slow, 5 % derate | routed layout, flow bench |
-| setup_fast | ≥ 0 ns | +1.588 ns | fast, 5 % derate | routed layout, flow bench |
-| hold_fast | ≥ 0 ns | +0.109 ns | fast, 5 % derate | routed layout, flow bench |
+| relock_transistors | ≤ 5 µs | 4.009 µs | typical | schematic with the extracted pump, standby bench: relock_settle on the fitted oscillator from the standby run's node voltages (`doc/pll.rst` section 6) |
+| setup_slow | ≥ 0 ns | +0.181 ns | slow, 5 % derate | routed layout of the logic, flow bench (`doc/blocks/logic.rst` section 8) |
+| hold_slow | ≥ 0 ns | +0.307 ns | slow, 5 % derate | routed layout, flow bench |
+| setup_fast | ≥ 0 ns | +1.622 ns | fast, 5 % derate | routed layout, flow bench |
+| hold_fast | ≥ 0 ns | +0.108 ns | fast, 5 % derate | routed layout, flow bench |
 | route_violations | 0 | 0 | none | routed layout, flow bench |
 
 The project's own rows are given in the table below.
@@ -99,11 +99,12 @@ The project's own rows are given in the table below.
 | calibration_sign | 1 | 1 | loop bench on the extracted pump, calibration runs 4 codes either side of the on-time balance measured in the first three runs |
 
 The calibration runs of the loop bench measured the on-time balance at codes
-33.5, 32.4 and 35.0 at typical, slow and fast, where one code moves the UP
-less DN on-time by 5.0, 5.0 and 4.4 ps. The runs 4 codes either side of it
+33.4, 34.3 and 34.8 at typical, slow and fast, where one code moves the UP
+less DN on-time by 5.1, 5.4 and 4.5 ps. The runs 4 codes either side of it
 gave no wrong decision of 16 at any corner. The fault runs (a loop filter R1
 of half length, a divider released one period late, a band search keeping the
-farther band) were each caught.
+farther band, a preset switch closed before the bias is ready) were each
+caught.
 
 The loop bench is `signoff sim signoff/pll.toml loop --corner CORNER`, and the
 model bench `signoff sim signoff/pll.toml model --corner CORNER`. The block
@@ -134,11 +135,11 @@ and `signoff run signoff/pll.toml` whole, then the list of open items):
 
 `.ci/run` installs what the project uses, builds every netlist, the
 cosimulated logic and the Verilator model from source, and runs `make test`.
-Its latest clean run (commit 8a3b93b, `doc/ci_time.rst` section 9) took
-4815 s (80 minutes, 550 CPU minutes) on 8 cores against an aim of 30 minutes,
-and ended SIGNOFF PASS for `signoff/chargepump.toml` and SIGNOFF OPEN for
-`signoff/pll.toml`. The three loop benches take 280 CPU minutes of it, and the
-loop bench at fast, 62 minutes, is its critical path.
+Its latest clean run (commit e69e2c0, `doc/ci_time.rst` section 11) took
+6441 s (107 minutes, 729 CPU minutes) on 8 cores against an aim of 30 minutes
+and a limit of 120, and ended SIGNOFF PASS for `signoff/chargepump.toml` and
+SIGNOFF OPEN for `signoff/pll.toml`. The three loop benches take 403 CPU
+minutes of it, and the loop bench at fast, 86 minutes, is its critical path.
 
 The datasheet's row tables (`doc/datasheet_rows.rst`) and its lock transient
 plot are made from a finished run, the plot with the packages of
