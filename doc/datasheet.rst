@@ -451,19 +451,20 @@ writes in each corner's run folder, and is shown in the figure below.
    Phase error and vctrl of loop_settle from its first comparison, after a 2 ns
    phase error at ratio 14.4, at typical, slow and fast. vctrl is shown less
    its mean over the last 128 cycles, which the legend gives. Schematic with
-   the extracted pump and the fitted oscillator, clean CI run of 8a3b93b.
+   the extracted pump and the fitted oscillator, clean CI run of e69e2c0.
 
 The output phase noise by source is shown in doc/jitter.rst section 4.
 
 7.4 Sign-off Verdicts
 ~~~~~~~~~~~~~~~~~~~~~
 
-In the clean CI run of 8a3b93b (doc/ci_time.rst section 9) ``signoff run
+In the clean CI run of e69e2c0 (doc/ci_time.rst section 11) ``signoff run
 signoff/chargepump.toml`` ended SIGNOFF PASS and ``signoff run
 signoff/pll.toml`` ended SIGNOFF OPEN: its spec check failed only on
-model_frequency_step (24.2 % at slow) and jitter (113.8 ps at fast), both
-listed in signoff/pending, and its three faults were caught. The clean run of
-583ac24 gave the same verdicts and figures. ``signoff run
+model_frequency_step (26.5 % at slow), listed in signoff/pending, and its four
+faults were caught. The jitter row is met there (24.6 ps at slow). The clean
+run of baf712e gave the same verdicts. In the clean CI run of 8a3b93b
+(section 9 there) the spec check also failed on jitter (113.8 ps at fast). ``signoff run
 signoff/chargepump.toml --release``, run alone outside CI on a tree with the
 same pump, layout and configuration (none of them changed after commit
 fa0bb80), ended SIGNOFF PASS in 2 minutes 17 s. ``signoff run
