@@ -610,15 +610,20 @@ module logic_tb;
   // locking, while vctrl stays within the pump's compliance, so LOCK_WAIT times out
   // after LOCK_TIMEOUT cycles and the preset and band search run again. A steady
   // reference then locks on the new search.
-  logic wobble = 1'b0;
+  logic wobble   = 1'b0;                      // asked by the case
+  logic wobbling = 1'b0;                      // the reference is off its nominal period
 
   always begin
     wait (wobble);
-    ref_half_fs = 1e15 / REF_HZ / 2.0 * (1.0 - TIMEOUT_SWING);
-    #(1.0 * US);
-    if (wobble) ref_half_fs = 1e15 / REF_HZ / 2.0 * (1.0 + TIMEOUT_SWING);
-    #(1.0 * US);
-    if (!wobble) ref_half_fs = 1e15 / REF_HZ / 2.0;
+    wobbling = 1'b1;
+    while (wobble) begin
+      ref_half_fs = 1e15 / REF_HZ / 2.0 * (1.0 - TIMEOUT_SWING);
+      #(1.0 * US);
+      ref_half_fs = 1e15 / REF_HZ / 2.0 * (1.0 + TIMEOUT_SWING);
+      #(1.0 * US);
+    end
+    ref_half_fs = 1e15 / REF_HZ / 2.0;
+    wobbling = 1'b0;
   end
 
   task automatic case_lock_timeout();
@@ -634,7 +639,7 @@ module logic_tb;
     deadline = $realtime + 2.0 * limit_fs;
     while (timeouts == 0 && $realtime < deadline) #(0.1 * US);
     wobble = 1'b0;
-    wait (ref_half_fs == 1e15 / REF_HZ / 2.0);
+    wait (!wobbling);
     $display("  %0d time-outs, after %0.2f us in LOCK_WAIT against %0.2f us, vctrl %0.3f V", timeouts,
              waited_fs / US, limit_fs / US, vctrl_v);
     check(timeouts == 1, $sformatf("%0d time-outs of LOCK_WAIT, 1 expected", timeouts));

@@ -56,11 +56,12 @@ module pump (
 
   always @(up or dn or en or bias_ready or trim) begin
     logic on;
-    real  ratio;
+    real  ratio, sink_table;
 
     on = en && bias_ready;
     source_a = model_params::interp_held(vcp_axis, iup_table, vcp);
-    sink_a = model_params::interp_held(vcp_axis, idn_table[trim], vcp) * (1.0 + mismatch_add);
+    sink_table = model_params::interp_held(vcp_axis, idn_table[trim], vcp);
+    sink_a = sink_table * (1.0 + mismatch_add);
 
     if (!en) current = leak_a;
     else if (!bias_ready) current = 0.0;
@@ -72,7 +73,7 @@ module pump (
 
     // invariants: the sink's table current at this code stays within the trim's span of
     // the source, and vcp within the pump's compliance, where the tables hold
-    ratio = source_a > 0.0 ? model_params::interp_held(vcp_axis, idn_table[trim], vcp) / source_a : 0.0;
+    ratio = source_a > 0.0 ? sink_table / source_a : 0.0;
     if (on && source_a <= 0.0)
       model_params::violation($sformatf("pump source current %g A at vcp %g V", source_a, vcp));
     else if (on && (ratio < 1.0 - TRIM_SPAN - SPAN_TOL || ratio > 1.0 + TRIM_SPAN + SPAN_TOL))
