@@ -316,15 +316,19 @@ calibration state and the modulator state are kept.
 
 When standby is released, the bias runs for 1 us, and the ring and the pump
 then run for 60 ns before the divider and the PFD are released as in section
-6.1. The 60 ns is longer than the ring's start-up. On transistors at typical
-the first phase error after the release is 6.4 ns, a third of a reference
-period, and the relock takes 4.79 us from the fall of the standby pin
-(section 7.2); the cause of that first error is not yet traced
-(signoff/pending, relock-first-error). In standby the supply draws about
-80 to 290 uA, rising over the 100 us as the ring's floating tail bias droops
-(signoff/pending, standby-current). The lock detector then runs and locked
-rises as after a start. If no band had been found before standby,
+6.1. The 60 ns is longer than the ring's start-up. The lock detector then runs
+and locked rises as after a start. If no band had been found before standby,
 the sequence goes through PRESET and a band search instead.
+
+In the standby bench of the clean CI run of e69e2c0 (typical, schematic with
+the extracted pump, 100 us of standby), the relock on the fitted oscillator
+takes 4.009 us from the fall of the standby pin (relock_transistors, section
+7.2). The first phase error after the release is 2.24 ns with every block on
+transistors (relock_check), against 0.59 ns in the model bench; the gap is not
+yet traced (signoff/pending, relock-first-error). In standby the supply draws
+75.6 uA from 60 to 98 us after entry. It is not measured at other corners or
+after a longer standby, and what draws it is not yet traced (signoff/pending,
+standby-current).
 
 6.6 Loss of Lock and Calibration Failure
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -411,7 +415,8 @@ calibration runs   The fitted loop in lock with the trim 4 codes either side of
 model bench        Block runs at the corner, the model fitted to them, its
                    linear loop, jitter budget and scenarios. reference_spur comes
                    from its lock-state run of bias, PFD, pump and filter on
-                   transistors.
+                   transistors, whose reference and divider edges keep one
+                   phase every cycle, as in an integer lock.
 logic bench        Ten self-checking cases of the logic around the model, and a
                    reset test in Icarus
 standby bench      At typical: five comparisons in lock on transistors, the
@@ -434,8 +439,12 @@ that signoff writes for a run (spec/values.csv), and they name that run.
 
 The tables below, with the limit, figure, margin, place, source and run of
 every row, are made by doc/datasheet_rows.py into doc/datasheet_rows.rst from
-the spec/values.csv of the clean CI run of 8a3b93b (doc/ci_time.rst
-section 9).
+the spec/values.csv of the clean CI run of e69e2c0 (doc/ci_time.rst
+section 11).
+
+reference_spur comes from the lock-state run, with the edges at one phase
+every cycle as in an integer lock (section 7.1). The modulator's swing of the
+pump pulses in fractional operation is not in this run.
 
 .. include:: datasheet_rows.rst
 
@@ -492,7 +501,10 @@ cycles only. The band search, the trim search, the cold start and the
 temperature ramps are shown on the model, and the calibration front end's
 decisions on transistors. The standby path is simulated on transistors at
 typical only, and its relock on the fitted oscillator, with ten cycles on
-transistors. The jitter is an estimate, and it misses its limit (section 7.2).
+transistors. The jitter is an estimate (section 7.2). The fractional spur and
+the modulator's part of the jitter come from a model pump that is linear in
+the phase offset. The pump's charge near zero offset is not measured
+(signoff/pending, review-e5).
 
 The block design targets that are not met yet (the band step, tuning and drift
 of the oscillator, the ring's margin for its layout and the pump's own charge

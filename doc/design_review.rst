@@ -463,3 +463,10 @@ signoff/pending.
        extracted layout with mismatch, the filter with its passives'
        settings.
      - doc/corners.rst from that run.
+   * - E13
+     - The documents gave reference_spur, fractional_spur and the standby
+       current wider than their runs, and the met jitter as missed.
+     - Moderate
+     - Closed. Each figure names its run's conditions.
+     - Documents only: README, datasheet sections 6.5, 7.2 and 8,
+       doc/pll.rst section 6.

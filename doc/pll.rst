@@ -423,8 +423,6 @@ entry order                     ok          out_en, then PFD and divider holds
 vctrl in lock, after charge     0.8668,     standby_hold
 sharing, at the exit            0.8636,
                                 0.8636 V
-supply in standby               248 uA      standby_hold, mean over the quiet
-                                            part of the 100 us
 ring edges in standby           1           standby_hold, a slow drift of the
                                             stopped ring past the buffer's
                                             threshold, not a running ring
@@ -432,12 +430,6 @@ exit order                      ok          bias 1000 ns, ring 60.0 ns ahead of
                                             the release; div_rst 1.04 ns after
                                             a rising edge, pfd_rst 1.04 ns
                                             after the next falling edge
-first phase error after         6.40 ns     relock_settle
-release                         6.62 ns     relock_check
-relock_us                       4.79 us     relock_settle, from the fall of the
-                                            standby pin (3.66 us after the
-                                            release); row relock_transistors,
-                                            at most 5 us
 static error after relock       -19.7 ps    relock_settle, last 128 cycles
 ring start, fb delay            13.70 ns,   relock_check
                                 564 ps
@@ -449,20 +441,25 @@ CPU, wall                       5542 s,     the bench, on the machine of
                                             beside other runs
 ==============================  ==========  ===================================
 
-The two relock runs agree on the first phase error within 0.22 ns, and the
-ring's start and the divider's delay after the standby run match those of the
-start from the preset within 0.6 ns and 3 ps. vctrl falls by 3.2 mV as C2 and
-C3 share their charge with C1 in the first microsecond, and moves by under
-0.02 mV over the rest of the 100 us. A development run with the standby run
-at a 5 ns largest step, and its reference times rounded to 0.1 ns near the
-exit, gave the same vctrl to 0.01 mV and the same supply current, and
-relock_us of 4.83 us.
+The ring's start and the divider's delay after the standby run match those
+of the start from the preset within 0.6 ns and 3 ps. vctrl falls by 3.2 mV as
+C2 and C3 share their charge with C1 in the first microsecond, and moves by
+under 0.02 mV over the rest of the 100 us. A development run at cce8096 with
+the standby run at a 5 ns largest step, and its reference times rounded to
+0.1 ns near the exit, gave the same vctrl to 0.01 mV and the same supply
+current, and a relock_us 0.04 us longer.
 
-The first phase error is a third of a reference period and takes most of the
-relock time; its cause is not yet traced (signoff/pending,
-relock-first-error). The supply in standby is 83 uA 2 to 5 us in and 289 uA
-from 60 us on, while the ring's tail bias ibias_vco, left floating, droops
-from 0.39 to 0.19 V (signoff/pending, standby-current).
+The supply in standby, the first phase error after the release and relock_us
+are given from the standby bench of the clean CI run of e69e2c0, on a later
+tree that changed among others the ring's bias (design review E1), the release
+latency (E4) and vco_vi's switches in standby; the table's other figures are
+those of cce8096. In standby at typical the supply draws 75.6 uA from 60 to 98
+us after entry. It is not measured at other corners or after a longer standby,
+and what draws it is not yet traced (signoff/pending, standby-current). The
+first phase error after the release is 2.67 ns in relock_settle and 2.24 ns in
+relock_check, against 0.59 ns in the model bench, a gap not yet traced
+(signoff/pending, relock-first-error). relock_us is 4.009 us (row
+relock_transistors, at most 5 us, doc/datasheet.rst section 7.2).
 
 7 Limits of These Results
 -------------------------

@@ -68,7 +68,7 @@ model fitted to each corner's block runs (`doc/blocks/model.rst`,
 | power | ≤ 20 mW | 8.64 mW | typical | extracted pump, loop bench run loop_check |
 | model_phase_step | ≤ 20 % | 17.3 % | typical | model against loop_settle, extracted pump |
 | model_frequency_step | ≤ 20 % | 26.47 % (unmet) | slow | model against loop_step, extracted pump; listed in `signoff/pending` (`doc/notes/loop_frequency_step_tail.rst`) |
-| reference_spur | ≤ −35 dBc | −94.13 dBc | fast | lock-state transistor run through the fitted Kvco, model bench, extracted pump |
+| reference_spur | ≤ −35 dBc | −94.13 dBc | fast | lock-state transistor run through the fitted Kvco, model bench, extracted pump; edges at one phase (integer lock), the modulator's swing of the pump pulses in fractional operation not in this run |
 | fractional_spur | ≤ −35 dBc | −46.64 dBc | fast | model bench, pump fitted to the extracted pump |
 | fractional_spur_stretch | ≤ −40 dBc | −46.64 dBc | fast | model bench, gates nothing |
 | jitter | ≤ 45 ps | 24.6 ps | slow | linear budget, estimate (`doc/jitter.rst`) |
