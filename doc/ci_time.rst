@@ -8,8 +8,11 @@ CI Time
 Sections 1 to 5 give the clean run at commit 85c4eed, before the flow and
 standby benches. Section 7 gives what was measured of those benches, section 8
 the clean run at 583ac24 that first held them, which took 124 minutes, and
-section 9 the latest clean run, at 8a3b93b, which took 80 minutes after the
-cuts of section 8.
+section 9 the clean run at 8a3b93b, which took 80 minutes after the cuts of
+section 8. Sections 10 and 11 give the clean runs at baf712e and e69e2c0, on
+the ring of design review E1, which took 115 and 107 minutes. Section 12 gives
+the latest clean run, at 2943fc3, which failed on signoff's time-outs after
+148 minutes on a machine that did the same work at about half the speed.
 
 1 Run
 -----
@@ -392,3 +395,57 @@ cases and the fault that this version adds took 1 minute each, beside other
 runs. The run is 8 minutes faster than that of section 10, which had more
 beside it, and 13 minutes under the limit; the 30-minute aim stays listed in
 signoff/pending (ci-time).
+
+12 Clean Run at 2943fc3
+-----------------------
+
+A clean run of ``.ci/run`` at commit 2943fc3 (documents only against 0b7207c,
+which with the two commits before it, after e69e2c0, holds documents, a shared
+parser and mends of the model's pump and a logic case), on a fresh clone beside
+a copy of the shared folder, with an empty HOME and CI=true, was started at
+16:13 UTC on 2026-12-25 on an 8-core machine with nothing else running. It took
+8897 s (148 minutes) of wall time, over the 120-minute limit, and 1020 CPU
+minutes (1013.5 user and 6.8 system), against 729 for the whole run at
+e69e2c0. It failed. signoff/pll.toml ended SIGNOFF FAIL: its spec check (8198
+s) passed 15 of 33 items, because signoff stopped the model bench at typical at
+its 20-minute time-out, the divider bench at typical at 60 minutes and the loop
+bench at typical at 120 minutes, and the rows of those benches were not judged.
+Its fault filter_r1_half could not be judged, as phase_margin had no value; the
+other three faults were caught in 642 s. signoff/chargepump.toml ended SIGNOFF
+PASS. Every row figure that the run gave equals that of e69e2c0 to its printed
+digits. Its times by bench are given in the table below, taken as in section 8.
+
+==================  ===========  ===========  ==========  ==========
+Bench               Corner       Wall (UTC)   Wall min    CPU min
+==================  ===========  ===========  ==========  ==========
+vco                 9 points     16:14-16:29  15.0 all    not printed
+pump                48 samples   16:24-16:34  10.0 all    not printed
+logic               none         16:34-16:37  2.8         not printed
+flow                none         16:37-16:55  18.7        14.7
+model               typical      16:31-16:51  20.0        stopped
+model               slow         16:31-16:51  19.9        20.1
+model               fast         16:31-16:51  19.7        20.4
+standby             typical      16:31-18:03  92.6        80.8
+divider             typical      16:51-17:51  60.0        stopped
+divider_step        each         16:55-17:52  16-24       not printed
+divider_release     each         17:51-18:08  10.5-15.9   not printed
+loop                typical      16:31-18:31  120.0       stopped
+loop                slow         from 16:31   over 115    not printed
+loop                fast         from 16:31   over 115    not printed
+==================  ===========  ===========  ==========  ==========
+
+The benches that ended took more CPU time than in section 11: the model bench
+20.1 and 20.4 CPU minutes at slow and fast against 10.2 and 10.5, the standby
+bench 80.8 against 42.4 and the flow 14.7 against 10.7. The model benches'
+wall time equalled their CPU time, so they were not waiting for a core; the
+work itself ran slower. After the run, on the idle machine, one tail_noise
+point (``python3 benches/tail_noise.py tt:27``) took 8.3 s against 9 s in
+section 11, and one lock-state deck of the model bench at typical took 95 s
+alone and 104 to 143 s each with eight copies side by side. What slowed the
+machine under the run's load was not found. At the run's speed the tree
+misses both the model bench's 20-minute time-out, which its slow and fast
+corners met by 7 and 16 s, and the 120-minute limit. The cut is the same as in
+section 11: the closed-loop calibration runs out of CI (design review E6).
+The loop benches at slow and fast printed no figures either: they were still
+in their second calibration round at 18:26, and had ended without output by
+18:36, after the loop at typical was stopped at 18:31.
