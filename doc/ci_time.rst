@@ -11,8 +11,10 @@ the clean run at 583ac24 that first held them, which took 124 minutes, and
 section 9 the clean run at 8a3b93b, which took 80 minutes after the cuts of
 section 8. Sections 10 and 11 give the clean runs at baf712e and e69e2c0, on
 the ring of design review E1, which took 115 and 107 minutes. Section 12 gives
-the latest clean run, at 2943fc3, which failed on signoff's time-outs after
-148 minutes on a machine that did the same work at about half the speed.
+the clean run at 2943fc3, which failed on signoff's time-outs after 148
+minutes on a machine that did the same work at about half the speed, and
+section 13 the latest clean run, at fef7aa8, green in 112 minutes on the same
+machine.
 
 1 Run
 -----
@@ -449,3 +451,49 @@ section 11: the closed-loop calibration runs out of CI (design review E6).
 The loop benches at slow and fast printed no figures either: they were still
 in their second calibration round at 18:26, and had ended without output by
 18:36, after the loop at typical was stopped at 18:31.
+
+13 Clean Run at fef7aa8
+-----------------------
+
+A clean run of ``.ci/run`` at commit fef7aa8 (section 12's tree with that
+section added), on a fresh clone beside a copy of the shared folder, with an
+empty HOME and CI=true, was started at 18:57 UTC on 2026-12-25 on the machine
+of section 12, with nothing else running. It took 6721 s (112 minutes) of wall
+time and 769 CPU minutes (763 user and 5.6 system), 8 minutes under the
+120-minute limit. Its verdicts were SIGNOFF OPEN for signoff/pll.toml, whose
+spec check (6102 s) failed only on model_frequency_step (26.47 % at slow,
+listed in signoff/pending), with its four faults caught in 567 s, and SIGNOFF
+PASS for signoff/chargepump.toml (spec check 182 s); 329 unit tests passed.
+doc/datasheet_rows.py, run on its two values files, gives the row tables of
+doc/datasheet_rows.rst line for line but for the run's name, so every row
+figure equals that of e69e2c0. Its times by bench are given in the table below,
+taken as in section 8.
+
+==================  ===========  ===========  ==========  ==========
+Bench               Corner       Wall (UTC)   Wall min    CPU min
+==================  ===========  ===========  ==========  ==========
+vco                 9 points     18:58-19:08  2.5-6.8     not printed
+pump                48 samples   19:04-19:10  5.7 all     not printed
+logic               none         19:10-19:12  1.9         not printed
+flow                none         19:12-19:26  14.2        11.3
+model               typical      19:09-19:21  12.5        13.2
+model               slow         19:09-19:21  12.6        13.2
+model               fast         19:10-19:22  12.5        13.1
+standby             typical      19:09-20:10  61.5        49.7
+divider             each         19:21-20:15  43-53       not printed
+divider_step        each         19:26-19:59  8.7-14.5    not printed
+divider_release     each         19:59-20:15  6.0-8.2     not printed
+loop                typical      19:08-20:33  84.5        137.8
+loop                slow         19:08-20:31  82.7        128.4
+loop                fast         19:08-20:40  91.3        153.8
+==================  ===========  ===========  ==========  ==========
+
+The loop bench at fast stays the critical path (91 minutes, started eleven
+minutes in), and its two rounds of closed-loop calibration runs took 22 and 19
+minutes of it (19:59 to 20:40). The faults took 9.5 minutes after the rows. The
+same tree on the same machine took 112 minutes here and 148 in section 12, and
+the model bench 13.2 CPU minutes here, 20.1 there and 10.2 to 11.1 in section
+11, so the machine's speed under load changes from run to run by more than the
+8 minutes left under the limit. The 30-minute aim stays listed in
+signoff/pending (ci-time), and taking the closed-loop calibration runs out of
+CI (design review E6) is the cut that the run needs.
