@@ -442,9 +442,8 @@ every row, are made by doc/datasheet_rows.py into doc/datasheet_rows.rst from
 the spec/values.csv of the clean CI run of e69e2c0 (doc/ci_time.rst
 section 11).
 
-reference_spur comes from the lock-state run, with the edges at one phase
-every cycle as in an integer lock (section 7.1). The modulator's swing of the
-pump pulses in fractional operation is not in this run.
+The lock-state run of reference_spur (section 7.1) does not hold the
+modulator's swing of the pump pulses in fractional operation.
 
 .. include:: datasheet_rows.rst
 

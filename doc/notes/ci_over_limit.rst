@@ -35,3 +35,15 @@ The clean run of 8a3b93b then took 80 minutes and 550 CPU minutes, with every
 row's figure unchanged (doc/ci_time.rst section 9). The closed-loop
 calibration runs remain the largest part of the loop benches, and the
 30-minute aim stays listed in signoff/pending (ci-time).
+
+4 Time-outs at 2943fc3
+----------------------
+
+The clean run of 2943fc3, a documents-only commit, failed after 148 minutes:
+signoff stopped the model bench at typical after 20 minutes, the divider after
+60 and the loop after 120 (doc/ci_time.rst section 12). The cause was the
+machine, which ran the same work at about half the speed under the run's load
+(the model bench took 20.1 CPU minutes where it took 10.2); what slowed it was
+not found. Nothing in the tree was changed for it. The same tree on the same
+machine was green in 112 minutes straight after (section 13). The fix that the
+margin needs is still the cut of design review E6.

@@ -135,11 +135,15 @@ and `signoff run signoff/pll.toml` whole, then the list of open items):
 
 `.ci/run` installs what the project uses, builds every netlist, the
 cosimulated logic and the Verilator model from source, and runs `make test`.
-Its latest clean run (commit e69e2c0, `doc/ci_time.rst` section 11) took
-6441 s (107 minutes, 729 CPU minutes) on 8 cores against an aim of 30 minutes
+Its latest clean run (commit fef7aa8, `doc/ci_time.rst` section 13) took
+6721 s (112 minutes, 769 CPU minutes) on 8 cores against an aim of 30 minutes
 and a limit of 120, and ended SIGNOFF PASS for `signoff/chargepump.toml` and
-SIGNOFF OPEN for `signoff/pll.toml`. The three loop benches take 403 CPU
-minutes of it, and the loop bench at fast, 86 minutes, is its critical path.
+SIGNOFF OPEN for `signoff/pll.toml`, with the same figures as the run of
+e69e2c0. The three loop benches take 420 CPU minutes of it, and the loop bench
+at fast, 91 minutes, is its critical path. The clean run of 2943fc3 just
+before it, on the same machine, failed after 148 minutes, when the same work
+ran at about half the speed and signoff stopped three benches at their
+time-outs (section 12), so the run is near the limit.
 
 The datasheet's row tables (`doc/datasheet_rows.rst`) and its lock transient
 plot are made from a finished run, the plot with the packages of
